@@ -62,9 +62,11 @@ let t_main = {$plot_main}.t_main
 * The margin is 180 deg plus the phase at the crossing, taken as a lag of
 * 0 to 360 deg. A lightly damped correction loop inside the main break can
 * add a whole turn to the unwrapped phase before the crossing, which is why
-* the phase is not referred to the lowest frequency. A loop whose gain is
-* negative at the lowest frequency is positive feedback, so its margin is
-* given a negative sign.
+* the phase is not referred to the lowest frequency. A loop whose phase at
+* the lowest frequency lies beyond +-135 deg is positive feedback, so its
+* margin is given a negative sign. The sign of the real part cannot tell,
+* because a negative-feedback loop with its dominant pole below the sweep
+* sits near -90 deg there, and one with a coupling zero near +90 deg.
 let f   = real(frequency)
 let n   = length(f)
 let idx = vector(n-1)
@@ -82,7 +84,7 @@ foreach brk main gate
     let w      = ln(mag_t[k])/(ln(mag_t[k])-ln(mag_t[k+1]))
     let margin = 180 + ph[k] + w*(ph[k+1]-ph[k])
     let margin = margin - 360*floor((margin+180)/360)
-    if real(t[0]) < 0
+    if abs(ph[0]) > 135
       let margin = -abs(margin)
     end
     let fc_$brk    = f[k]*exp(w*ln(f[k+1]/f[k]))

@@ -1,6 +1,6 @@
 husreg regulation testbench
 * ============================================================================
-* regulation.spice    output voltage and feedback error at DC
+* regulation.spice    output voltage, feedback and VREFV errors at DC
 * ============================================================================
 .include spice/husreg.spice
 
@@ -22,12 +22,14 @@ xdut   vin vout vref ibias 0 vfb vfb gate gate  husreg_open
 .control
 optran 1 1 1 0 0 0
 set num_threads=1
-save v(vout) v(vfb) v(vref)
+save v(vout) v(vfb) v(vref) v(xdut.vrefv)
 op
 
-let vout_mv      = 1000*v(vout)
-let vfb_error_mv = 1000*(v(vfb)-v(vref))
+let vout_mv        = 1000*v(vout)
+let vfb_error_mv   = 1000*(v(vfb)-v(vref))
+let vrefv_error_mv = 1000*(v(xdut.vrefv)-v(vref))
 print vout_mv
 print vfb_error_mv
+print vrefv_error_mv
 .endc
 .end

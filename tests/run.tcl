@@ -279,6 +279,73 @@ proc pwl_startup {points t_stop} {
     return [list $peak [expr {$sum / $count}] $last_out]
 }
 
+# ---------------------------------------------------------------- reference steps
+# Corners of a PWL inside a window, with the values at both ends
+proc pwl_window {points from to} {
+    set window [list $from [pwl_value $points $from]]
+    foreach {t v} $points {
+        if {$t > $from && $t < $to} { lappend window $t $v }
+    }
+    lappend window $to [pwl_value $points $to]
+}
+
+# Mean from 10 us to the event, extremes after it, settling against
+# 1.400 V +- 15 mV and the range of the last 50 us, exact for a PWL.
+proc pwl_steps {points t_event t_stop} {
+    set before [pwl_window $points 10e-6 $t_event]
+    set area 0.0
+    foreach {t1 v1} [lrange $before 0 end-2] {t2 v2} [lrange $before 2 end] {
+        set area [expr {$area + ($v1 + $v2) * ($t2 - $t1) / 2}]
+    }
+    set mean [expr {$area / ($t_event - 10e-6)}]
+
+    set after [pwl_window $points $t_event $t_stop]
+    set values {}
+    foreach {t v} $after { lappend values $v }
+    set high [tcl::mathfunc::max {*}$values]
+    set low  [tcl::mathfunc::min {*}$values]
+
+    set last_out ""
+    if {abs([lindex $after 1] - 1.4) > 0.015} { set last_out $t_event }
+    foreach {t1 v1} [lrange $after 0 end-2] {t2 v2} [lrange $after 2 end] {
+        if {abs($v2 - 1.4) > 0.015} {
+            set last_out $t2
+        } elseif {abs($v1 - 1.4) > 0.015} {
+            set edge [expr {$v1 > 1.4 ? 1.415 : 1.385}]
+            set last_out [expr {$t1 + ($edge - $v1) * ($t2 - $t1) / ($v2 - $v1)}]
+        }
+    }
+    set settle [expr {$last_out eq "" ? 0.0 : $last_out - $t_event}]
+
+    set values {}
+    foreach {t v} [pwl_window $points [expr {$t_stop - 50e-6}] $t_stop] { lappend values $v }
+    set late [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    return [list $mean $high $low $settle $late]
+}
+
+# a sine from t = 0 as PWL points, 5 ns apart
+proc sine_points {offset amplitude freq t_stop} {
+    set points {}
+    set count [expr {round($t_stop / 5e-9)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$t_stop * $i / $count}]
+        lappend points $t [expr {$offset + $amplitude * sin(2 * acos(-1) * $freq * $t)}]
+    }
+    return $points
+}
+
+# the five figures of the steps deck against a path
+proc expect_steps {result points} {
+    upvar problems problems
+    upvar notes notes
+    lassign [pwl_steps $points 20e-6 320e-6] mean high low settle late
+    expect_near $result before_mv     [expr {1000 * $mean}]   0.05 abs
+    expect_near $result high_mv       [expr {1000 * $high}]   0.05 abs
+    expect_near $result low_mv        [expr {1000 * $low}]    0.05 abs
+    expect_near $result settle_us     [expr {1e6 * $settle}]  0.01 abs
+    expect_near $result late_range_mv [expr {1000 * $late}]   0.05 abs
+}
+
 # ---------------------------------------------------------------- reference step response
 # Second-order step response averaged over the 1 us edge of the deck's step.
 proc step_overshoot {zeta fn} {
@@ -318,6 +385,13 @@ foreach stand_in {loop_two_pole loop_coupled loop_unstable} {
         expect_near $result crossover_hz $fc      0.02
         expect_near $result pm_gate_deg  $pm_gate 1.0 abs
     }
+}
+
+# integrator below the sweep: near -90 deg at 1 Hz, still negative feedback
+case loop_slow_pole loop.spice loop_slow_pole.spice {vdd 1.8 iload 0.02} {
+    expect_clean $result
+    lassign [loop_margin $p gate] pm_gate fc_gate
+    expect_near $result pm_gate_deg $pm_gate 1.0 abs
 }
 
 case loop_positive loop.spice loop_positive.spice {vdd 1.8 iload 0.0} {
@@ -404,6 +478,36 @@ case loadstep_unwired loadstep.spice loadstep_unwired.spice {vdd 1.8} {
     expect_message $result "Too many parameters for subcircuit"
 }
 
+# steps: both orders of the extremes, both band edges, a limit cycle
+foreach {stand_in params} {
+    steps_dip_first   {vdd 1.6  istep 0.02}
+    steps_peak_first  {vdd 1.6  istep -0.02}
+    steps_slow_above  {vdd 1.6  vstep 0.35 iload 0.02}
+    steps_slow_below  {vdd 1.95 vstep -0.35 iload 0.02}
+    steps_quiet       {vdd 1.8  istep 0.002}
+} {
+    case $stand_in steps.spice $stand_in.spice $params {
+        expect_clean $result
+        expect_steps $result [stand_in_pwl $file]
+    }
+}
+
+case steps_limit_cycle steps.spice steps_limit_cycle.spice {vdd 1.6 istep 0.02} {
+    expect_clean $result
+    set points [sine_points [dict get $p cycle_offset] [dict get $p cycle_amplitude] [dict get $p cycle_freq] 320e-6]
+    expect_steps $result $points
+}
+
+case steps_unwired steps.spice steps_unwired.spice {vdd 1.6 istep 0.02} {
+    foreach key {before_mv high_mv low_mv settle_us late_range_mv} { expect_absent $result $key }
+    expect_message $result "Too many parameters for subcircuit"
+}
+
+case steps_missing steps.spice steps_missing.spice {vdd 1.6 istep 0.02} {
+    foreach key {before_mv high_mv low_mv settle_us late_range_mv} { expect_absent $result $key }
+    expect_message $result "unknown subckt"
+}
+
 # dropout
 foreach stand_in {dropout_5ohm dropout_8ohm} {
     case $stand_in dropout.spice $stand_in.spice {vdd 1.8} {
@@ -455,8 +559,14 @@ case regulation_source regulation.spice regulation_source.spice {vdd 1.6 iload 0
     set rdiv  [expr {2 * [dict get $p reg_rhalf]}]
     set rsum  [expr {$rload * $rdiv / ($rload + $rdiv)}]
     set vout  [expr {(1.4 + [dict get $p reg_offset]) * $rsum / ($rsum + [dict get $p reg_rout])}]
-    expect_near $result vout_mv      [expr {1000 * $vout}] 1e-4
-    expect_near $result vfb_error_mv [expr {1000 * ($vout / 2 - 0.7)}] 1e-3 abs
+    expect_near $result vout_mv        [expr {1000 * $vout}] 1e-4
+    expect_near $result vfb_error_mv   [expr {1000 * ($vout / 2 - 0.7)}] 1e-3 abs
+    expect_near $result vrefv_error_mv [expr {1000 * [dict get $p reg_vrefv]}] 1e-3 abs
+}
+
+case regulation_no_vrefv regulation.spice regulation_no_vrefv.spice {vdd 1.6 iload 0.02} {
+    expect_absent $result vrefv_error_mv
+    expect_message $result "vector xdut.vrefv is not available"
 }
 
 # An operating point with no solution must void the deck. The second run

@@ -4,6 +4,7 @@
 .param reg_offset = 3m
 .param reg_rout   = 0.1
 .param reg_rhalf  = 10k
+.param reg_vrefv  = -1.7m
 
 .subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
 esrc    src   VSS   VREF VSS 2
@@ -12,6 +13,7 @@ rout    set   VOUT  {reg_rout}
 rtop    VOUT  VFB   {reg_rhalf}
 rbot    VFB   VSS   {reg_rhalf}
 rib     IBIAS VSS   100k
+vvrefv  vrefv VREF  {reg_vrefv}
 .ends husreg_open
 
 .subckt husreg VIN VOUT VREF IBIAS VSS
