@@ -62,11 +62,15 @@ let t_main = {$plot_main}.t_main
 * The margin is 180 deg plus the phase at the crossing, taken as a lag of
 * 0 to 360 deg. A lightly damped correction loop inside the main break can
 * add a whole turn to the unwrapped phase before the crossing, which is why
-* the phase is not referred to the lowest frequency. A loop whose phase at
-* the lowest frequency lies beyond +-135 deg is positive feedback, so its
-* margin is given a negative sign. The sign of the real part cannot tell,
-* because a negative-feedback loop with its dominant pole below the sweep
-* sits near -90 deg there, and one with a coupling zero near +90 deg.
+* the phase is not referred to the lowest frequency. A loop whose phase lies
+* beyond +-135 deg both at the lowest frequency and a decade below its
+* crossing is of inverted polarity, so its margin is given a negative sign.
+* Either point alone can mislead: a coupling zero puts a negative-feedback
+* loop near +90 deg at the lowest frequency and a dominant pole below the
+* sweep near -90 deg, a weak second path through the correction amplifier's
+* integrator can turn it by 180 deg below a few hertz, and at no load the
+* correction loop's doublet leaves the gate break near -140 deg a decade
+* below its crossing.
 let f   = real(frequency)
 let n   = length(f)
 let idx = vector(n-1)
@@ -84,10 +88,15 @@ foreach brk main gate
     let w      = ln(mag_t[k])/(ln(mag_t[k])-ln(mag_t[k+1]))
     let margin = 180 + ph[k] + w*(ph[k+1]-ph[k])
     let margin = margin - 360*floor((margin+180)/360)
-    if abs(ph[0]) > 135
+    let fc     = f[k]*exp(w*ln(f[k+1]/f[k]))
+    let below  = f lt fc/10
+    let k10    = vecmax(below[0,n-2]*idx)
+    let ph_low = ph[0] - 360*floor((ph[0]+180)/360)
+    let ph_mid = ph[k10] - 360*floor((ph[k10]+180)/360)
+    if abs(ph_low) > 135 and abs(ph_mid) > 135
       let margin = -abs(margin)
     end
-    let fc_$brk    = f[k]*exp(w*ln(f[k+1]/f[k]))
+    let fc_$brk    = fc
     let pm_$brk    = margin
     let found_$brk = 1
   else

@@ -7,8 +7,8 @@
 * break either one. husreg below joins each pair.
 .subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
 xbias  VIN VSS IBIAS pbias ncas pcas                     husreg_bias
-xca    VIN VSS VREF VFB vrefv pbias IBIAS ncas pcas      husreg_ca
-xea    VIN VSS VFBEA vrefv VREF GATEEA VOUT pbias        husreg_ea
+xca    VIN VSS VREF VFB vrefv pbias IBIAS ncas pcas run  husreg_ca
+xea    VIN VSS VFBEA vrefv GATEEA VOUT pbias run IBIAS  husreg_ea
 xpass  VIN GATE VOUT                                     husreg_pass
 xdiv   VOUT VFB VSS                                      husreg_div
 
@@ -24,6 +24,7 @@ cwpbias  pbias  VSS  40f
 cwibias  IBIAS  VSS  40f
 cwncas   ncas   VSS  20f
 cwpcas   pcas   VSS  20f
+cwrun    run    VSS  30f
 .ends husreg_open
 
 * ---------------------------------------------------------------- regulator

@@ -15,6 +15,7 @@ C {devices/ipin.sym} -240 -220 0 0 {name=p6 lab=PBIAS}
 C {devices/ipin.sym} -240 -200 0 0 {name=p7 lab=NBIAS}
 C {devices/ipin.sym} -240 -180 0 0 {name=p8 lab=NCAS}
 C {devices/ipin.sym} -240 -160 0 0 {name=p9 lab=PCAS}
+C {devices/ipin.sym} -240 -140 0 0 {name=p10 lab=RUN}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 W=8 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VIN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PBIAS}
@@ -295,3 +296,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1450 0 0 {name=C16 model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 1400 1420 3 0 {name=l175 lab=OUT}
 C {devices/lab_pin.sym} 1400 1480 1 0 {name=l176 lab=VSS}
 T {kit maximum 30 x 30 um} 1420 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 -200 0 0 {name=MPFZ W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 60 -230 0 1 {name=l90a lab=tail}
+C {devices/lab_pin.sym} 20 -200 0 0 {name=l90b lab=RUN}
+C {devices/lab_pin.sym} 60 -170 0 1 {name=l90c lab=VSS}
+C {devices/lab_pin.sym} 60 -200 0 1 {name=l90d lab=VIN}
+T {takes the tail while RUN is low} 0 -160 0 0 0.15 0.15 {}

@@ -14,7 +14,7 @@ xbias   vin 0 ibias pbias ncas pcas husreg_bias
 
 * amplifier under test
 vsupply vin     vca     0
-xca     vca 0 inp inn out pbias ibias ncas pcas husreg_ca
+xca     vca 0 inp inn out pbias ibias ncas pcas vca husreg_ca
 cwire   out     0       30f
 
 * reference behind its source resistance
