@@ -9,7 +9,9 @@ husreg design review
 ----------
 
 The plan was reviewed before design by reviewers who worked concrete cases
-through it by hand. A second review of the plan added cases 11 and 12. The
+through it by hand. A second review of the plan added cases 11 and 12, and a
+review of the parts added while building added cases 13 to 19, whose failing
+cases were run on the netlists of that time. The
 table keeps each finding with the case that fails, its severity, the fix in
 the design, and the test or run that covers it. Figures come from the
 schematic sign-off run ``signoff run signoff/husreg.toml`` at five corners
@@ -121,8 +123,9 @@ unless the row says otherwise.
        peak at no load without a fix (exploratory block runs, not kept).
      - serious
      - The 10 µs start-up bench settles VREF and IBIAS by VIN = 1.0 V. An
-       overshoot comparator in the EA pulls the gate up when VFB exceeds VREF
-       by about 8 mV, and a dropout detector holds VREFV at the bottom of the
+       overshoot comparator in the EA pulled the gate up when VFB exceeded
+       VREF by about 8 mV (replaced since by the stage-1 excess of case 13),
+       and a dropout detector holds VREFV at the bottom of the
        window in dropout, so the EA leaves dropout aiming at about 1.30 V.
        The peak is 1399 mV to 1460 mV, at the cost of dropout voltage
        (130 mV worst against 200 mV).
@@ -140,6 +143,70 @@ unless the row says otherwise.
      - Own stretch rows undershoot_schematic (39 mV to 62 mV, met) and
        psrr_100k_schematic (21.2 dB to 24.0 dB, below 30 dB, listed); the
        model's stretch rows are not built yet.
+   * - 13
+     - A 20 mA to 0 load release with a 1 µs edge: the overshoot comparator
+       drove the gate to VIN, Cm held the trip and the pass device turned
+       off. Steps testbench before the fix: 1477.1 mV peak and 1191.7 mV dip
+       at typical, a limit cycle between 1091.6 mV and 1486.7 mV still
+       running at the end at slow_cold (schematic).
+     - blocking
+     - Comparator removed. An excess of the EA's stage-1 currents past a 1.25
+       ratio and a 0.5 µA dead zone drives a sink from VOUT and a pull-up
+       boost in proportion, and freezes the correction amplifier through
+       RUN. Nothing drives the pass gate but the EA's output (EA note,
+       section 1).
+     - Own steps rows at every corner, run: release 1446.5 mV to 1466.5 mV
+       high and 1387.9 mV lowest, upward input step 1468.7 mV high and
+       1387.2 mV lowest, settling within 3.6 µs, late range 0.001 mV at
+       most. Over 30 seeds the release reaches 1513.3 mV and 1380.4 mV
+       (listed in signoff/pending).
+   * - 14
+     - Under mismatch the comparator's linear region joined the main loop:
+       pm_deg 14.2° at fast_cold over 30 seeds at no load.
+     - blocking
+     - The comparator is gone. Its successor is off in regulation by a ratio
+       of the EA's own currents, but that ratio's spread (about 7 %, 1σ)
+       leaves only about 2σ, not 6σ, at 1.95 V and no load.
+     - Own row phase_margin_mismatch, 30 seeds at every corner, run: 37.3°
+       in 1 of 300 runs, the rest at least 45°. Listed with the 6σ rule in
+       signoff/pending; the attempts are in the notes on design failures.
+   * - 15
+     - A mismatch row that is an operating point cannot show a limit cycle.
+     - serious
+     - Mismatch runs of the switching parts are transients judged on their
+       highest and lowest output and late range.
+     - Own rows release_high_mismatch, release_low_mismatch,
+       release_late_range_mismatch and recovery_peak_mismatch, 30 seeds at
+       every corner, run. Late range 0.001 mV at most.
+   * - 16
+     - Crossings thin the margins: phase margin 46.2° at fs, 1.95 V, 85 °C;
+       line regulation 1.25 mV at sf, 1.6 V, −40 °C; recovery peak
+       1468.3 mV at fs, 1.95 V, 85 °C.
+     - serious
+     - Runs at the six crossings on the present netlists.
+     - The crossings note (husreg crossings), run once outside CI.
+   * - 17
+     - The comparator's input sat on the VREF pin and kicked about 20 fC
+       back into it when tripping (estimate, not run).
+     - minor
+     - The comparator was removed, and the EA no longer has a VREF port.
+       Nothing that switches is connected to VREF.
+     - The port list of husreg_ea, which has no VREF pin.
+   * - 18
+     - The EA's stage-2 mirrors add offset that was not budgeted, and
+       VREFV − VREF was never printed.
+     - minor
+     - Stage-1 loads and stage-2 mirrors of 8/2 µm (pfet 8/1 µm). The
+       regulation testbench prints vrefv_error_mv.
+     - Own rows vrefv_window_high and vrefv_window_low, 30 seeds at every
+       corner at 1.6 V and 20 mA, run: −16.2 mV to +5.7 mV against about
+       −50 mV and +20 mV. Measurement test regulation_source.
+   * - 19
+     - A 10 mV reference down-step at no load was expected to trip the
+       comparator; run, it did not.
+     - wrong
+     - None.
+     - None.
 
 2 Sound parts
 -------------

@@ -23,7 +23,15 @@ quarter is sourced into OUT. The INN side's quarter passes through a 1:1 nfet
 cascode mirror and is sunk from OUT. When VFB is below VREF, OUT rises.
 
 Both output devices are cascoded mirror outputs with high-impedance sources,
-so the current division does not cost DC gain. A division by cascodes that
+so the current division does not cost DC gain.
+
+While the EA's overshoot excess acts, the EA pulls RUN low and MPFZ takes the
+whole tail current to VSS. Both folding nodes then carry only their sink
+currents, the two output branches carry equal currents, and OUT holds its
+charge. Only the mismatch of the output branches moves it, by a fraction of a
+millivolt per microsecond on an estimate from the kit's coefficients (not
+simulated), so the correction loop neither follows the overshoot nor winds up
+behind it. A division by cascodes that
 dump part of the current to VIN was tried first and gave only 47 dB, because
 the output cascode then sits on a low-impedance folding node.
 
@@ -44,6 +52,7 @@ PBIAS    input     gate line of the unit pfet source (4/2 µm, 1 µA)
 NBIAS    input     IBIAS line, gate of the unit nfet sink (2/2 µm, 1 µA)
 NCAS     input     nfet cascode gate, about 0.82 V
 PCAS     input     pfet cascode gate, about VIN − 1.45 V
+RUN      input     from husreg_ea, low freezes the amplifier
 ======== ========= ==================================================
 
 3 Current division and crossover
@@ -125,6 +134,7 @@ MP14, MP17  pfet_01v8_lvt    4      1     1    excess common gate, bulk at VIN
 MN13, MN14  nfet_01v8        2, 8   1     1, 4 high excess diode and ×4 sink from OUT
 MN16, MN17  nfet_01v8        2      1     1    low excess diode and copy
 MP18, MP19  pfet_01v8        1, 4   2     1, 4 low excess diode and ×4 source into OUT
+MPFZ        pfet_01v8        2      0.5   1    takes the tail while RUN is low
 C1 to C16   cap_mim_m3_1     30     30    −    29.2 pF, kit maximum 30 × 30 µm
 =========== ================ ====== ===== ==== =====================================
 

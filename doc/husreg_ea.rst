@@ -24,17 +24,31 @@ loop crosses over near 1 MHz instead of 0.35 MHz. The second pole at 20 mA
 lies above 200 MHz, so the faster loop costs no margin, and the load-step
 undershoot and the PSRR at 100 kHz improve.
 
-An overshoot comparator pulls the gate up hard when VFB exceeds VREF by about
-8 mV. It is a second lvt pair (80/1 µm, 6 µA tail) with a five-transistor
-load whose nfet mirror has a ratio of 1.2 (six fingers against five), so its
-output xover stays low until the VREF side carries 1.2 times the VFB side.
-xover then turns on MOB, which pulls the pull-up mirror's diode node pd down
-and makes MPUP source up to about 100 µA into the gate. The comparator
-compares VFB with the pin VREF, not with VREFV, because VREFV can sit 20 mV
-above VREF at the top of the correction amplifier's window. In regulation VFB
-equals VREF to within the correction amplifier's offset, so the comparator is
-off. Its pair and mirror are large (80 µm² and 24 µm² per device) so that its
-threshold stays several sigma above zero.
+Overshoots are handled by the stage-1 excess. MNCA and MPCD/MPCA copy the
+INN-side current I_na into node x, and MNCB sinks 1.25 times the INP-side
+current I_nb from it. In regulation the gate current is zero, so I_na equals
+I_nb to within the stage-2 mirrors, MNCB pulls x to about 0.1 V and nothing
+else conducts. When VFB rises far enough above VREFV that I_na exceeds
+1.25 I_nb plus the 0.5 µA dead zone of MNDZ, the excess flows into the long,
+narrow diode MNE, and x drives three copies of it:
+
+* MNSK sinks about 4800 times the excess from VOUT, so the charge that the
+  pass device delivers after a load release is taken off the output instead
+  of being carried by the 100 pF,
+* MNBO pulls the pull-up mirror's diode node pd down with about ten times the
+  excess, which speeds the gate up without a separate pull-up,
+* MNRN pulls RUN low against MPRN's 0.5 µA once the excess passes about
+  0.5 µA, and RUN low takes the correction amplifier's tail, so the
+  correction loop does not integrate while the excess acts.
+
+Every action is proportional to the excess and none of them touches the pass
+gate directly, so the EA's own output stays in charge of the pass device and
+the loop resumes from where it stands when the excess ends. The threshold is a
+ratio of the EA's own currents, so it follows VREFV and cannot be crossed by
+the correction amplifier's window. It does not fall with temperature in
+current terms, but in the EA's input it is about n·U_T·ln(1.25) at no load,
+7.5 mV at 27 °C, and larger at 20 mA, where the replica-boosted tail puts the
+pair in moderate inversion.
 
 A dropout detector moves VREFV to the bottom of the correction amplifier's
 window while the EA is saturated. A pfet_01v8 pair with a 1 µA tail compares
@@ -60,11 +74,11 @@ VIN      supply    1.6 V to 1.95 V
 VSS      ground    ground and substrate
 INP      input     VFB, non-inverting input, gate only
 INN      input     VREFV from husreg_ca, gate only
-VREF     input     0.7 V reference pin, comparator gate only
 OUT      output    pass gate
-VOUT     inout     regulator output, bottom plate of Cm
+VOUT     inout     regulator output, bottom plate of Cm, drain of the sink
 PBIAS    input     gate line of the unit pfet source (4/2 µm, 1 µA)
-NBIAS    input     IBIAS line; not used by the present circuit
+RUN      output    low while the stage-1 excess acts; freezes husreg_ca
+NBIAS    input     IBIAS line, gate of the unit nfet sink (2/2 µm, 1 µA)
 ======== ========= ===================================================
 
 3 Sizes
@@ -76,20 +90,25 @@ The table lists the devices and the reason for each size. W and L are in µm.
 Device  Model          W     L    nf   Reason
 ======= ============== ===== ==== ==== ===========================================
 MT      pfet_01v8      24    2    6    six bias units, 6 µA tail
-MPA,MPB pfet_01v8_lvt  20    1    4    W·L 20 µm² for about 3.4 mV offset (1σ)
-MNA,MNB nfet_01v8      4     1    1    diode loads
-MNA2    nfet_01v8      4     1    1    1:1 copy into the pfet diode
-MNDN    nfet_01v8      4     1    1    1:1 pull-down
-MPD     pfet_01v8      8     0.5  2    pfet diode at VIN, follows VIN
-MPUP    pfet_01v8      8     0.5  2    1:1 pull-up, carries the comparator's kick
+MPA,MPB pfet_01v8_lvt  20    1    4    W·L 20 µm², moderate inversion at 20 mA
+MNA,MNB nfet_01v8      8     2    1    diode loads, 16 µm², 0.65 V at 19 µA
+MNA2    nfet_01v8      8     2    1    1:1 copy into the pfet diode
+MNDN    nfet_01v8      8     2    1    1:1 pull-down
+MPD     pfet_01v8      8     1    1    pfet diode at VIN, follows VIN
+MPUP    pfet_01v8      8     1    1    1:1 pull-up
 CM1..8  cap_mim_m3_1   20    25   −    Cm = 8 pF, kit maximum 30 µm a side
 MPS     pfet_01v8      12    0.15 2    pass replica, 6 µm fingers
 MPL     pfet_01v8      120   1    12   limits the added tail near 30 to 60 µA
-MTO     pfet_01v8      24    2    6    comparator tail 6 µA for speed
-MO1,MO2 pfet_01v8_lvt  80    1    16   weak inversion, W·L 80 µm²
-MOD     nfet_01v8      5     4    5    comparator diode, 1 µm fingers
-MOS     nfet_01v8      6     4    6    ratio 1.2, threshold about +8 mV
-MOB     nfet_01v8      4     0.5  1    pulls pd, about 100 µA
+MNCA    nfet_01v8      8     2    1    copy of I_na
+MPCD    pfet_01v8      4     1    1    pfet diode for the copy
+MPCA    pfet_01v8      4     1    1    I_na into x
+MNCB    nfet_01v8      10    2    1    1.25 I_nb out of x
+MNDZ    nfet_01v8      1     2    1    0.5 µA dead zone from the IBIAS line
+MNE     nfet_01v8      0.42  4    1    excess diode, W/L 0.1 keeps the sink off
+MNSK    nfet_01v8      75    0.15 15   sink from VOUT, W/L about 4800 times MNE
+MNBO    nfet_01v8      4     4    1    pull-up boost, ten times the excess
+MNRN    nfet_01v8      0.42  4    1    copy of the excess onto RUN
+MPRN    pfet_01v8      2     2    1    RUN pull-up, half a unit
 MFT     pfet_01v8      4     2    1    detector tail, one unit
 MFA     pfet_01v8      8     1    4    gate side, four times MFB
 MFB     pfet_01v8      2     1    1    reference side, gate at VSS
@@ -126,18 +145,18 @@ eight instances.
 Quantity                    0 mA            20 mA
 =========================== =============== ===============
 Gm (MPB)                    44.2 µS         175 µS
-R_g                         1.31 MΩ         327 kΩ
+R_g                         2.22 MΩ         593 kΩ
 gm_p                        0.42 mS         133 mS
 R_out                       13.5 kΩ         28.8 Ω
 A_p                         5.7             3.8
 C_g                         0.94 pF         1.5 pF
-DC loop gain                165 (44 dB)     110 (41 dB)
-dominant pole               2.3 kHz         12.5 kHz
+DC loop gain                280 (49 dB)     200 (46 dB)
+dominant pole               1.4 kHz         6.9 kHz
 crossover                   374 kHz         1.38 MHz
 second pole p2              592 kHz         209 MHz
 right-half-plane zero       8.4 MHz         2.6 GHz
-stage-1 pole (nb)           157 MHz         545 MHz
-mirror pole (pd)            167 MHz         above 500 MHz
+stage-1 pole (nb)           56 MHz          176 MHz
+mirror pole (pd)            96 MHz          258 MHz
 phase margin, estimate      55°             above 85°
 =========================== =============== ===============
 
@@ -145,9 +164,10 @@ At no load the second pole is the output node, where only the divider's
 30 µA sets gm_p, and it is the pole that limits the margin. The crossover was
 set by Cm for about 60° there. At 20 mA the output pole is far out and the
 crossover can rise with the load-dependent bias. The loop bench (schematic,
-`signoff sim signoff/husreg.toml loop --corner typical`) gives 57.5° to 59.2°
-at 326 kHz to 343 kHz at no load, and 85° to 88° at 0.86 MHz to 1.26 MHz at
-20 mA.
+`signoff sim signoff/husreg.toml loop --corner typical`) gives 56.0° to 57.8°
+at 332 kHz to 348 kHz at no load, and 84.5° to 86.3° at 0.86 MHz to 1.26 MHz
+at 20 mA. The larger stage-1 loads lowered the no-load margin by about 1.5°
+against the first EA.
 
 The arrangements that design review finding 1 rejected put the dominant
 capacitance inside the amplifier or fed VOUT back into stage 1, which leaves
@@ -158,34 +178,50 @@ loaded by 100 pF.
 5 Results in the regulator
 --------------------------
 
-The figures below come from the sign-off run of the regulator on the
-schematic (``signoff run signoff/husreg.toml``, five corners), read from
-build/signoff/husreg/spec/table.md.
+The figures below are the worst over the five corners of the sign-off run of
+the regulator on the schematic (``signoff run signoff/husreg.toml``), read
+from build/signoff/husreg/spec/values.csv. The steps rows use the steps
+testbench, with 1 µs edges.
 
-============================================== ========= ========= ===========================
+============================================== ========= ========= ================================
 Figure                                         Limit     Worst     Where
-============================================== ========= ========= ===========================
-main-loop phase margin, 0 and 20 mA            ≥ 45°     54.7°     slow_hot, 0 mA, 1.95 V
-all loops at the pass gate, 0 and 20 mA        ≥ 45°     59.8°     slow_hot, 0 mA, 1.95 V
-PSRR at 1 kHz, 20 mA                           ≥ 46 dB   72.9 dB   fast_hot
-peak on recovery from dropout at 1.3 V         ≤ 1470 mV 1460.3 mV slow_hot, 0 mA
-load-step undershoot (stretch)                 ≤ 80 mV   61.6 mV   fast_hot
-PSRR at 100 kHz (stretch)                      ≥ 30 dB   21.2 dB   slow_hot
-============================================== ========= ========= ===========================
+============================================== ========= ========= ================================
+main-loop phase margin, 0 and 20 mA            ≥ 45°     53.9°     slow_hot, 0 mA, 1.95 V
+all loops at the pass gate, 0 and 20 mA        ≥ 45°     59.2°     slow_hot, 0 mA, 1.95 V
+highest output after a 20 mA to 0 release      ≤ 1470 mV 1466.5 mV slow_hot, 1.6 V
+lowest output after a 20 mA to 0 release       ≥ 1385 mV 1387.9 mV fast_hot, 1.6 V
+highest output after a 1.6 V to 1.95 V step    ≤ 1470 mV 1468.7 mV slow_hot, no load
+lowest output after a 1.6 V to 1.95 V step     ≥ 1385 mV 1387.2 mV slow_hot, no load
+settling after any step                        ≤ 200 µs  3.6 µs    slow_cold, 1.95 V to 1.6 V
+output range over the last 50 µs, any step     ≤ 2 mV    0.001 mV  every corner
+lowest output after 0 to 20 mA (stretch)       ≥ 1320 mV 1063.5 mV slow_hot, 1.95 V, missed
+lowest output after 1.95 V to 1.6 V (stretch)  ≥ 1320 mV 1233.5 mV slow_hot, no load, missed
+peak on recovery from dropout at 1.3 V         ≤ 1470 mV 1461.0 mV fast_hot, no load
+============================================== ========= ========= ================================
 
-On recovery from dropout at no load, a run of the start-up bench from 1.3 V
-on a copy of the EA with the comparator disabled (typical and fast_hot,
-nominal R and C, through tools/blocksim.tcl, not kept in the project) peaked at
-1.68 V to 1.73 V. The sign-off run with the comparator
-but without the detector gave 1428 mV to 1484 mV over the corners, and with
-both the peak is 1399 mV to 1460 mV. The detector's cost is dropout voltage:
-the dropout row reads 89 mV to 130 mV (limit 200 mV), against 70 mV to 89 mV
-in the sign-off run without it, because the detector starts to pull VREFV down shortly before the
-pass device runs out of drive. It also lets the line figure at slow_cold grow
-to 0.59 mV (limit 2 mV), as the gate there sits at 0.37 V, near the detector's
-range.
+The margins on the release and the upward input step are small, and they
+depend on the instant at which the excess takes over. That instant moves with
+the mismatch of the stage-2 mirrors and the copies, whose spread in the ratio
+I_na/I_nb at balance is about 7 % (1σ; 2.2 mV to 2.6 mV in na − nb over 30
+seeds). Over the 30 seeds at every corner the release peaked at up to
+1513.3 mV (slow_cold, seed 11), dipped to 1380.4 mV (slow_hot, seed 6), and
+one seed of 300 loop runs kept only 37.3° at fast_cold, 1.95 V and no load.
+These rows are listed in signoff/pending.
 
-Neither the comparator's nor the detector's mismatch is judged by a row. The
-comparator's threshold is about 8 mV against a spread of roughly 2 mV (1σ)
-from its pair and mirror, estimated from the kit's coefficients and not
-simulated.
+At no load and 1.95 V the stage-2 mirrors put I_na/I_nb near 1.1 even without
+mismatch, because MPUP works at about 0.5 V and MNDN at about 1.45 V against
+their diodes. The dead zone of MNDZ adds about 17 % to the threshold there
+and only about 3 % at 20 mA. Operating-point runs of the regulator over 30
+seeds at 1.95 V and no load (signoff sim with a scratch probe of x, not kept
+in the project) found x above 250 mV, that is the excess on, in 1 of 30
+seeds at each of typical, slow_cold, fast_cold and fast_hot, which puts the
+margin near 2σ instead of the 6σ that parts acting at limits must have.
+Larger thresholds were tried: a 1.5 or 1.6 ratio, larger mirrors, a wide
+input pair, a 1 µA dead zone, and a separate comparator of VFB against VREF
+with a resistor offset. Each met the margin or came close, and each raised
+the release peak at nominal corners to 1475 mV to 1566 mV. The runs are
+summarised in the notes on design failures 13 to 18.
+
+On recovery from dropout the detector holds VREFV at the bottom of the window
+and the excess speeds the gate up, so the output peaks at 1461.0 mV at most.
+The dropout row reads 89 mV to 130 mV (limit 200 mV).

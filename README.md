@@ -47,23 +47,43 @@ extracted yet and no model is built.
 | Row | Limit | Worst | Where |
 |-----|-------|-------|-------|
 | Output at 1.6 V, 20 mA | 1385 to 1415 mV | 1399.4 mV | slow_cold |
-| Output, 30 mismatch seeds, slow_cold | 1380 to 1420 mV | 1393.7 to 1405.6 mV | slow_cold |
+| Output, 30 mismatch seeds, slow_cold | 1380 to 1420 mV | 1393.5 to 1405.3 mV | slow_cold |
 | Dropout at 20 mA | ≤ 200 mV | 130.0 mV | slow_cold |
 | Line regulation, 1.6 to 1.95 V | ≤ 2 mV | 0.59 mV | slow_cold |
-| PSRR at 1 kHz, 20 mA | ≥ 46 dB | 72.9 dB | fast_hot |
-| Main-loop phase margin | ≥ 45° | 54.7° | slow_hot, 0 mA, 1.95 V |
-| All loops at the pass gate | ≥ 45° | 59.8° | slow_hot, 0 mA, 1.95 V |
+| PSRR at 1 kHz, 20 mA | ≥ 46 dB | 86.2 dB | slow_hot |
+| Main-loop phase margin | ≥ 45° | 53.9° | slow_hot, 0 mA, 1.95 V |
+| All loops at the pass gate | ≥ 45° | 59.2° | slow_hot, 0 mA, 1.95 V |
 | Reference-step overshoot | ≤ 5 % | 0 % | every corner |
-| Quiescent current | ≤ 150 µA | 65.6 µA | typical |
+| Quiescent current | ≤ 150 µA | 66.0 µA | typical |
 | Output after start-up, typical | 1385 to 1415 mV | 1400.0 mV | typical |
 | Output after start-up, every corner | 1385 to 1415 mV | 1399.4 mV | slow_cold, 20 mA, 1 ms |
-| Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1410.2 mV | fast_hot, 0 mA, 1 ms |
-| Start-up settling | ≤ 200 µs | 23.4 µs | slow_cold, 20 mA, 10 µs |
+| Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1400.1 mV | fast_hot, 0 mA, 1 ms |
+| Start-up settling | ≤ 200 µs | 23.1 µs | slow_cold, 20 mA, 10 µs |
 | Model PSRR against transistors | ≤ 2 dB | not built | |
-| Recovery peak from 1.3 V (own row) | ≤ 1470 mV | 1460.3 mV | slow_hot, 0 mA |
-| Recovery settling from 1.3 V (own row) | ≤ 200 µs | 13.5 µs | slow_hot, 20 mA |
-| Load-step undershoot (own stretch row) | ≤ 80 mV | 61.6 mV | fast_hot |
+| Recovery peak from 1.3 V (own row) | ≤ 1470 mV | 1461.0 mV | fast_hot, 0 mA |
+| Recovery settling from 1.3 V (own row) | ≤ 200 µs | 14.3 µs | slow_hot, 0 mA |
+| Release 20 mA to 0, highest (own row) | ≤ 1470 mV | 1466.5 mV | slow_hot, 1.6 V |
+| Release 20 mA to 0, lowest (own row) | ≥ 1385 mV | 1387.9 mV | fast_hot, 1.6 V |
+| Input 1.6 to 1.95 V, highest (own row) | ≤ 1470 mV | 1468.7 mV | slow_hot, 0 mA |
+| Input 1.6 to 1.95 V, lowest (own row) | ≥ 1385 mV | 1387.2 mV | slow_hot, 0 mA |
+| Settling after any step (own rows) | ≤ 200 µs | 3.6 µs | slow_cold, 1.95 to 1.6 V |
+| Range over the last 50 µs, any step (own rows) | ≤ 2 mV | 0.001 mV | every corner |
+| Load step 0 to 20 mA, lowest (own stretch row) | ≥ 1320 mV | 1063.5 mV, missed | slow_hot, 1.95 V |
+| Input 1.95 to 1.6 V, lowest (own stretch row) | ≥ 1320 mV | 1233.5 mV, missed | slow_hot, 0 mA |
+| Load-step undershoot 2 to 20 mA (own stretch row) | ≤ 80 mV | 61.3 mV | fast_hot |
 | PSRR at 100 kHz (own stretch row) | ≥ 30 dB | 21.2 dB, missed | slow_hot |
+| Phase margin, 30 seeds, every corner (own row) | ≥ 45° | 37.3°, missed | fast_cold, 0 mA, 1.95 V |
+| All loops, 30 seeds, every corner (own row) | ≥ 45° | 58.1° | slow_hot, 0 mA, 1.95 V |
+| Release highest, 30 seeds, every corner (own row) | ≤ 1470 mV | 1513.3 mV, missed | slow_cold |
+| Release lowest, 30 seeds, every corner (own row) | ≥ 1385 mV | 1380.4 mV, missed | slow_hot |
+| Recovery peak, 30 seeds, every corner (own row) | ≤ 1470 mV | 1472.3 mV, missed | fast_hot |
+| VREFV − VREF, 30 seeds, every corner (own rows) | −45 to +15 mV | −16.2 to +5.7 mV | fast_hot, slow_cold |
+
+The mismatch rows of the parts that act at limits are missed in a few seeds
+of 30, because the EA's overshoot excess is off in regulation by only about
+2σ of its own mirrors' spread (the EA's design note, section 5). The runs at
+the crossings of the specification's ranges are in the design note on the
+crossings.
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints.
 
