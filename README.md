@@ -130,7 +130,7 @@ about 100 s.
 | xschem/ | leaf schematics and symbols (`symbols.tcl` writes the symbols) |
 | spice/husreg.spice | top level, hand-written, with estimated wire loads |
 | benches/ | sign-off testbenches; benches/blocks/ holds block testbenches |
-| tests/ | measurement tests of the benches (`run.tcl`) and their stand-ins |
+| tests/ | measurement tests of the benches (`run.tcl`), their stand-ins, and planted faults (`faults/`) |
 | tools/blocksim.tcl | one block bench at one corner in plain ngspice |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design notes, the design review table and notes on design failures |
