@@ -166,7 +166,8 @@ unless the row says otherwise.
      - blocking
      - The comparator is gone. Its successor is off in regulation by a ratio
        of the EA's own currents, but that ratio's spread (about 7 %, 1σ)
-       leaves only about 2σ, not 6σ, at 1.95 V and no load.
+       leaves only 2.8σ to 3.3σ, not 6σ, at 1.95 V and no load (measured
+       by a test current into the excess node over 30 seeds).
      - Own row phase_margin_mismatch, 30 seeds at every corner, run: 37.3°
        in 1 of 300 runs, the rest at least 45°. Listed with the 6σ rule in
        signoff/pending; the attempts are in the notes on design failures.

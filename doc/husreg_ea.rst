@@ -211,16 +211,23 @@ These rows are listed in signoff/pending.
 At no load and 1.95 V the stage-2 mirrors put I_na/I_nb near 1.1 even without
 mismatch, because MPUP works at about 0.5 V and MNDN at about 1.45 V against
 their diodes. The dead zone of MNDZ adds about 17 % to the threshold there
-and only about 3 % at 20 mA. Operating-point runs of the regulator over 30
-seeds at 1.95 V and no load (signoff sim with a scratch probe of x, not kept
-in the project) found x above 250 mV, that is the excess on, in 1 of 30
-seeds at each of typical, slow_cold, fast_cold and fast_hot, which puts the
-margin near 2σ instead of the 6σ that parts acting at limits must have.
-Larger thresholds were tried: a 1.5 or 1.6 ratio, larger mirrors, a wide
-input pair, a 1 µA dead zone, and a separate comparator of VFB against VREF
-with a resistor offset. Each met the margin or came close, and each raised
-the release peak at nominal corners to 1475 mV to 1566 mV. The runs are
-summarised in the notes on design failures 13 to 18.
+and only about 3 % at 20 mA. The margin was measured by a DC sweep of a test
+current pushed into x in regulation, until x reached 0.45 V, over 30 seeds
+(signoff sim with a scratch copy of the netlist and a probe deck, not kept in
+the project). At 1.95 V and no load it is 0.875 µA on average with a spread
+of 0.317 µA (1σ) at typical, 2.8σ, and 3.2σ to 3.3σ at slow_hot and
+fast_hot. In one seed of 30 at slow_cold and at fast_cold the excess is
+already on. The parts that act at limits must have 6σ.
+
+Larger margins were tried, each on a scratch copy of the netlist. Stage-2
+mirrors and copies four times larger (16/4 µm nfets, 16/2 µm pfets) gave
+6.6σ at typical, but the extra capacitance on na, nb and pd slowed the
+excess, and the release peaked at 1491 mV to 1504 mV. A 1.5 or 1.6 ratio, a
+1 µA dead zone, a wide input pair and a separate comparator of VFB against
+VREF with a resistor offset each raised the release or input-step peak at
+nominal corners to between 1475 mV and 1566 mV, and a feed-forward capacitor
+from VIN to the gate made the load step worse. The runs are summarised in the
+notes on design failures 13 to 18.
 
 On recovery from dropout the detector holds VREFV at the bottom of the window
 and the excess speeds the gate up, so the output peaks at 1461.0 mV at most.

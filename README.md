@@ -81,7 +81,7 @@ extracted yet and no model is built.
 
 The mismatch rows of the parts that act at limits are missed in a few seeds
 of 30, because the EA's overshoot excess is off in regulation by only about
-2σ of its own mirrors' spread (the EA's design note, section 5). The runs at
+3σ of its own mirrors' spread (the EA's design note, section 5). The runs at
 the crossings of the specification's ranges are in the design note on the
 crossings.
 
