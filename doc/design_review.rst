@@ -165,7 +165,7 @@ unless the row says otherwise.
        pm_deg 14.2° at fast_cold over 30 seeds at no load.
      - blocking
      - The comparator is gone. Its successor is off in regulation by a ratio
-       of the EA's own currents, but that ratio's spread (about 7 %, 1σ)
+       of the EA's own currents, but that ratio's spread (about 10 %, 1σ)
        leaves only 2.8σ to 3.3σ, not 6σ, at 1.95 V and no load (measured
        by a test current into the excess node over 30 seeds).
      - Own row phase_margin_mismatch, 30 seeds at every corner, run: 37.3°
