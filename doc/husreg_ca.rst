@@ -168,6 +168,8 @@ supply_ua           ≈ 8     6.79      7.12      6.58      7.11      6.57
 
 The supply current splits into about 2.5 µA for the core and 4 µA for the
 clamp.
+After MPFZ was added, the testbench (RUN tied to the amplifier's supply) was
+run again at typical, slow_cold and fast_hot and gave the same figures.
 
 A DC sweep of the input from 1.95 V down to 1.1 V with INN forced to 0 V,
 0.5 V, 0.65 V and 1.4 V (``tclsh tools/blocksim.tcl
