@@ -110,10 +110,10 @@ is `signoff/husreg.toml`, which includes the locked limits
 
 CI (`.ci/run`) builds the netlists, runs `make test`, runs `signoff run` on
 every configuration in `signoff/`, prints `signoff/pending` and fails on
-`SIGNOFF FAIL` or `SIGNOFF ERROR`. One whole run of `.ci/run` on a fresh
-clone with an empty HOME took 192 s on 8 cores, of which the sign-off run,
-with 30 mismatch seeds at every corner for the rows of the parts that act at
-limits and the planted fault, is about 188 s.
+`SIGNOFF FAIL` or `SIGNOFF ERROR`. Two whole runs of `.ci/run` on a fresh
+clone with an empty HOME took 192 s and 236 s on 8 cores. Nearly all of it is
+the sign-off run, with 30 mismatch seeds at every corner for the rows of the
+parts that act at limits, and the planted fault.
 
 ## 5 Tools
 
