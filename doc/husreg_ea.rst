@@ -202,11 +202,12 @@ peak on recovery from dropout at 1.3 V         ≤ 1470 mV 1461.0 mV fast_hot, n
 The margins on the release and the upward input step are small, and they
 depend on the instant at which the excess takes over. That instant moves with
 the mismatch of the stage-2 mirrors and the copies, whose spread in the ratio
-I_na/I_nb at balance is about 7 % from stage 1 and 2 alone (1σ; 2.2 mV to
-2.6 mV in na − nb over 30 seeds) and about 10 % with the copies. Over the 30 seeds at every corner the release peaked at up to
-1513.3 mV (slow_cold, seed 11), dipped to 1380.4 mV (slow_hot, seed 6), and
-one seed of 300 loop runs kept only 37.3° at fast_cold, 1.95 V and no load.
-These rows are listed in signoff/pending.
+I_na/I_nb at balance is about 7 % from stage 1 and 2 alone (1σ; 2.2 mV to 2.6
+mV in na − nb over 30 seeds) and about 10 % with the copies. Over the 30 seeds
+at every corner the release peaked at up to 1513.3 mV (slow_cold, seed 11),
+dipped to 1380.4 mV (slow_hot, seed 6), and one seed of 300 loop runs kept
+only 37.3° at fast_cold, 1.95 V and no load. These rows are listed in
+signoff/pending.
 
 At no load and 1.95 V the stage-2 mirrors put I_na/I_nb near 1.1 even without
 mismatch, because MPUP works at about 0.5 V and MNDN at about 1.45 V against
