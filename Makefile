@@ -6,19 +6,41 @@ CELLS    := husreg_bias husreg_ea husreg_ca husreg_pass husreg_div
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
+DRAWN    := husreg_div husreg_ca husreg_bias
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+PICTURES := $(DRAWN:%=doc/img/%.png)
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 SIGNOFF  := signoff
 CONFIG   := signoff/husreg.toml
 
-.PHONY: all sim test signoff symbols clean
+.PHONY: all layout pictures sim test signoff symbols clean
 .DELETE_ON_ERROR:
 
-all: $(NETLISTS)
+all: $(NETLISTS) $(LAYOUTS)
+
+layout: $(LAYOUTS)
 
 # netlists
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# layouts, drawn by Magic in batch inside build/layout
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS for $*"; tail -n 30 build/layout/$*.log; exit 1; }
+
+# pictures of the layouts for the documents; committed, so not part of all
+pictures: $(PICTURES)
+
+doc/img/%.png: build/layout/%.gds tools/layout_png.py
+	@mkdir -p doc/img
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@ \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # start-up bench at typical, output voltage
 # Rows are judged by signoff run; here a run that printed no figure fails.

@@ -11,7 +11,8 @@ husreg design review
 The plan was reviewed before design by reviewers who worked concrete cases
 through it by hand. A second review of the plan added cases 11 and 12, and a
 review of the parts added while building added cases 13 to 19, whose failing
-cases were run on the netlists of that time. The
+cases were run on the netlists of that time. Drawing the layouts added cases
+20 to 22. The
 table keeps each finding with the case that fails, its severity, the fix in
 the design, and the test or run that covers it. Figures come from the
 schematic sign-off run ``signoff run signoff/husreg.toml`` at five corners
@@ -158,8 +159,9 @@ unless the row says otherwise.
      - Own steps rows at every corner, run: release 1446.5 mV to 1466.5 mV
        high and 1387.9 mV lowest, upward input step 1468.7 mV high and
        1387.2 mV lowest, settling within 3.6 µs, late range 0.001 mV at
-       most. Over 30 seeds the release reaches 1513.3 mV and 1380.4 mV
-       (listed in signoff/pending).
+       most. Over 30 seeds the release reaches 1513.3 mV and 1380.4 mV on
+       the schematic, 1496.2 mV and 1381.0 mV with the bias, CA and divider
+       extracted (listed in signoff/pending).
    * - 14
      - Under mismatch the comparator's linear region joined the main loop:
        pm_deg 14.2° at fast_cold over 30 seeds at no load.
@@ -169,8 +171,10 @@ unless the row says otherwise.
        leaves only 2.8σ to 3.3σ, not 6σ, at 1.95 V and no load (measured
        by a test current into the excess node over 30 seeds).
      - Own row phase_margin_mismatch, 30 seeds at every corner, run: 37.3°
-       in 1 of 300 runs, the rest at least 45°. Listed with the 6σ rule in
-       signoff/pending; the attempts are in the notes on design failures.
+       in 1 of 300 runs on the schematic, at least 52.7° in all 300 with
+       the bias, CA and divider extracted (other draws). The 6σ rule stays
+       listed in signoff/pending; the attempts are in the notes on design
+       failures.
    * - 15
      - A mismatch row that is an operating point cannot show a limit cycle.
      - serious
@@ -208,6 +212,30 @@ unless the row says otherwise.
      - wrong
      - None.
      - None.
+   * - 20
+     - The block testbenches of the drawn divider and CA instantiated the
+       undrawn bias block and amplifiers, so their rows could not be judged
+       on extracted netlists.
+     - minor
+     - husreg_bias drawn as well. The inputs a block drives are kit devices
+       of the same type and size at their regulation bias.
+     - Rows div_ratio_error, ca_offset and bias_pbias_unit, each in its
+       block's own configuration, at every corner.
+   * - 21
+     - The CA's input offset under mismatch, with the drawn bias block, was
+       expected within the 1.15 mV (1σ) of the error budget; run, it is
+       1.60 mV at slow_cold.
+     - minor
+     - None yet. The regulator's 30-seed output row keeps its margin.
+     - Row ca_offset, 30 seeds at every corner, limit ±5 mV. Rows
+       vout_mismatch and vrefv_window_high and _low of the regulator.
+   * - 22
+     - Magic extracts 79 fF on each MIM unit's edges in addition to the
+       device, 1.27 pF on OUT, 4.7 % of the CA's 29.2 pF.
+     - minor
+     - None. The crossover falls by about 1 kHz (estimate) and stays inside
+       15 kHz to 30 kHz.
+     - Every regulator row runs on the extracted CA.
 
 2 Sound parts
 -------------

@@ -20,6 +20,20 @@ unit's VGS. PCAS is the gate of a pfet diode with a sixteenth of the unit's
 W/L, about one saturation voltage below VIN less a unit's VSG. The block has no self-biased loop and needs no
 start-up circuit.
 
+The layout (layout/husreg_bias.tcl, 781.6 µm²) draws the nfet mirror as 2/2 µm
+units in one row, D A B A C A A B A D, where A is the IBIAS diode (five
+units), B the PBIAS branch (two) and C the PCAS branch (one), with B centred
+and A a tenth of a pitch from the centre. The pfet mirror is 4/2 µm units,
+D A B A D, in one n-well on VIN. The two long cascode diodes stand at the ends
+of their rows. ``signoff run signoff/husreg_bias.toml`` passes DRC and LVS
+(7 devices, 6 ports) and extracts 71.6 fF of wiring. Its row holds the unit
+pfet source on PBIAS within 0.9 µA to 1.1 µA, with the amplifiers' bias
+devices as kit devices for the load, and reads 0.970 µA (slow_cold) to
+1.056 µA (fast_hot) on the extracted layout.
+
+.. image:: img/husreg_bias.png
+   :width: 400
+
 The table gives the bias lines at typical and at the two extreme corners, from
 the cell's block testbench on the schematic with nominal R and C
 (``tclsh tools/blocksim.tcl benches/blocks/husreg_bias_tb.spice -corner
@@ -68,3 +82,20 @@ dummy at each end. Each half is 23 kΩ and 2,360 µm², which puts its
 contribution to the output error at about 0.5 mV (1σ) with the kit's
 2.06 %·µm. The 30 µA that it draws at 1.4 V is also the regulator's minimum
 load, which keeps the no-load output pole near 50 kHz.
+
+The layout (layout/husreg_div.tcl, 8,871 µm²) places the ten units in one row,
+D A B B A A B B A D, with A the upper half and B the lower half, so both
+halves have their centroid at the middle of the row and every active unit has
+a neighbour on each side. Each resistor head carries the same metal1 stub, no
+metal crosses a resistor body, and the series joins run on metal2 in the
+channels above and below the row inside a substrate ring on VSS. ``signoff run
+signoff/husreg_div.toml`` passes DRC and LVS (10 devices, 3 ports) and
+extracts 49.4 fF of wiring. Its row holds the ratio error within ±0.15 % over
+30 seeds at every corner, with VFB loading kit devices equal to the two
+amplifier inputs that it drives, and reads −0.086 % to +0.040 % (1σ 0.033 %)
+on the extracted layout. The layout fault tests/faults/div_unit_swapped.patch
+labels VFB on the wrong join, which puts three units above VFB and five below,
+and LVS reports it.
+
+.. image:: img/husreg_div.png
+   :width: 300

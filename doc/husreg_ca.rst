@@ -195,7 +195,52 @@ VREF − 50 mV. VOUT then peaks at 1460.3 mV at most (slow_hot, no load) and
 settles within 13.5 µs of the end of the ramp. With only the clamp, OUT sat at
 the top of the window in dropout and the peak reached 1484.0 mV.
 
-8 Not covered
+8 Layout
+--------
+
+The layout is drawn by layout/husreg_ca.tcl in Magic from the kit's device
+generators and is 129.9 µm by 248.5 µm (32,275 µm²). The 4 × 4 MIM array lies
+above the transistors, with every bottom plate on one metal3 sheet tied to VSS
+and the top plates joined on metal4 to OUT. The transistors stand in rows with
+a wiring channel under each, and the matched groups are drawn as follows.
+
+* The input pair is four 12.5/4 µm units per side in two rows, ABBA over BAAB,
+  with full-size dummies at both ends of each row and a row of small dummies
+  above and below, in one n-well on the tail node.
+* The folding sinks MN1 and MN2 are interdigitated ABBA, and the clamp pair
+  MN10 and MN11 is ABBABAAB.
+* The divider mirrors MP4 and MP8 with their outputs MP6 and MP10, and the
+  cascodes MP5 and MP9 with MP7 and MP11, share the pattern ABAB ab BABA, so
+  both inputs have one centroid and both outputs sit side by side at it.
+* The clamp mirrors MP12/MP13 and MP15/MP16 are ABBA, the ×4 copies MN14 and
+  MP19 have their diode in the middle, and MN6/MN8 and MN16/MN17 stand side
+  by side. Every group has dummies at its ends.
+
+The table gives the block's sign-off figures from ``signoff run
+signoff/husreg_ca.toml`` on the extracted layout (capacitance only).
+
+=========================== ============================================
+Check                       Result
+=========================== ============================================
+DRC, KLayout deck and Magic no violation
+LVS                         53 devices and 10 ports match
+wiring capacitance          2,749 fF, of which 1.37 pF is OUT to VSS
+ca_offset, 30 seeds         −4.09 mV to +3.42 mV (slow_cold), limit ±5 mV
+=========================== ============================================
+
+About 1.27 pF of the OUT capacitance is Magic's extraction of the MIM units'
+own edges (79 fF per unit, seen on one unit alone), which adds 4.7 % to the
+29.2 pF and lowers the correction loop's crossover by about 1 kHz (estimate).
+The offset row runs the block in its loop with the drawn husreg_bias, and the
+EA's INN device as a kit device for the load. Its spread over the 30 seeds is
+1.22 mV (1σ) at typical and 1.60 mV at slow_cold, above the 1.15 mV at the
+input that the error budget allows, so the ±5 mV limit lies only about 3σ
+out at slow_cold.
+
+.. image:: img/husreg_ca.png
+   :width: 300
+
+9 Not covered
 -------------
 
 The following were not run: mismatch of the clamp (an estimate puts about

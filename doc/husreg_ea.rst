@@ -204,9 +204,14 @@ depend on the instant at which the excess takes over. That instant moves with
 the mismatch of the stage-2 mirrors and the copies, whose spread in the ratio
 I_na/I_nb at balance is about 7 % from stage 1 and 2 alone (1σ; 2.2 mV to 2.6
 mV in na − nb over 30 seeds) and about 10 % with the copies. Over the 30 seeds
-at every corner the release peaked at up to 1513.3 mV (slow_cold, seed 11),
-dipped to 1380.4 mV (slow_hot, seed 6), and one seed of 300 loop runs kept
-only 37.3° at fast_cold, 1.95 V and no load. These rows are listed in
+at every corner, with every block as a schematic, the release peaked at up to
+1513.3 mV (slow_cold, seed 11), dipped to 1380.4 mV (slow_hot, seed 6), and
+one seed of 300 loop runs kept only 37.3° at fast_cold, 1.95 V and no load.
+With husreg_bias, husreg_ca and husreg_div extracted the seeds draw
+differently. The release then peaks at up to 1496.2 mV (slow_cold, seed 7)
+and dips to 1381.0 mV (slow_hot, seed 7), the recovery from dropout peaks at
+1481.8 mV (fast_hot, seed 11), and all 300 loop runs keep at least 52.7°. The
+cause is the same, so the release and recovery rows stay listed in
 signoff/pending.
 
 At no load and 1.95 V the stage-2 mirrors put I_na/I_nb near 1.1 even without

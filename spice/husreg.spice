@@ -12,7 +12,7 @@ xea    VIN VSS VFBEA vrefv GATEEA VOUT pbias run IBIAS  husreg_ea
 xpass  VIN GATE VOUT                                     husreg_pass
 xdiv   VOUT VFB VSS                                      husreg_div
 
-* wire loads, estimates until layout
+* wire loads between blocks, estimates until the top level is drawn
 cwgate   GATE   VSS  150f
 cwgatea  GATEEA VSS  50f
 cwvout   VOUT   VSS  400f

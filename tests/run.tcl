@@ -78,7 +78,12 @@ proc simulate {name deck stand_in params args} {
     set handle [open [file join $benches $deck]]
     set lines [lrange [split [read $handle] \n] 1 end]
     close $handle
+    # A block deck names its cells and gets them from signoff, so here the
+    # stand-in is included in their place.
     set body {}
+    if {![regexp -line {^\.include\s+spice/husreg\.spice} [join $lines \n]]} {
+        lappend body ".include spice/husreg.spice"
+    }
     foreach line $lines {
         if {$deck_optran eq "drop" && [regexp {^\s*optran\s} $line]} { continue }
         if {[regexp {^\.end\s*$} $line]} { continue }
@@ -578,6 +583,48 @@ case regulation_no_solution regulation.spice regulation_no_solution.spice {vdd 1
     set other [simulate ${name}_without regulation.spice $file_name $params -init "" -optran drop]
     set value [figure $other vout_mv]
     lappend notes "without optran [expr {$value eq "" ? "no vout_mv" : "vout_mv $value"}]"
+}
+
+# ---------------------------------------------------------------- divider
+# Both amplifier inputs on VFB load the lower resistor with their own one.
+case div_known div_ratio.spice div_known.spice {vdd 1.8} {
+    expect_clean $result
+    set load  [expr {[dict get $p div_rgate] / 2.0}]
+    set lower [expr {[dict get $p div_rbot] * $load / ([dict get $p div_rbot] + $load)}]
+    set ratio [expr {$lower / ([dict get $p div_rtop] + $lower)}]
+    expect_near $result ratio_error_pct [expr {100 * ($ratio - 0.5) / 0.5}] 1e-4
+}
+
+case div_no_vfb div_ratio.spice div_no_vfb.spice {vdd 1.8} {
+    expect_absent $result ratio_error_pct
+    expect_message $result "Too many parameters for subcircuit"
+}
+
+# ---------------------------------------------------------------- correction amplifier
+# The follower copies VREFV to INN, so the loop settles at A/(1+A) of the
+# shifted reference.
+case ca_known ca_offset.spice ca_known.spice {vdd 1.8} {
+    expect_clean $result
+    set gain  [dict get $p ca_gain]
+    set vrefv [expr {(0.7 + [dict get $p ca_vos]) * $gain / (1 + $gain)}]
+    expect_near $result offset_mv [expr {1000 * ($vrefv - 0.7)}] 1e-3
+}
+
+case ca_no_out ca_offset.spice ca_no_out.spice {vdd 1.8} {
+    expect_absent $result offset_mv
+    expect_message $result "check node vrefv"
+}
+
+# ---------------------------------------------------------------- bias
+case bias_known bias_lines.spice bias_known.spice {vdd 1.8} {
+    expect_clean $result
+    set expected [expr {1e6 * [dict get $p bias_gm] * [dict get $p bias_vsg]}]
+    expect_near $result pbias_unit_ua $expected 1e-4
+}
+
+case bias_no_pbias bias_lines.spice bias_no_pbias.spice {vdd 1.8} {
+    expect_absent $result pbias_unit_ua
+    expect_message $result "Too many parameters for subcircuit"
 }
 
 # ---------------------------------------------------------------- runner

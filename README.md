@@ -39,51 +39,74 @@ The regulator has no logic.
 
 ## 2 Results
 
-The table gives the worst figure over the five corners (typical, slow_cold,
-slow_hot, fast_cold, fast_hot) of the sign-off run `signoff run
-signoff/husreg.toml`, on the schematic with estimated wire loads. No layout is
-extracted yet and no model is built.
+husreg_bias, husreg_ca and husreg_div are drawn in Magic and simulated as
+extracted layouts (capacitance only). husreg_ea and husreg_pass are still
+schematics, and the wire loads between blocks in `spice/husreg.spice` are
+estimates, so the sign-off reports every regulator row as met or missed "on
+the schematic". The table gives the worst figure over the five corners
+(typical, slow_cold, slow_hot, fast_cold, fast_hot) of `signoff run
+signoff/husreg.toml`. The column "extracted" is that run with the three drawn
+blocks extracted. The column "schematic" is the same configuration before any
+layout existed, with every block a schematic. Mismatch rows draw other seeds
+in the two runs, because the drawn blocks have other devices. No model is
+built yet.
 
-| Row | Limit | Worst | Where |
-|-----|-------|-------|-------|
-| Output at 1.6 V, 20 mA | 1385 to 1415 mV | 1399.4 mV | slow_cold |
-| Output, 30 mismatch seeds, slow_cold | 1380 to 1420 mV | 1393.5 to 1405.3 mV | slow_cold |
-| Dropout at 20 mA | ≤ 200 mV | 130.0 mV | slow_cold |
-| Line regulation, 1.6 to 1.95 V | ≤ 2 mV | 0.59 mV | slow_cold |
-| PSRR at 1 kHz, 20 mA | ≥ 46 dB | 86.2 dB | slow_hot |
-| Main-loop phase margin | ≥ 45° | 53.9° | slow_hot, 0 mA, 1.95 V |
-| All loops at the pass gate | ≥ 45° | 59.2° | slow_hot, 0 mA, 1.95 V |
-| Reference-step overshoot | ≤ 5 % | 0 % | every corner |
-| Quiescent current | ≤ 150 µA | 66.0 µA | typical |
-| Output after start-up, typical | 1385 to 1415 mV | 1400.0 mV | typical |
-| Output after start-up, every corner | 1385 to 1415 mV | 1399.4 mV | slow_cold, 20 mA, 1 ms |
-| Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1400.1 mV | fast_hot, 0 mA, 1 ms |
-| Start-up settling | ≤ 200 µs | 23.1 µs | slow_cold, 20 mA, 10 µs |
-| Model PSRR against transistors | ≤ 2 dB | not built | |
-| Recovery peak from 1.3 V (own row) | ≤ 1470 mV | 1461.0 mV | fast_hot, 0 mA |
-| Recovery settling from 1.3 V (own row) | ≤ 200 µs | 14.3 µs | slow_hot, 0 mA |
-| Release 20 mA to 0, highest (own row) | ≤ 1470 mV | 1466.5 mV | slow_hot, 1.6 V |
-| Release 20 mA to 0, lowest (own row) | ≥ 1385 mV | 1387.9 mV | fast_hot, 1.6 V |
-| Input 1.6 to 1.95 V, highest (own row) | ≤ 1470 mV | 1468.7 mV | slow_hot, 0 mA |
-| Input 1.6 to 1.95 V, lowest (own row) | ≥ 1385 mV | 1387.2 mV | slow_hot, 0 mA |
-| Settling after any step (own rows) | ≤ 200 µs | 3.6 µs | slow_cold, 1.95 to 1.6 V |
-| Range over the last 50 µs, any step (own rows) | ≤ 2 mV | 0.001 mV | every corner |
-| Load step 0 to 20 mA, lowest (own stretch row) | ≥ 1320 mV | 1063.5 mV, missed | slow_hot, 1.95 V |
-| Input 1.95 to 1.6 V, lowest (own stretch row) | ≥ 1320 mV | 1233.5 mV, missed | slow_hot, 0 mA |
-| Load-step undershoot 2 to 20 mA (own stretch row) | ≤ 80 mV | 61.3 mV | fast_hot |
-| PSRR at 100 kHz (own stretch row) | ≥ 30 dB | 21.2 dB, missed | slow_hot |
-| Phase margin, 30 seeds, every corner (own row) | ≥ 45° | 37.3°, missed | fast_cold, 0 mA, 1.95 V |
-| All loops, 30 seeds, every corner (own row) | ≥ 45° | 58.1° | slow_hot, 0 mA, 1.95 V |
-| Release highest, 30 seeds, every corner (own row) | ≤ 1470 mV | 1513.3 mV, missed | slow_cold |
-| Release lowest, 30 seeds, every corner (own row) | ≥ 1385 mV | 1380.4 mV, missed | slow_hot |
-| Recovery peak, 30 seeds, every corner (own row) | ≤ 1470 mV | 1472.3 mV, missed | fast_hot |
-| VREFV − VREF, 30 seeds, every corner (own rows) | −45 to +15 mV | −16.2 to +5.7 mV | fast_hot, slow_cold |
+| Row | Limit | Schematic | Extracted | Where (extracted) |
+|-----|-------|-----------|-----------|-------------------|
+| Output at 1.6 V, 20 mA | 1385 to 1415 mV | 1399.4 mV | 1399.4 mV | slow_cold |
+| Output, 30 mismatch seeds, slow_cold | 1380 to 1420 mV | 1393.5 to 1405.3 mV | 1391.5 to 1406.1 mV | slow_cold |
+| Dropout at 20 mA | ≤ 200 mV | 130.0 mV | 130.0 mV | slow_cold |
+| Line regulation, 1.6 to 1.95 V | ≤ 2 mV | 0.59 mV | 0.60 mV | slow_cold |
+| PSRR at 1 kHz, 20 mA | ≥ 46 dB | 86.2 dB | 80.7 dB | fast_hot |
+| Main-loop phase margin | ≥ 45° | 53.9° | 53.7° | slow_hot, 0 mA, 1.95 V |
+| All loops at the pass gate | ≥ 45° | 59.2° | 59.3° | slow_hot, 0 mA, 1.95 V |
+| Reference-step overshoot | ≤ 5 % | 0 % | 0 % | every corner |
+| Quiescent current | ≤ 150 µA | 66.0 µA | 65.9 µA | typical |
+| Output after start-up, typical | 1385 to 1415 mV | 1400.0 mV | 1400.0 mV | typical |
+| Output after start-up, every corner | 1385 to 1415 mV | 1399.4 mV | 1399.4 mV | slow_cold, 20 mA, 1 ms |
+| Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1400.1 mV | 1401.8 mV | slow_cold, 0 mA, 1 ms |
+| Start-up settling | ≤ 200 µs | 23.1 µs | 24.6 µs | slow_cold, 20 mA, 10 µs |
+| Model PSRR against transistors | ≤ 2 dB | not built | not built | |
+| Recovery peak from 1.3 V (own row) | ≤ 1470 mV | 1461.0 mV | 1462.6 mV | fast_hot, 0 mA |
+| Recovery settling from 1.3 V (own row) | ≤ 200 µs | 14.3 µs | 12.5 µs | slow_cold, 20 mA |
+| Release 20 mA to 0, highest (own row) | ≤ 1470 mV | 1466.5 mV | 1467.7 mV | slow_hot, 1.6 V |
+| Release 20 mA to 0, lowest (own row) | ≥ 1385 mV | 1387.9 mV | 1388.6 mV | slow_hot, 1.6 V |
+| Input 1.6 to 1.95 V, highest (own row) | ≤ 1470 mV | 1468.7 mV | 1469.2 mV | slow_hot, 0 mA |
+| Input 1.6 to 1.95 V, lowest (own row) | ≥ 1385 mV | 1387.2 mV | 1387.7 mV | slow_hot, 0 mA |
+| Settling after any step (own rows) | ≤ 200 µs | 3.6 µs | 3.5 µs | slow_hot, 1.95 to 1.6 V |
+| Range over the last 50 µs, any step (own rows) | ≤ 2 mV | 0.001 mV | 0.007 mV | fast_hot, 1.6 to 1.95 V |
+| Load step 0 to 20 mA, lowest (own stretch row) | ≥ 1320 mV | 1063.5 mV, missed | 1063.4 mV, missed | slow_hot, 1.95 V |
+| Input 1.95 to 1.6 V, lowest (own stretch row) | ≥ 1320 mV | 1233.5 mV, missed | 1233.5 mV, missed | slow_hot, 0 mA |
+| Load-step undershoot 2 to 20 mA (own stretch row) | ≤ 80 mV | 61.3 mV | 61.6 mV | fast_hot |
+| PSRR at 100 kHz (own stretch row) | ≥ 30 dB | 21.2 dB, missed | 21.1 dB, missed | slow_hot |
+| Phase margin, 30 seeds, every corner (own row) | ≥ 45° | 37.3°, missed | 52.7° | slow_hot, 0 mA, 1.95 V |
+| All loops, 30 seeds, every corner (own row) | ≥ 45° | 58.1° | 58.3° | slow_hot, 0 mA, 1.95 V |
+| Release highest, 30 seeds, every corner (own row) | ≤ 1470 mV | 1513.3 mV, missed | 1496.2 mV, missed | slow_cold |
+| Release lowest, 30 seeds, every corner (own row) | ≥ 1385 mV | 1380.4 mV, missed | 1381.0 mV, missed | slow_hot |
+| Recovery peak, 30 seeds, every corner (own row) | ≤ 1470 mV | 1472.3 mV, missed | 1481.8 mV, missed | fast_hot |
+| VREFV − VREF, 30 seeds, every corner (own rows) | −45 to +15 mV | −16.2 to +5.7 mV | −12.6 to +5.8 mV | fast_hot, slow_cold |
 
 The mismatch rows of the parts that act at limits are missed in a few seeds
 of 30, because the EA's overshoot excess is off in regulation by only about
-3σ of its own mirrors' spread (the EA's design note, section 5). The runs at
-the crossings of the specification's ranges are in the design note on the
+3σ of its own mirrors' spread (the EA's design note, section 5). The phase
+margin row is met with the extracted blocks only because those runs draw
+other seeds; its cause is the same. The runs at the crossings of the
+specification's ranges, on the schematic, are in the design note on the
 crossings.
+
+Each drawn block has its own configuration with one row on the block alone,
+judged on its extracted layout with 30 mismatch seeds or at the five corners.
+The figures come from `signoff run signoff/BLOCK.toml`.
+
+| Block | Row | Limit | Extracted | Area |
+|-------|-----|-------|-----------|------|
+| husreg_ca | input offset in its loop, 30 seeds | ±5 mV | −4.09 to +3.42 mV | 32,275 µm² |
+| husreg_div | ratio error, 30 seeds | ±0.15 % | −0.086 to +0.040 % | 8,871 µm² |
+| husreg_bias | unit pfet source on PBIAS | 0.9 to 1.1 µA | 0.970 to 1.056 µA | 782 µm² |
+
+The layouts are shown in [the CA's design note](doc/husreg_ca.rst) and
+[the note on the other blocks](doc/husreg_blocks.rst): ![husreg_ca](doc/img/husreg_ca.png)
+![husreg_div](doc/img/husreg_div.png) ![husreg_bias](doc/img/husreg_bias.png)
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints.
 
@@ -97,8 +120,9 @@ make sim      # netlists the cells, runs the start-up bench at typical, prints V
 make test     # runs the measurement tests of the benches
 ```
 
-`make` alone builds the netlists into build/, and `make signoff` runs the
-whole sign-off.
+`make` alone builds the netlists and the layouts into build/, `make signoff`
+runs the sign-off of the regulator, and `make pictures` redraws the layout
+pictures in doc/img from the built layouts.
 
 ## 4 Sign-off
 
@@ -122,6 +146,8 @@ parts that act at limits, and the planted fault.
 | signoff | sign-off runs and single benches (`signoff sim signoff/husreg.toml BENCH --corner typical`) |
 | ngspice 45 | every simulation |
 | xschem | netlists of the leaf schematics |
+| Magic 8.3 | layouts, drawn from the kit's device generators by one Tcl script per block |
+| KLayout, Netgen | DRC and LVS inside `signoff run`; KLayout also draws the layout pictures |
 | Tcl 8.6, GNU make | scripts, tests and build |
 
 ## 6 Files
@@ -133,5 +159,8 @@ parts that act at limits, and the planted fault.
 | benches/ | sign-off testbenches; benches/blocks/ holds block testbenches |
 | tests/ | measurement tests of the benches (`run.tcl`), their stand-ins, and planted faults (`faults/`) |
 | tools/blocksim.tcl | one block bench at one corner in plain ngspice |
+| layout/ | Magic scripts of the drawn blocks (husreg_bias, husreg_ca, husreg_div) |
+| tools/layout_png.py | layout pictures through KLayout (`make pictures`) |
+| doc/img/ | layout pictures, made by tools/layout_png.py |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design notes, the design review table and notes on design failures |
