@@ -129,15 +129,21 @@ pictures in doc/img from the built layouts.
 The project's sign-off is the `signoff` command installed on this machine
 (`signoff help`). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means that every failing item is on the pending list. The configuration
-is `signoff/husreg.toml`, which includes the locked limits
-`signoff/husreg.limits.toml` unchanged and adds the project's own rows.
+of the regulator is `signoff/husreg.toml`, which includes the locked limits
+`signoff/husreg.limits.toml` unchanged and adds the project's own rows. Each
+drawn block has its own configuration of kind analog
+(`signoff/husreg_bias.toml`, `signoff/husreg_ca.toml`,
+`signoff/husreg_div.toml`), which checks DRC in KLayout's deck and Magic's
+full rules, LVS and the capacitance extraction, and holds one row on the block
+alone. The divider's configuration carries the planted layout fault, a unit
+wired into the wrong half, which LVS must report.
 
-CI (`.ci/run`) builds the netlists, runs `make test`, runs `signoff run` on
-every configuration in `signoff/`, prints `signoff/pending` and fails on
-`SIGNOFF FAIL` or `SIGNOFF ERROR`. Two whole runs of `.ci/run` on a fresh
-clone with an empty HOME took 192 s and 236 s on 8 cores. Nearly all of it is
-the sign-off run, with 30 mismatch seeds at every corner for the rows of the
-parts that act at limits, and the planted fault.
+CI (`.ci/run`) builds the netlists and layouts, runs `make test`, runs
+`signoff run` on every configuration in `signoff/`, prints `signoff/pending`
+and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. A whole run of `.ci/run` on a
+fresh clone with an empty HOME took 644 s on 8 cores. Nearly all of it is the
+sign-off of the regulator, with 30 mismatch seeds at every corner for the rows
+of the parts that act at limits, and the planted faults.
 
 ## 5 Tools
 
