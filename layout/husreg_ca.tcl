@@ -173,6 +173,18 @@ proc track {net y xs} {
     set trunk_high($net) [expr {max($trunk_high($net), $y)}]
 }
 
+# gate stubs of one net up to its track
+proc join_gates {net gates y_track} {
+    set xs {}
+    foreach pin $gates {
+        lassign $pin pin_net x y_pad
+        if {$pin_net ne $net} { continue }
+        stub $x [expr {$y_pad - 0.23}] [expr {$y_track + 0.16}]
+        lappend xs $x
+    }
+    track $net $y_track $xs
+}
+
 # ---------------------------------------------------------------- floorplan
 # Each row: name, kind, tap net, gate tracks above, diffusion tracks below,
 # units. Track order is bottom to top.
@@ -273,15 +285,7 @@ foreach entry $rows {
     # gate stubs of the row below
     set index 0
     foreach net $below_tracks {
-        set yt [lindex $track_y $index]
-        set xs {}
-        foreach pin $below_gates {
-            lassign $pin pin_net x y_pad
-            if {$pin_net ne $net} { continue }
-            stub $x [expr {$y_pad - 0.23}] [expr {$yt + 0.16}]
-            lappend xs $x
-        }
-        track $net $yt $xs
+        join_gates $net $below_gates [lindex $track_y $index]
         incr index
     }
 
@@ -307,14 +311,7 @@ foreach entry $rows {
 # gate tracks of the top row
 set position [expr {$y + 0.45}]
 foreach net $below_tracks {
-    set xs {}
-    foreach pin $below_gates {
-        lassign $pin pin_net x y_pad
-        if {$pin_net ne $net} { continue }
-        stub $x [expr {$y_pad - 0.23}] [expr {$position + 0.16}]
-        lappend xs $x
-    }
-    track $net $position $xs
+    join_gates $net $below_gates $position
     set position [expr {$position + $pitch}]
 }
 set core_top [expr {$position + 0.3}]
