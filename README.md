@@ -140,10 +140,10 @@ wired into the wrong half, which LVS must report.
 
 CI (`.ci/run`) builds the netlists and layouts, runs `make test`, runs
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending`
-and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. A whole run of `.ci/run` on a
-fresh clone with an empty HOME took 644 s on 8 cores. Nearly all of it is the
-sign-off of the regulator, with 30 mismatch seeds at every corner for the rows
-of the parts that act at limits, and the planted faults.
+and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Two whole runs of `.ci/run`
+on a fresh clone with an empty HOME took 644 s and 610 s on 8 cores. Nearly
+all of it is the sign-off of the regulator, with 30 mismatch seeds at every
+corner for the rows of the parts that act at limits, and the planted faults.
 
 ## 5 Tools
 
