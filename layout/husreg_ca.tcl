@@ -173,13 +173,16 @@ proc track {net y xs} {
     set trunk_high($net) [expr {max($trunk_high($net), $y)}]
 }
 
-# gate stubs of one net up to its track
-proc join_gates {net gates y_track} {
+# stubs from one net's pins to its track; the offsets move each end onto
+# the pin's pad and the track's via
+proc join_pins {net pins y_track pin_offset track_offset} {
     set xs {}
-    foreach pin $gates {
-        lassign $pin pin_net x y_pad
+    foreach pin $pins {
+        lassign $pin pin_net x y_pin
         if {$pin_net ne $net} { continue }
-        stub $x [expr {$y_pad - 0.23}] [expr {$y_track + 0.16}]
+        set y1 [expr {$y_pin + $pin_offset}]
+        set y2 [expr {$y_track + $track_offset}]
+        stub $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]
         lappend xs $x
     }
     track $net $y_track $xs
@@ -285,21 +288,13 @@ foreach entry $rows {
     # gate stubs of the row below
     set index 0
     foreach net $below_tracks {
-        join_gates $net $below_gates [lindex $track_y $index]
+        join_pins $net $below_gates [lindex $track_y $index] -0.23 0.16
         incr index
     }
 
     # diffusion stubs of this row
     foreach net $diffusion_tracks {
-        set yt [lindex $track_y $index]
-        set xs {}
-        foreach pin $diffusions {
-            lassign $pin pin_net x y_bottom
-            if {$pin_net ne $net} { continue }
-            stub $x [expr {$yt - 0.16}] [expr {$y_bottom + 0.1}]
-            lappend xs $x
-        }
-        track $net $yt $xs
+        join_pins $net $diffusions [lindex $track_y $index] 0.1 -0.16
         incr index
     }
 
@@ -311,7 +306,7 @@ foreach entry $rows {
 # gate tracks of the top row
 set position [expr {$y + 0.45}]
 foreach net $below_tracks {
-    join_gates $net $below_gates $position
+    join_pins $net $below_gates $position -0.23 0.16
     set position [expr {$position + $pitch}]
 }
 set core_top [expr {$position + 0.3}]
