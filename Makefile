@@ -14,10 +14,12 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 SIGNOFF  := signoff
 CONFIG   := signoff/husreg.toml
 
-.PHONY: all layout pictures sim test signoff symbols clean
+.PHONY: all layout pictures datasheet sim test signoff symbols clean
 .DELETE_ON_ERROR:
 
-all: $(NETLISTS) $(LAYOUTS)
+MODEL    := build/model/husreg.osdi
+
+all: $(NETLISTS) $(LAYOUTS) $(MODEL)
 
 layout: $(LAYOUTS)
 
@@ -34,6 +36,11 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS for $*"; tail -n 30 build/layout/$*.log; exit 1; }
 
+# behavioural model, compiled for ngspice
+$(MODEL): model/husreg.va
+	@mkdir -p build/model
+	openvaf $< -o $@ >build/model/husreg.log 2>&1 || { cat build/model/husreg.log; exit 1; }
+
 # pictures of the layouts for the documents; committed, so not part of all
 pictures: $(PICTURES)
 
@@ -41,6 +48,10 @@ doc/img/%.png: build/layout/%.gds tools/layout_png.py
 	@mkdir -p doc/img
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@ \
 	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# datasheet curves from the last sign-off run of the regulator; committed
+datasheet:
+	tclsh tools/datasheet.tcl
 
 # start-up bench at typical, output voltage
 # Rows are judged by signoff run; here a run that printed no figure fails.
@@ -52,6 +63,7 @@ sim: all
 
 test: all
 	tclsh tests/run.tcl
+	tclsh tests/model.tcl
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -1,0 +1,641 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# model.tcl    model parameters from block runs, model against transistors
+# ============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools model_lib.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "model: $name is not set"
+        exit 2
+    }
+}
+set header  $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set dir     $env(SIGNOFF_DIR)
+set temp    $env(SIGNOFF_TEMP)
+set osdi    [file join $root build model husreg.osdi]
+set top_level [file join $root spice husreg.spice]
+if {![file readable $osdi]} { puts stderr "model: $osdi is not built"; exit 2 }
+cd $dir
+
+# conditions of the model rows
+set vin   1.8
+set vout  1.4
+set iload 0.02
+set vref  0.7
+set ut    [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+
+# ---------------------------------------------------------------- ngspice
+# Runs one deck and returns its log; any error fails the whole bench.
+proc spice {name text} {
+    set handle [open $name.sp w]
+    puts $handle $text
+    close $handle
+    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
+    set handle [open $name.log]
+    set log [read $handle]
+    close $handle
+    if {$status} {
+        puts stderr "model: ngspice failed on $name.sp: $message"
+        exit 1
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|no such vector|not available or has zero length|measure.*failed|singular matrix|timestep too small} $line]} {
+            puts stderr "model: $name.sp: $line"
+            exit 1
+        }
+    }
+    return $log
+}
+
+proc printed {log name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+        puts stderr "model: no figure $name in the log"
+        exit 1
+    }
+    return $value
+}
+
+proc blocks_deck {title body} {
+    global header netlist
+    return "$title\n.include $header\n.include $netlist\n$body\n.end"
+}
+
+proc data {file} {
+    if {[catch {model::read_data $file} rows]} { puts stderr "model: $rows"; exit 1 }
+    return $rows
+}
+
+# ---------------------------------------------------------------- divider
+set log [spice divider [blocks_deck "husreg_div ratio" "
+vout  vout 0 $vout
+xdiv  vout vfb 0 husreg_div
+.control
+optran 1 1 1 0 0 0
+set num_threads=1
+op
+let vfb_v = v(vfb)
+let idiv_a = i(vout)
+print vfb_v idiv_a
+.endc"]]
+set vfb  [printed $log vfb_v]
+set idiv [expr {-[printed $log idiv_a]}]
+dict set p r_top    [expr {($vout - $vfb) / $idiv}]
+dict set p r_bottom [expr {$vfb / $idiv}]
+
+# ---------------------------------------------------------------- pass device
+# VSD from 50 mV to 800 mV, gate from VSS to VIN
+set log [spice pass [blocks_deck "husreg_pass output family" "
+vin   vin 0 $vin
+vout  vout 0 $vout
+vg    gate 0 0
+xpass vin gate vout husreg_pass
+.control
+optran 1 1 1 0 0 0
+set num_threads=1
+dc vg 0 $vin 0.01 vout [expr {$vin - 0.05}] [expr {$vin - 0.8}] -0.05
+let id = i(vout)
+wrdata pass_dc.dat id
+.endc"]]
+set rows [data pass_dc.dat]
+set gates [expr {round($vin / 0.01) + 1}]
+if {[llength $rows] != 16 * $gates} { puts stderr "model: pass sweep has [llength $rows] points"; exit 1 }
+set points {}
+set nominal {}
+for {set k 0} {$k < [llength $rows]} {incr k} {
+    lassign [lindex $rows $k] gate current
+    set vsd [expr {0.05 * (1 + $k / $gates)}]
+    if {abs($vsd - ($vin - $vout)) < 1e-6} { lappend nominal [list $gate $current] }
+    if {$current > 1e-6 && $current < 0.03} { lappend points [list [expr {$vin - $gate}] $vsd $current] }
+}
+lassign [model::fit_pass $points $ut] pass pass_rms
+foreach name {p_is p_vt p_n p_lambda p_sigma p_vsat p_power} value $pass { dict set p $name $value }
+dict set p p_ut $ut
+
+# gate voltages at no load (the divider alone), 2 mA and 20 mA
+set gate_axis    [lreverse [model::column $nominal 0]]
+set current_axis [lreverse [model::column $nominal 1]]
+set vg0  [model::crossing $gate_axis $current_axis $idiv]
+set vg2  [model::crossing $gate_axis $current_axis 2e-3]
+set vg20 [model::crossing $gate_axis $current_axis $iload]
+
+# capacitances at 20 mA, from the currents into the sources at 1 MHz
+set log [spice pass_ac [blocks_deck "husreg_pass capacitances" "
+vin   vin 0 $vin
+vout  vout 0 $vout
+vg    gate 0 $vg20
+xpass vin gate vout husreg_pass
+.control
+optran 1 1 1 0 0 0
+set num_threads=1
+alter vg ac=1
+ac lin 1 1meg 1meg
+let cgg = imag(-i(vg))/(2*pi*1e6)
+let cgd = imag(i(vout))/(2*pi*1e6)
+print cgg cgd
+alter vg ac=0
+alter vin ac=1
+ac lin 1 1meg 1meg
+let cgs = imag(i(vg))/(2*pi*1e6)
+let cds = imag(i(vout))/(2*pi*1e6)
+print cgs cds
+.endc"]]
+dict set p c_gs [printed $log cgs]
+dict set p c_gd [printed $log cgd]
+dict set p c_ds [printed $log cds]
+set cgg_pass [printed $log cgg]
+
+# ---------------------------------------------------------------- bias
+# IBIAS as the benches feed it, 5 uA with 10 Mohm from VIN, so the bias
+# moves with VIN here as in the regulator; vib measures the pin current.
+set bias_lines "
+vin   vin 0 $vin
+vib   vin vsrc 0
+ibias vsrc ibias 5u
+rbias vsrc ibias 10meg
+xbias vin 0 ibias pbias ncas pcas husreg_bias"
+set log [spice bias [blocks_deck "husreg_bias supply" "$bias_lines
+.control
+optran 1 1 1 0 0 0
+set num_threads=1
+op
+let ibias_v = v(ibias)
+let ibias_a = i(vib)
+let supply_a = -i(vin) - i(vib)
+print ibias_v ibias_a supply_a
+.endc"]]
+dict set p r_ibias [expr {[printed $log ibias_v] / [printed $log ibias_a]}]
+set supply_bias [printed $log supply_a]
+
+# ---------------------------------------------------------------- error amplifier
+# INP swept against INN at VREF, the gate held at the pass device's no-load,
+# 2 mA and 20 mA voltages. The gate node's conductance at each, and its
+# current from VIN at 20 mA, are taken where the output current is zero,
+# as it is in regulation.
+set sweeps ""
+foreach {label gate} [list g0 $vg0 g2 $vg2 g20 $vg20] {
+    append sweeps "
+alter vg dc=$gate
+dc vinp [expr {$vref - 0.15}] [expr {$vref + 0.15}] 0.0005
+let iea = i(vg)
+let isink = -i(vout)
+wrdata ea_$label.dat iea isink v(run)
+meas dc zero_$label when iea=0
+alter vinp dc=\$&zero_$label
+alter vg ac=1
+ac lin 1 10 10
+let gout_$label = real(-i(vg))
+print gout_$label
+alter vg ac=0"
+}
+set log [spice ea [blocks_deck "husreg_ea characteristics" "$bias_lines
+vinp  inp 0 $vref
+vinn  inn 0 $vref
+vout  vout 0 $vout
+vg    out 0 $vg0
+rrun  run 0 1g
+xea   vin 0 inp inn out vout pbias run ibias husreg_ea
+.control
+optran 1 1 1 0 0 0
+set num_threads=1
+op
+let supply_a = -i(vin) - i(vib)
+print supply_a
+$sweeps
+alter vin ac=1
+ac lin 1 10 10
+let gvin = -real(i(vg))
+let det_gvin = real(-i(vinn))
+print gvin det_gvin
+ac lin 1 10k 10k
+let c_det_vin = imag(-i(vinn))/(2*pi*1e4)
+let c_inp_vin = imag(i(vinp))/(2*pi*1e4)
+print c_det_vin c_inp_vin
+alter vin ac=0
+alter vg ac=1
+ac dec 10 1 30k
+let ydr = real(-i(vinn))
+let ydc = imag(-i(vinn))/(2*pi*real(frequency))
+wrdata ea_detector_ac.dat ydr ydc
+alter vg ac=0
+dc vg 0 $vin 0.005
+let idet = -i(vinn)
+wrdata ea_detector.dat idet
+alter vg dc=$vg20
+alter vout ac=1
+ac lin 1 1meg 1meg
+let cm = imag(i(vg))/(2*pi*1e6)
+print cm
+alter vout ac=0
+alter vg ac=1
+ac lin 1 1meg 1meg
+let cout = imag(-i(vg))/(2*pi*1e6)
+print cout
+.endc"]]
+set supply_ea [printed $log supply_a]
+dict set p c_m [printed $log cm]
+set c_ea [expr {[printed $log cout] - [dict get $p c_m]}]
+
+# gm at the zero of the output current, limits at the sweep's ends
+foreach label {g0 g2 g20} {
+    set rows [data ea_$label.dat]
+    set inputs {}
+    foreach value [model::column $rows 0] { lappend inputs [expr {$value - $vref}] }
+    set currents [model::column $rows 1]
+    set zero($label) [model::crossing $inputs $currents 0.0]
+    set gm($label)   [model::slope_at $inputs $currents $zero($label)]
+    set up($label)   [lindex $currents end]
+    set down($label) [expr {-[lindex $currents 0]}]
+    if {$gm($label) <= 0 || $up($label) <= 0 || $down($label) <= 0} {
+        puts stderr "model: the error amplifier sweep $label has the wrong sense"
+        exit 1
+    }
+    set sink($label) [model::column $rows 2]
+    set run($label)  [model::column $rows 3]
+    set axis($label) $inputs
+}
+foreach {name label} {ea_gm0 g0 ea_gm20 g20} { dict set p $name $gm($label) }
+foreach {name label} {ea_up0 g0 ea_up20 g20} { dict set p $name $up($label) }
+foreach {name label} {ea_down0 g0 ea_down20 g20} { dict set p $name $down($label) }
+
+# the replica's share at 2 mA sets the knee of the tail against the load
+set share [expr {($gm(g2) - $gm(g0)) / ($gm(g20) - $gm(g0))}]
+set share [expr {min(max($share, 0.05), 0.95)}]
+dict set p ea_knee [expr {2e-3 / (0.5 * log((1 + $share) / (1 - $share)))}]
+
+# The gate node's own conductance and the gate voltage at which it needs no
+# current from the amplifier, at no load and 20 mA
+foreach {label gate} [list 0 $vg0 20 $vg20] {
+    set conductance [printed $log gout_g$label]
+    if {$conductance <= 0} { puts stderr "model: the gate node's conductance is not positive"; exit 1 }
+    dict set p ea_gout$label $conductance
+    dict set p ea_vh$label [expr {$gate - $gm(g$label) * $zero(g$label) / $conductance}]
+}
+dict set p ea_gvin [printed $log gvin]
+dict set p det_gvin [printed $log det_gvin]
+dict set p c_det_vin [printed $log c_det_vin]
+set c_fb_ea [printed $log c_inp_vin]
+dict set p vin_q $vin
+
+# Excess sink on the no-load sweep: its limit is the largest current of the
+# sweep, and the threshold, slope and knee are fitted on the log of its rise.
+set inputs $axis(g0)
+set sinks  $sink(g0)
+set top [tcl::mathfunc::max {*}$sinks]
+set sink_points {}
+foreach x $inputs s $sinks {
+    if {$s > 1e-6} { lappend sink_points [list $x $s] }
+}
+if {[llength $sink_points] < 5} { puts stderr "model: the excess sink never acts"; exit 1 }
+proc sink_residuals {points top p} {
+    lassign $p slope threshold width
+    if {$slope <= 0 || $width <= 1e-5} { error "out of range" }
+    set r {}
+    foreach point $points {
+        lassign $point x s
+        set model [expr {$top * tanh($slope * $width * [model::softplus [expr {($x - $threshold) / $width}]] / $top)}]
+        lappend r [expr {log($model / $s)}]
+    }
+    return $r
+}
+set threshold [model::crossing $inputs $sinks 1e-6]
+lassign [model::fit [list sink_residuals $sink_points $top] [list 0.3 $threshold 2e-3]] fitted sink_rms
+dict set p sink_max $top
+foreach name {sink_gm sink_th sink_vs} value $fitted { dict set p $name $value }
+
+# RUN falls at half VIN; the sink current there holds the correction loop
+set fall [model::crossing $inputs $run(g0) [expr {$vin / 2}]]
+set below 0
+foreach x $inputs s $sinks { if {$x <= $fall} { set below $s } }
+dict set p run_sink [expr {max($below, 1e-6)}]
+
+# Dropout detector against the gate voltage: a logistic above the leakage
+# floor that it reaches once the gate is off. Its tail reaches into the
+# regulating range, where its slope moves VREFV with the gate, so the width
+# is fitted on the tail (from a hundredth of the floor above it up to a
+# thirtieth of the top) and the height on the current at VSS.
+set rows [data ea_detector.dat]
+set floor [lindex $rows end 1]
+set top [lindex $rows 0 1]
+dict set p det_floor $floor
+set detector_points {}
+foreach row $rows {
+    lassign $row gate current
+    set above [expr {$current - $floor}]
+    if {$above > 0.01 * $floor && $current < $top / 30} { lappend detector_points [list $gate $above] }
+}
+if {[llength $detector_points] < 5} { puts stderr "model: the dropout detector has no tail to fit"; exit 1 }
+proc detector_residuals {points top p} {
+    lassign $p middle width
+    if {$width <= 1e-4} { error "out of range" }
+    set height [expr {$top * (1 + exp(-$middle / $width))}]
+    set r {}
+    foreach point $points {
+        lassign $point gate current
+        lappend r [expr {log($height / (1 + exp(($gate - $middle) / $width)) / $current)}]
+    }
+    return $r
+}
+set middle [model::crossing [model::column $rows 0] [model::column $rows 1] [expr {$top / 2}]]
+lassign [model::fit [list detector_residuals $detector_points [expr {$top - $floor}]] [list $middle 0.03]] fitted detector_rms
+lassign $fitted middle width
+dict set p det_vg $middle
+dict set p det_vs $width
+dict set p det_max [expr {($top - $floor) * (1 + exp(-$middle / $width))}]
+
+# The detector's mirror node carries picoamperes in regulation, so its
+# small-signal part falls off through a pole near a few hundred hertz; a
+# capacitance from the gate to VREFV remains. Both from the gate's
+# admittance into INN at 20 mA, fitted up to 3 kHz.
+set rows [data ea_detector_ac.dat]
+set admittance_points {}
+foreach row $rows {
+    lassign $row f re c
+    if {$f <= 3e3} { lappend admittance_points [list $f $re [expr {2 * acos(-1) * $f * $c}]] }
+}
+proc detector_ac_residuals {points p} {
+    lassign $p conductance pole cap
+    if {$pole <= 0} { error "out of range" }
+    set r {}
+    foreach point $points {
+        lassign $point f re im
+        set x [expr {$f / $pole}]
+        set model_re [expr {$conductance / (1 + $x * $x)}]
+        set model_im [expr {-$conductance * $x / (1 + $x * $x) + 2 * acos(-1) * $f * $cap}]
+        set scale [expr {hypot($re, $im)}]
+        lappend r [expr {($model_re - $re) / $scale}] [expr {($model_im - $im) / $scale}]
+    }
+    return $r
+}
+set start [list [lindex $rows 0 1] 300.0 [lindex $rows end 2]]
+lassign [model::fit [list detector_ac_residuals $admittance_points] $start] fitted detector_ac_rms
+lassign $fitted detector_g0 pole cap
+dict set p det_tau [expr {1 / (2 * acos(-1) * $pole)}]
+dict set p c_det $cap
+
+# ---------------------------------------------------------------- correction amplifier
+set log [spice ca [blocks_deck "husreg_ca characteristics" "$bias_lines
+vref  inp 0 $vref
+vfb   inn 0 $vref
+vo    out 0 $vref
+xca   vin 0 inp inn out pbias ibias ncas pcas vin husreg_ca
+.control
+optran 1 1 1 0 0 0
+set num_threads=1
+op
+let supply_a = -i(vin) - i(vib)
+print supply_a
+dc vfb [expr {$vref - 0.05}] [expr {$vref + 0.05}] 0.001
+let ica = i(vo)
+wrdata ca_input.dat ica
+meas dc zero_ca when ica=0
+alter vfb dc=\$&zero_ca
+dc vo [expr {$vref - 0.25}] [expr {$vref + 0.25}] 0.002
+let ica = i(vo)
+wrdata ca_output.dat ica
+alter vo ac=1
+ac lin 1 10 10
+let g_ca = real(-i(vo))
+print g_ca
+ac lin 1 1meg 1meg
+let c_ca = imag(-i(vo))/(2*pi*1e6)
+print c_ca
+alter vo ac=0
+alter vin ac=1
+ac lin 1 10k 10k
+let c_ref_vin = imag(i(vref))/(2*pi*1e4)
+let c_fb_vin = imag(i(vfb))/(2*pi*1e4)
+print c_ref_vin c_fb_vin
+ac dec 10 1 100k
+let yr = real(i(vo))
+let yc = imag(i(vo))/(2*pi*real(frequency))
+wrdata ca_supply.dat yr yc
+.endc"]]
+set supply_ca [printed $log supply_a]
+dict set p c_vin_ref [printed $log c_ref_vin]
+dict set p c_vin_fb  [expr {[printed $log c_fb_vin] + $c_fb_ea}]
+dict set p c_ca    [printed $log c_ca]
+dict set p ca_gout [printed $log g_ca]
+
+# Current from VIN into the output with the inputs at the zero of the output
+# current: a conductance that steps up through a pole near 100 Hz in the
+# cascode bias, and a capacitance, fitted as complex admittance up to 10 kHz
+set rows [data ca_supply.dat]
+set supply_points {}
+foreach row $rows {
+    lassign $row f re c
+    if {$f <= 1e4} { lappend supply_points [list $f $re [expr {2 * acos(-1) * $f * $c}]] }
+}
+proc supply_residuals {points p} {
+    lassign $p low high tau cap
+    if {$tau <= 0} { error "out of range" }
+    set r {}
+    foreach point $points {
+        lassign $point f re im
+        set x [expr {2 * acos(-1) * $f * $tau}]
+        set model_re [expr {$low + ($high - $low) * $x * $x / (1 + $x * $x)}]
+        set model_im [expr {($high - $low) * $x / (1 + $x * $x) + 2 * acos(-1) * $f * $cap}]
+        set scale [expr {hypot($re, $im)}]
+        lappend r [expr {($model_re - $re) / $scale}] [expr {($model_im - $im) / $scale}]
+    }
+    return $r
+}
+set freqs [model::column $rows 0]
+set reals [model::column $rows 1]
+set low   [lindex $reals 0]
+set high  [lindex $reals [lsearch -real -sorted -increasing -bisect $freqs 3000]]
+set start [list $low $high [expr {1 / (2 * acos(-1) * [model::crossing $freqs $reals [expr {($low + $high) / 2}]])}] \
+               [lindex $rows [lsearch -real -sorted -increasing -bisect $freqs 10000] 2]]
+lassign [model::fit [list supply_residuals $supply_points] $start] fitted supply_rms
+foreach name {ca_gvin ca_gvin_hi ca_tvin ca_cvin} value $fitted { dict set p $name $value }
+
+set rows [data ca_input.dat]
+set inputs {}
+foreach value [model::column $rows 0] { lappend inputs [expr {$value - $vref}] }
+set currents [model::column $rows 1]
+set zero_ca [model::crossing $inputs $currents 0.0]
+dict set p ca_offset [expr {-$zero_ca}]
+dict set p ca_gm  [expr {-[model::slope_at $inputs $currents $zero_ca]}]
+dict set p ca_max [expr {([lindex $currents 0] - [lindex $currents end]) / 2}]
+if {[dict get $p ca_gm] <= 0 || [dict get $p ca_max] <= 0} {
+    puts stderr "model: the correction amplifier sweep has the wrong sense"
+    exit 1
+}
+
+# window clamp, fitted on the output sweep with the inputs balanced
+set rows [data ca_output.dat]
+set clamp_points {}
+foreach row $rows { lappend clamp_points [list [expr {[lindex $row 0] - $vref}] [lindex $row 1]] }
+proc clamp_residuals {points floor p} {
+    lassign $p low high slope top width
+    if {$top <= 0 || $slope <= 0 || $width <= 1e-5 || $low >= $high} { error "out of range" }
+    set r {}
+    foreach point $points {
+        lassign $point x current
+        set over  [expr {$width * [model::softplus [expr {($x - $high) / $width}]]}]
+        set under [expr {$width * [model::softplus [expr {($low - $x) / $width}]]}]
+        set model [expr {$top * (tanh($slope * $under / $top) - tanh($slope * $over / $top))}]
+        lappend r [expr {($model - $current) / (abs($current) + $floor)}]
+    }
+    return $r
+}
+set currents [model::column $clamp_points 1]
+set top  [expr {max([lindex $currents 0], -[lindex $currents end])}]
+set low  [model::crossing [model::column $clamp_points 0] $currents [expr {0.1 * $top}]]
+set high [model::crossing [model::column $clamp_points 0] $currents [expr {-0.1 * $top}]]
+lassign [model::fit [list clamp_residuals $clamp_points 20e-9] [list $low $high 40e-6 $top 5e-3]] fitted clamp_rms
+foreach name {clamp_low clamp_high clamp_gm clamp_max clamp_vs} value $fitted { dict set p $name $value }
+
+# ---------------------------------------------------------------- wire loads
+# The top level's estimated wire capacitances, added to the nodes they load
+set handle [open $top_level]
+set wires {}
+foreach line [split [read $handle] \n] {
+    if {[regexp -nocase {^c\w+\s+(\w+)\s+VSS\s+(\S+)} $line -> node value]} {
+        dict set wires [string tolower $node] [model::spice_number $value]
+    }
+}
+close $handle
+foreach node {gate gateea vout vfb vrefv vref} {
+    if {![dict exists $wires $node]} { puts stderr "model: no wire load on $node in $top_level"; exit 1 }
+}
+dict set p c_g   [expr {$c_ea + [dict get $wires gate] + [dict get $wires gateea]}]
+dict set p c_fb  [dict get $wires vfb]
+dict set p c_out [dict get $wires vout]
+dict set p c_ca  [expr {[dict get $p c_ca] + [dict get $wires vrefv]}]
+dict set p c_ref [dict get $wires vref]
+dict set p i_q   [expr {$supply_ea + $supply_ca - $supply_bias}]
+
+model::write_params husreg.params $p
+set p [model::read_params husreg.params $model::names]
+
+# ---------------------------------------------------------------- model decks
+proc model_card {params} {
+    set card ".model husreg_model husreg"
+    dict for {name value} $params { append card "\n+ $name=[format %.8g $value]" }
+    return $card
+}
+
+# A bench deck of the project with husreg as the model or as transistors,
+# writing the output to a data file as well
+proc bench_deck {bench dut values data vectors} {
+    global root header netlist top_level osdi p
+    set handle [open [file join $root benches $bench.spice]]
+    set text [read $handle]
+    close $handle
+    set lines [split $text \n]
+    set title [lindex $lines 0]
+    set body [join [lrange $lines 1 end] \n]
+    set body [regsub -line {^\.include\s+spice/husreg\.spice\s*$} $body ""]
+    set body [regsub -line {^\.end\s*$} $body ""]
+    set body [regsub -line {^\.endc\s*$} $body "wrdata $data $vectors\n.endc"]
+    set params ""
+    foreach {name value} $values { append params ".param $name=$value\n" }
+    if {$dut eq "model"} {
+        set top_text "[model_card $p]\n.subckt husreg VIN VOUT VREF IBIAS VSS\nndut VIN VOUT VREF IBIAS VSS husreg_model\n.ends husreg"
+        set body [regsub {\.control} $body ".control\npre_osdi $osdi"]
+    } else {
+        set top_text ".include $header\n.include $netlist\n.include $top_level"
+    }
+    # parameters again after the body, so that they win over its defaults
+    return "$title\n$params$top_text\n$body\n$params.end"
+}
+
+# ---------------------------------------------------------------- supply rejection
+set log [spice psrr_model [bench_deck psrr model [list vdd $vin iload $iload] psrr_model.dat gain_db]]
+set model_1k   [printed $log psrr_1k_db]
+set model_100k [printed $log psrr_100k_db]
+set log [spice psrr_transistors [bench_deck psrr transistors [list vdd $vin iload $iload] psrr_transistors.dat gain_db]]
+set transistor_1k   [printed $log psrr_1k_db]
+set transistor_100k [printed $log psrr_100k_db]
+
+# ---------------------------------------------------------------- load steps
+set log [spice loadstep_model [bench_deck loadstep model [list vdd $vin] loadstep_model.dat v(vout)]]
+set model_undershoot [printed $log undershoot_mv]
+set log [spice loadstep_transistors [bench_deck loadstep transistors [list vdd $vin] loadstep_transistors.dat v(vout)]]
+set transistor_undershoot [printed $log undershoot_mv]
+
+# the family: 2 and 0 mA against 20 mA, both ways
+set family {}
+foreach {label light istep} {2_20 0.002 0.018 20_2 0.002 -0.018 0_20 0 0.02 20_0 0 -0.02} {
+    set log [spice steps_model_$label [bench_deck steps model [list vdd $vin iload $light istep $istep] steps_model_$label.dat v(vout)]]
+    dict set family $label [list [printed $log high_mv] [printed $log low_mv]]
+}
+
+# ---------------------------------------------------------------- model loop
+# Return ratio of the error amplifier's transconductance from the output
+# impedance at full and half gm (Blackman). Below about 10 kHz the dropout
+# detector's leakage closes a loop through the gate with the output shorted,
+# which the two-point form does not allow for, so the sweep starts there.
+proc loop_run {label load} {
+    global osdi vin p
+    set half $p
+    foreach name {ea_gm0 ea_gm20} { dict set half $name [expr {[dict get $p $name] / 2}] }
+    set text "husreg model output impedance\n[model_card $p]\n[regsub {husreg_model} [model_card $half] husreg_half]"
+    foreach copy {full half} {
+        append text "
+vin_$copy    vin_$copy    0            $vin
+vrefs_$copy  vrefs_$copy  0            0.7
+rref_$copy   vrefs_$copy  vref_$copy   10k
+ibias_$copy  vin_$copy    ibias_$copy  5u
+rbias_$copy  vin_$copy    ibias_$copy  10meg
+rload_$copy  vout_$copy   0            [expr {1.4 / max($load, 1e-12)}]
+cload_$copy  vout_$copy   0            100p
+iprobe_$copy 0            vout_$copy   dc 0 ac 1
+ndut_$copy   vin_$copy vout_$copy vref_$copy ibias_$copy 0 [expr {$copy eq "full" ? "husreg_model" : "husreg_half"}]"
+    }
+    append text "
+.control
+pre_osdi $osdi
+optran 1 1 1 0 0 0
+set num_threads=1
+ac dec 40 10k 1g
+let zf_re = real(v(vout_full))
+let zf_im = imag(v(vout_full))
+let zh_re = real(v(vout_half))
+let zh_im = imag(v(vout_half))
+wrdata $label.dat zf_re zf_im zh_re zh_im
+.endc
+.end"
+    spice $label $text
+    return [data $label.dat]
+}
+
+set margins {}
+foreach load {0 0.02} {
+    set rows [loop_run loop_model_$load $load]
+    if {[catch {
+        set ratio [model::return_ratio [model::column $rows 0] [model::column $rows 1] [model::column $rows 2] \
+                       [model::column $rows 3] [model::column $rows 4]]
+        model::margin {*}$ratio
+    } result]} {
+        puts stderr "model: loop at $load A: $result"
+        exit 1
+    }
+    dict set margins $load $result
+}
+
+# ---------------------------------------------------------------- figures
+puts [format "psrr_1k_db = %.2f" $model_1k]
+puts [format "psrr_1k_transistors_db = %.2f" $transistor_1k]
+puts [format "psrr_error_db = %.2f" [expr {abs($model_1k - $transistor_1k)}]]
+puts [format "psrr_100k_db = %.2f" $model_100k]
+puts [format "psrr_100k_transistors_db = %.2f" $transistor_100k]
+puts [format "undershoot_mv = %.2f" $model_undershoot]
+puts [format "undershoot_transistors_mv = %.2f" $transistor_undershoot]
+dict for {load result} $margins {
+    lassign $result margin crossover
+    set tag [expr {$load == 0 ? "0ma" : "20ma"}]
+    puts [format "pm_${tag}_deg = %.2f" $margin]
+    puts [format "crossover_${tag}_hz = %.4g" $crossover]
+}
+puts [format "pm_deg = %.2f" [model::worst_margin [dict values $margins]]]
+dict for {label result} $family {
+    lassign $result high low
+    puts [format "step_${label}_high_mv = %.2f" $high]
+    puts [format "step_${label}_low_mv = %.2f" $low]
+}
+puts [format "pass_fit_rms_pct = %.2f" [expr {100 * $pass_rms}]]

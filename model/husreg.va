@@ -1,0 +1,187 @@
+// ============================================================================
+// husreg.va    behavioural model of the husreg regulator
+// ============================================================================
+// Every parameter is written per corner by benches/model.tcl from block
+// simulations; the defaults only let the module compile and converge.
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module husreg(VIN, VOUT, VREF, IBIAS, VSS);
+    inout VIN, VOUT, VREF, IBIAS, VSS;
+    electrical VIN, VOUT, VREF, IBIAS, VSS;
+    electrical gate, vrefv, vfb, vinlow, detector;
+
+    // ------------------------------------------------------------ divider
+    parameter real r_top    = 23e3    from (0:inf);
+    parameter real r_bottom = 23e3    from (0:inf);
+    parameter real c_fb     = 30e-15  from [0:inf);
+
+    // ------------------------------------------------------------ pass device
+    // I(VSG, VSD): an EKV forward term raised to a fitted power, saturating
+    // in VSD as a tanh, with drain-induced threshold lowering and
+    // channel-length modulation
+    parameter real p_is     = 0.005   from (0:inf);
+    parameter real p_vt     = 0.85;
+    parameter real p_n      = 1.7     from (0:inf);
+    parameter real p_lambda = 0.5     from [0:inf);
+    parameter real p_sigma  = 0.1     from [0:inf);
+    parameter real p_vsat   = 0.4     from (0:inf);
+    parameter real p_power  = 1.5     from [1:3];
+    parameter real p_ut     = 0.02585 from (0:inf);
+    parameter real c_gs     = 1e-12   from [0:inf);
+    parameter real c_gd     = 0.2e-12 from [0:inf);
+    parameter real c_ds     = 1e-12;
+
+    // ------------------------------------------------------------ error amplifier
+    // gm and current limits at no load and at 20 mA; the replica tail moves
+    // between them with the pass current, with a knee at ea_knee
+    parameter real ea_gm0    = 50e-6   from (0:inf);
+    parameter real ea_gm20   = 200e-6  from (0:inf);
+    parameter real ea_up0    = 20e-6   from (0:inf);
+    parameter real ea_up20   = 60e-6   from (0:inf);
+    parameter real ea_down0  = 9e-6    from (0:inf);
+    parameter real ea_down20 = 19e-6   from (0:inf);
+    parameter real ea_knee   = 2e-3    from (0:inf);
+    // the gate node's own conductance, drawing no current at ea_vh, and
+    // its current from VIN
+    parameter real ea_gout0   = 0.5e-6 from [0:inf);
+    parameter real ea_gout20  = 2e-6   from [0:inf);
+    parameter real ea_vh0     = 1.0;
+    parameter real ea_vh20    = 0.8;
+    parameter real ea_gvin    = 0;
+    parameter real vin_q      = 1.8;
+    parameter real c_m       = 8e-12   from [0:inf);
+    parameter real c_g       = 0.2e-12 from [0:inf);
+    // excess sink from VOUT, on the same input axis
+    parameter real sink_max   = 20e-3  from (0:inf);
+    parameter real sink_gm    = 0.2    from (0:inf);
+    parameter real sink_th    = 20e-3;
+    parameter real sink_vs    = 2e-3   from (0:inf);
+    parameter real run_sink   = 1e-3   from (0:inf);
+    // dropout detector, sinking from VREFV while the gate is near VSS
+    parameter real det_max    = 1e-6   from [0:inf);
+    parameter real det_vg     = 0.1;
+    parameter real det_vs     = 30e-3  from (0:inf);
+    parameter real det_floor  = 0      from [0:inf);
+    parameter real det_tau    = 0.5e-3 from (0:inf);
+    parameter real det_gvin   = 0;
+    parameter real c_det      = 20e-15;
+    parameter real c_det_vin  = -20e-15;
+
+    // ------------------------------------------------------------ correction amplifier
+    parameter real ca_gm      = 5e-6   from (0:inf);
+    parameter real ca_max     = 0.2e-6 from (0:inf);
+    parameter real ca_offset  = 0;
+    parameter real ca_gout    = 1e-9   from [0:inf);
+    // current from VIN: ca_gvin at DC, ca_gvin_hi above the pole at
+    // 1/(2 pi ca_tvin), and a capacitance ca_cvin
+    parameter real ca_gvin    = 0;
+    parameter real ca_gvin_hi = 0;
+    parameter real ca_tvin    = 1e-3   from (0:inf);
+    parameter real ca_cvin    = 0;
+    parameter real c_ca       = 30e-12 from (0:inf);
+    // window clamp, edges relative to VREF
+    parameter real clamp_low  = -50e-3;
+    parameter real clamp_high = 20e-3;
+    parameter real clamp_gm   = 100e-6 from (0:inf);
+    parameter real clamp_max  = 4e-6   from (0:inf);
+    parameter real clamp_vs   = 2e-3   from (0:inf);
+
+    // ------------------------------------------------------------ supply and pins
+    parameter real i_q        = 50e-6  from [0:inf);
+    parameter real r_ibias    = 120e3  from (0:inf);
+    parameter real c_ref      = 30e-15 from [0:inf);
+    parameter real c_out      = 0.4e-12 from [0:inf);
+    // VIN onto the amplifiers' inputs, through their pairs' tails and wells
+    parameter real c_vin_ref  = 20e-15;
+    parameter real c_vin_fb   = 7e-15;
+
+    real vsg, vsd, vt, forward, vdsat, i_pass;
+    real boost, gm, up, down, held, x, i_ea;
+    real i_sink, i_det, run, i_ca, over, under, i_clamp;
+
+    // ln(1 + exp(u)) without overflow
+    analog function real softplus;
+        input u;
+        real u;
+        begin
+            if (u > 40)
+                softplus = u;
+            else
+                softplus = ln(1 + exp(u));
+        end
+    endfunction
+
+    analog begin
+        // divider
+        I(VOUT, vfb) <+ V(VOUT, vfb) / r_top;
+        I(vfb, VSS)  <+ V(vfb, VSS) / r_bottom;
+        I(vfb, VSS)  <+ c_fb * ddt(V(vfb, VSS));
+
+        // pass device, n-well at VIN
+        vsg = V(VIN, gate);
+        vsd = V(VIN, VOUT);
+        vt = p_vt - p_sigma * vsd;
+        forward = softplus((vsg - vt) / (2 * p_n * p_ut));
+        vdsat = 2 * p_ut + p_vsat * 2 * p_n * p_ut * forward;
+        i_pass = p_is * pow(forward, p_power) * tanh(vsd / vdsat) * (1 + p_lambda * abs(vsd));
+        I(VIN, VOUT)  <+ i_pass;
+        I(gate, VIN)  <+ c_gs * ddt(V(gate, VIN));
+        I(gate, VOUT) <+ (c_gd + c_m) * ddt(V(gate, VOUT));
+        I(VOUT, VIN)  <+ c_ds * ddt(V(VOUT, VIN));
+        I(gate, VSS)  <+ c_g * ddt(V(gate, VSS));
+
+        // error amplifier, pull-up positive
+        boost = tanh(max(i_pass, 0) / ea_knee);
+        gm   = ea_gm0   + (ea_gm20   - ea_gm0)   * boost;
+        up   = ea_up0   + (ea_up20   - ea_up0)   * boost;
+        down = ea_down0 + (ea_down20 - ea_down0) * boost;
+        held = (ea_gout0 + (ea_gout20 - ea_gout0) * boost)
+               * (V(gate, VSS) - ea_vh0 - (ea_vh20 - ea_vh0) * boost)
+               + ea_gvin * (V(VIN, VSS) - vin_q);
+        x = V(vfb, vrefv);
+        if (x > 0)
+            i_ea = up * tanh(gm * x / up) - held;
+        else
+            i_ea = down * tanh(gm * x / down) - held;
+        I(VIN, gate) <+ i_ea;
+
+        // excess sink and the correction loop's hold
+        i_sink = sink_max * tanh(sink_gm * sink_vs * softplus((x - sink_th) / sink_vs) / sink_max);
+        I(VOUT, VSS) <+ i_sink;
+        run = 1 / (1 + pow(i_sink / run_sink, 2));
+
+        // dropout detector, through the pole of its mirror node
+        i_det = det_max / (1 + exp((V(gate, VSS) - det_vg) / det_vs)) + det_floor
+                + det_gvin * (V(VIN, VSS) - vin_q);
+        I(detector, VSS) <+ V(detector, VSS) - i_det / det_max + det_tau * ddt(V(detector, VSS));
+        I(vrefv, VSS) <+ det_max * V(detector, VSS);
+        I(vrefv, VSS) <+ c_det * ddt(V(gate, VSS)) + c_det_vin * ddt(V(VIN, VSS));
+
+        // correction amplifier into its capacitor
+        i_ca = run * ca_max * tanh(ca_gm * (V(VREF, vfb) - ca_offset) / ca_max)
+               - ca_gout * V(vrefv, VREF) + ca_gvin * (V(VIN, VSS) - vin_q)
+               + (ca_gvin_hi - ca_gvin) * V(VIN, vinlow);
+        I(VSS, vrefv) <+ i_ca;
+        I(VSS, vrefv) <+ ca_cvin * ddt(V(VIN, VSS));
+
+        // VIN through the pole of the correction amplifier's supply path
+        I(vinlow, VSS) <+ V(vinlow, VIN) + ca_tvin * ddt(V(vinlow, VSS));
+        I(vrefv, VSS) <+ c_ca * ddt(V(vrefv, VSS));
+
+        // window clamp
+        over  = clamp_vs * softplus((V(vrefv, VREF) - clamp_high) / clamp_vs);
+        under = clamp_vs * softplus((clamp_low - V(vrefv, VREF)) / clamp_vs);
+        i_clamp = clamp_max * (tanh(clamp_gm * under / clamp_max) - tanh(clamp_gm * over / clamp_max));
+        I(VSS, vrefv) <+ i_clamp;
+
+        // bias pin, reference pin and the blocks' own supply current
+        I(IBIAS, VSS) <+ V(IBIAS, VSS) / r_ibias;
+        I(VREF, VSS)  <+ c_ref * ddt(V(VREF, VSS));
+        I(VIN, VREF)  <+ c_vin_ref * ddt(V(VIN, VREF));
+        I(VIN, vfb)   <+ c_vin_fb * ddt(V(VIN, vfb));
+        I(VOUT, VSS)  <+ c_out * ddt(V(VOUT, VSS));
+        I(VIN, VSS)   <+ i_q;
+    end
+endmodule
