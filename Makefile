@@ -64,6 +64,7 @@ sim: all
 test: all
 	tclsh tests/run.tcl
 	tclsh tests/model.tcl
+	tclsh tests/datasheet.tcl
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -347,31 +347,21 @@ dict set p det_vs $width
 dict set p det_max [expr {($top - $floor) * (1 + exp(-$middle / $width))}]
 
 # The detector's mirror node carries picoamperes in regulation, so its
-# small-signal part falls off through a pole near a few hundred hertz; a
-# capacitance from the gate to VREFV remains. Both from the gate's
-# admittance into INN at 20 mA, fitted up to 3 kHz.
-set rows [data ea_detector_ac.dat]
-set admittance_points {}
-foreach row $rows {
-    lassign $row f re c
-    if {$f <= 3e3} { lappend admittance_points [list $f $re [expr {2 * acos(-1) * $f * $c}]] }
-}
-proc detector_ac_residuals {points p} {
+# small-signal part falls off through a pole near a few hundred hertz, and a
+# capacitive part remains. Both come from the gate's admittance into INN at
+# 20 mA, fitted up to 3 kHz. The run with VIN alone gives nearly the opposite
+# capacitive part (c_det_vin), so the two are kept apart.
+proc detector_form {p f} {
     lassign $p conductance pole cap
     if {$pole <= 0} { error "out of range" }
-    set r {}
-    foreach point $points {
-        lassign $point f re im
-        set x [expr {$f / $pole}]
-        set model_re [expr {$conductance / (1 + $x * $x)}]
-        set model_im [expr {-$conductance * $x / (1 + $x * $x) + 2 * acos(-1) * $f * $cap}]
-        set scale [expr {hypot($re, $im)}]
-        lappend r [expr {($model_re - $re) / $scale}] [expr {($model_im - $im) / $scale}]
-    }
-    return $r
+    set x [expr {$f / $pole}]
+    list [expr {$conductance / (1 + $x * $x)}] \
+         [expr {-$conductance * $x / (1 + $x * $x) + 2 * acos(-1) * $f * $cap}]
 }
+set rows [data ea_detector_ac.dat]
+set admittance_points [model::admittance_points $rows 3e3]
 set start [list [lindex $rows 0 1] 300.0 [lindex $rows end 2]]
-lassign [model::fit [list detector_ac_residuals $admittance_points] $start] fitted detector_ac_rms
+lassign [model::fit [list model::admittance_residuals detector_form $admittance_points] $start] fitted detector_ac_rms
 lassign $fitted detector_g0 pole cap
 dict set p det_tau [expr {1 / (2 * acos(-1) * $pole)}]
 dict set p c_det $cap
@@ -423,33 +413,22 @@ dict set p ca_gout [printed $log g_ca]
 # Current from VIN into the output with the inputs at the zero of the output
 # current: a conductance that steps up through a pole near 100 Hz in the
 # cascode bias, and a capacitance, fitted as complex admittance up to 10 kHz
-set rows [data ca_supply.dat]
-set supply_points {}
-foreach row $rows {
-    lassign $row f re c
-    if {$f <= 1e4} { lappend supply_points [list $f $re [expr {2 * acos(-1) * $f * $c}]] }
-}
-proc supply_residuals {points p} {
+proc supply_form {p f} {
     lassign $p low high tau cap
     if {$tau <= 0} { error "out of range" }
-    set r {}
-    foreach point $points {
-        lassign $point f re im
-        set x [expr {2 * acos(-1) * $f * $tau}]
-        set model_re [expr {$low + ($high - $low) * $x * $x / (1 + $x * $x)}]
-        set model_im [expr {($high - $low) * $x / (1 + $x * $x) + 2 * acos(-1) * $f * $cap}]
-        set scale [expr {hypot($re, $im)}]
-        lappend r [expr {($model_re - $re) / $scale}] [expr {($model_im - $im) / $scale}]
-    }
-    return $r
+    set x [expr {2 * acos(-1) * $f * $tau}]
+    list [expr {$low + ($high - $low) * $x * $x / (1 + $x * $x)}] \
+         [expr {($high - $low) * $x / (1 + $x * $x) + 2 * acos(-1) * $f * $cap}]
 }
+set rows [data ca_supply.dat]
+set supply_points [model::admittance_points $rows 1e4]
 set freqs [model::column $rows 0]
 set reals [model::column $rows 1]
 set low   [lindex $reals 0]
 set high  [lindex $reals [lsearch -real -sorted -increasing -bisect $freqs 3000]]
 set start [list $low $high [expr {1 / (2 * acos(-1) * [model::crossing $freqs $reals [expr {($low + $high) / 2}]])}] \
                [lindex $rows [lsearch -real -sorted -increasing -bisect $freqs 10000] 2]]
-lassign [model::fit [list supply_residuals $supply_points] $start] fitted supply_rms
+lassign [model::fit [list model::admittance_residuals supply_form $supply_points] $start] fitted supply_rms
 foreach name {ca_gvin ca_gvin_hi ca_tvin ca_cvin} value $fitted { dict set p $name $value }
 
 set rows [data ca_input.dat]

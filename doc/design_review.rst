@@ -12,7 +12,7 @@ The plan was reviewed before design by reviewers who worked concrete cases
 through it by hand. A second review of the plan added cases 11 and 12, and a
 review of the parts added while building added cases 13 to 19, whose failing
 cases were run on the netlists of that time. Drawing the layouts added cases
-20 to 22. The
+20 to 22, and the model case 23. The
 table keeps each finding with the case that fails, its severity, the fix in
 the design, and the test or run that covers it. Figures come from the
 schematic sign-off run ``signoff run signoff/husreg.toml`` at five corners
@@ -91,10 +91,15 @@ unless the row says otherwise.
        the load-step family, because gm_pass changes by about 300 times
        between 0 and 20 mA and nothing limits the gate slew.
      - serious
-     - The model will take a fitted I(VSG, VSD) of the pass device from a DC
-       sweep at each corner and limit the amplifiers' output currents.
-     - The model's command bench and one transistor load step per corner.
-       Not built yet (signoff/pending, model).
+     - The model takes a fitted I(VSG, VSD) of the pass device from a DC
+       sweep of husreg_pass at each corner (about 5 % rms from leakage into
+       dropout), moves the EA's gm and current limits with the pass current
+       as the replica tail does, and limits both amplifiers' output currents.
+     - Model bench of ``signoff run signoff/husreg.toml``: the 2 mA to 20 mA
+       undershoot is 37.4 mV to 57.3 mV in the model against 38.9 mV to
+       61.6 mV in the transistors, within 2.4 mV at every corner. The
+       model's tests fit a known pass device and refuse broken parameter
+       files.
    * - 8
      - With 8 mV·µm assumed for the lvt pair and a 0.35 µm divider, the
        mismatch budget was too low by a factor of about two.
@@ -236,6 +241,17 @@ unless the row says otherwise.
      - None. The crossover falls by about 1 kHz (estimate) and stays inside
        15 kHz to 30 kHz.
      - Every regulator row runs on the extracted CA.
+   * - 23
+     - PSRR at 1 kHz lies near a notch where the CA's supply current cancels
+       the current that moves VREFV, so a 1 % error in the EA's supply
+       admittance moves the model's figure by about 2 dB. Taken at balanced
+       inputs and from the gate alone, the model missed by up to 7.9 dB.
+     - serious
+     - Block admittances at the input of zero output current, the dropout
+       detector's response to the gate and to VIN with the pole of its mirror
+       node, and VIN's coupling onto VREF and VFB, all from block runs
+       (design failure notes 25 and 26).
+     - Row model_psrr_agreement: 0.02 dB to 1.01 dB over the five corners.
 
 2 Sound parts
 -------------

@@ -253,6 +253,28 @@ check worst_margin_both_orders {
     fails { model::worst_margin {} } "no margins"
 }
 
+# ---------------------------------------------------------------- admittances
+proc pole_form {p f} {
+    lassign $p g fp c
+    set x [expr {$f / $fp}]
+    list [expr {$g / (1 + $x*$x)}] [expr {-$g * $x / (1 + $x*$x) + 2 * acos(-1) * $f * $c}]
+}
+
+check admittance_fit_known {
+    set rows {}
+    foreach f {1 3 10 30 100 300 1000 3000 10000 30000} {
+        lassign [pole_form {-2e-11 400.0 15e-15} $f] re im
+        lappend rows [list $f $re [expr {$im / (2 * acos(-1) * $f)}]]
+    }
+    set points [model::admittance_points $rows 3e3]
+    if {[llength $points] != 8} { error "[llength $points] points below 3 kHz" }
+    lassign [model::fit [list model::admittance_residuals pole_form $points] {-1e-11 200.0 5e-15}] p
+    near [lindex $p 0] -2e-11 1e-4 conductance
+    near [lindex $p 1] 400.0 1e-4 pole
+    near [lindex $p 2] 15e-15 1e-4 capacitance
+    fails { model::admittance_points $rows 2.0 } "too few"
+}
+
 # ---------------------------------------------------------------- numbers
 check spice_numbers {
     near [model::spice_number 150f] 150e-15 1e-12 femto

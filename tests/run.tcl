@@ -11,19 +11,8 @@ set scratch  [file join $tmp_base husreg-tests-[pid]]
 set time_limit 60
 
 # ---------------------------------------------------------------- numbers
-proc spice_number {text} {
-    set text [string tolower [string trim $text]]
-    set scales {meg 1e6 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
-    if {![regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
-        error "not a number: $text"
-    }
-    foreach {prefix scale} $scales {
-        if {$suffix ne "" && [string match $prefix* $suffix]} {
-            return [expr {$mantissa * $scale}]
-        }
-    }
-    return [expr {double($mantissa)}]
-}
+source [file join $root tools model_lib.tcl]
+interp alias {} spice_number {} model::spice_number
 
 # .param lines of a stand-in, as a dictionary
 proc stand_in_params {file} {

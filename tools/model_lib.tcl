@@ -187,6 +187,31 @@ proc model::fit {residuals start {iterations 200}} {
     return [list $p [expr {sqrt($cost / [llength $r])}]]
 }
 
+# ---------------------------------------------------------------- admittances
+# AC rows of frequency, conductance and capacitance up to fmax, as points of
+# frequency, real and imaginary part
+proc model::admittance_points {rows fmax} {
+    set points {}
+    foreach row $rows {
+        lassign $row f re c
+        if {$f <= $fmax} { lappend points [list $f $re [expr {2 * acos(-1) * $f * $c}]] }
+    }
+    if {[llength $points] < 3} { error "too few admittance points below $fmax Hz" }
+    return $points
+}
+
+# residuals of a complex form {p f} -> {re im}, relative to each point's size
+proc model::admittance_residuals {form points p} {
+    set r {}
+    foreach point $points {
+        lassign $point f re im
+        lassign [{*}$form $p $f] model_re model_im
+        set scale [expr {hypot($re, $im)}]
+        lappend r [expr {($model_re - $re) / $scale}] [expr {($model_im - $im) / $scale}]
+    }
+    return $r
+}
+
 # ---------------------------------------------------------------- pass device
 proc model::softplus {u} {
     if {$u > 40} { return $u }

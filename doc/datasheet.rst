@@ -1,0 +1,256 @@
+.. ============================================================================
+.. datasheet.rst    husreg datasheet
+.. ============================================================================
+
+husreg
+======
+
+1.400 V, 20 mA capacitor-less low-dropout regulator for SKY130
+
+1 Description
+-------------
+
+husreg is an on-chip low-dropout regulator for a power-management chip. It
+delivers 1.400 V at up to 20 mA from a 1.6 V to 1.95 V input over −40 °C to
+85 °C, with no external capacitor beyond the 100 pF of its load. It carries
+the variable-reference regulator of "Design and implementation of a
+low-dropout voltage regulator with a stabilised output using the body-bias
+technique" (Dahideh, Aminzadeh and Ghasemi, section 3) to SKY130. A fast
+error amplifier (EA) drives a pfet_01v8 pass array, and a slow, well-matched
+correction amplifier (CA) compares the divider node with the 0.7 V reference
+and trims the EA's reference input. The DC error is therefore set by the CA
+and the divider, and the EA only has to be fast. There is no trim.
+
+2 Features
+----------
+
+* 1.400 V output, 0 mA to 20 mA, 100 pF load, no external capacitor
+* 1.6 V to 1.95 V input, dropout 130 mV at 20 mA (worst corner)
+* Output within 1391.5 mV to 1406.1 mV over 30 mismatch seeds at 1.6 V, slow,
+  −40 °C, untrimmed
+* PSRR at 1 kHz of 80.7 dB or more at every corner
+* 65.9 µA quiescent current at typical, bias reference included
+* Miller-compensated main loop with the gate as its dominant node, 53.7°
+  or more of phase margin at 0 mA and 20 mA
+* Window clamp on the EA's reference, an overshoot sink and a dropout
+  detector for load releases, line steps and recovery from dropout
+* Verilog-A model with parameters from block simulations at each corner
+
+3 Block diagram
+---------------
+
+The main loop runs from VFB through the EA and the pass device back through
+the divider, with Cm (8 pF) from the gate to VOUT. The correction loop runs
+from VFB through the CA into the EA's inverting input.
+
+::
+
+                     VIN ──────────────┬──────────────────────────┐
+                                       │                          │
+       IBIAS ──► husreg_bias ── bias ──┤                   husreg_pass (pfet_01v8)
+                                       │                   gate │ ═Cm═ │
+       VREF ─► husreg_ca (+)           │                        │      ├──── VOUT ──► load
+       0.7 V      (−)◄──────── VFB ◄───┼──── husreg_div ◄───────┼──────┘
+                  │ VREFV (clamped)    │                        │
+                  └──► (−) husreg_ea ──┴──────── gate ──────────┘
+                       (+)◄─── VFB
+
+4 Ports
+-------
+
+The top cell husreg has five ports, all referred to VSS.
+
+===== ========= ======================= ==================================================
+Port  Direction Range                   Function
+===== ========= ======================= ==================================================
+VIN   supply    1.6 V to 1.95 V         input, supply of every block, pass-device n-well
+VOUT  output    1.400 V, 0 to 20 mA     regulated output
+VREF  input     0.700 V, 10 kΩ source   reference, drives only gates
+IBIAS input     5.0 µA into the pin     bias reference, sunk by an nfet diode
+VSS   ground    0 V                     ground and substrate
+===== ========= ======================= ==================================================
+
+5 Operating conditions
+----------------------
+
+The characteristics hold under the conditions below. The corners used in
+verification are typical (tt, 1.8 V, 27 °C), slow_cold and slow_hot (ss,
+1.6 V, −40 °C and 85 °C, high R and C) and fast_cold and fast_hot (ff, 1.95 V,
+−40 °C and 85 °C, low R and C).
+
+======================== ============================== ==================
+Condition                Value                          Note
+======================== ============================== ==================
+Input voltage            1.6 V to 1.95 V                pfet_01v8 pass
+Load current             0 mA to 20 mA                  30 µA flows in the divider
+Load capacitance         100 pF                         in parallel with the load
+Reference                0.700 V behind 10 kΩ
+Bias current             5.0 µA, 10 MΩ shunt from VIN
+Temperature              −40 °C to 85 °C
+======================== ============================== ==================
+
+6 Electrical characteristics
+----------------------------
+
+The table gives the least and the greatest figure of ``signoff run
+signoff/husreg.toml`` over the five corners, and over 30 mismatch seeds where
+the conditions say so. Typ is the worst figure at the typical corner over the
+row's conditions. Transistor figures come from
+the regulator with husreg_bias, husreg_ca and husreg_div extracted from their
+layouts (capacitance only) and husreg_ea and husreg_pass as schematics with
+estimated wire loads. Model figures come from the Verilog-A model with its
+parameters from block runs at the same corner.
+
+========================================== ========================================= ======== ======== ======== ===== ============ ===========
+Parameter                                  Conditions                                Min      Typ      Max      Unit  Limit        Source
+========================================== ========================================= ======== ======== ======== ===== ============ ===========
+Output voltage                             1.6 V, 20 mA, every corner                1399.4   1400.0   1400.0   mV    1385 to 1415 transistors
+Output voltage, 30 mismatch seeds          1.6 V, 20 mA, slow_cold                   1391.5   −        1406.1   mV    1380 to 1420 transistors
+Dropout voltage                            20 mA, output fallen 1 %                  89.3     106.9    130.0    mV    ≤ 200        transistors
+Line regulation                            1.6 V to 1.95 V, 20 mA                    0.003    0.046    0.60     mV    ≤ 2          transistors
+PSRR at 1 kHz                              1.8 V, 20 mA, 100 pF                      80.7     94.6     95.9     dB    ≥ 46         transistors
+PSRR at 100 kHz                            1.8 V, 20 mA, 100 pF                      21.1     22.5     23.9     dB    ≥ 30 (aim)   transistors
+Main-loop phase margin                     0 and 20 mA, 1.6 and 1.95 V               53.7     56.0     86.9     deg   ≥ 45         transistors
+Main-loop phase margin, 30 seeds           0 mA, 1.6 and 1.95 V, every corner        52.7     −        64.7     deg   ≥ 45         transistors
+Phase margin of all loops at the gate      0 and 20 mA, 1.6 and 1.95 V               59.3     62.1     156.2    deg   ≥ 45         transistors
+Reference-step overshoot                   10 mV step, 0 and 20 mA                   0        0        0        %     ≤ 5          transistors
+Quiescent current                          0 mA, bias reference included             −        65.9     −        µA    ≤ 150        transistors
+Start-up peak                              10 µs and 1 ms ramps, 0 and 20 mA         1399.5   1400.3   1401.8   mV    ≤ 1470       transistors
+Start-up settling into ±15 mV              10 µs and 1 ms ramps, 0 and 20 mA         0        16.7     24.6     µs    ≤ 200        transistors
+Recovery peak from 1.3 V                   0 and 20 mA, 10 µs ramp's slew            1399.6   1449.9   1462.6   mV    ≤ 1470       transistors
+Recovery peak from 1.3 V, 30 seeds         0 mA, every corner                        1392.2   −        1481.8   mV    ≤ 1470       transistors
+Release 20 mA to 0, highest output         1.6 and 1.95 V, 1 µs edge                 1446.8   1464.0   1467.7   mV    ≤ 1470       transistors
+Release 20 mA to 0, lowest output          1.6 and 1.95 V, 1 µs edge                 1388.6   1388.7   1394.2   mV    ≥ 1385       transistors
+Release 20 mA to 0, highest, 30 seeds      corner's input, every corner              1428.5   −        1496.2   mV    ≤ 1470       transistors
+Release 20 mA to 0, lowest, 30 seeds       corner's input, every corner              1381.0   −        1400.5   mV    ≥ 1385       transistors
+Load step 0 to 20 mA, lowest output        1.6 and 1.95 V, 1 µs edge                 1063.4   1128.7   1213.7   mV    ≥ 1320 (aim) transistors
+Input step 1.6 to 1.95 V, highest output   0 and 20 mA, 1 µs edge                    1435.1   1467.4   1469.2   mV    ≤ 1470       transistors
+Input step 1.95 to 1.6 V, lowest output    0 and 20 mA, 1 µs edge                    1233.5   1240.3   1364.7   mV    ≥ 1320 (aim) transistors
+Settling after any step into ±15 mV        loads and inputs as above                 0.82     3.4      3.5      µs    ≤ 200        transistors
+Undershoot, 2 to 20 mA step                1.8 V, 1 µs edges                         38.9     49.1     61.6     mV    ≤ 80 (aim)   transistors
+Undershoot, 2 to 20 mA step                1.8 V, 1 µs edges                         37.4     47.6     57.3     mV    ≤ 80 (aim)   model
+PSRR at 100 kHz                            1.8 V, 20 mA                              21.0     22.1     23.3     dB    ≥ 30 (aim)   model
+Model PSRR at 1 kHz against transistors    1.8 V, 20 mA                              0.02     0.58     1.01     dB    ≤ 2          both
+Model phase margin                         0 and 20 mA, 1.8 V                        56.5     60.2     65.6     deg   ≥ 45 (own)   model
+========================================== ========================================= ======== ======== ======== ===== ============ ===========
+
+"Aim" marks a stretch row, which is printed and gates nothing. The figures
+missed are listed with their causes in section 10.
+
+7 Typical characteristics
+-------------------------
+
+Each curve is drawn by ``make datasheet`` (tools/datasheet.tcl) from the same
+sign-off run, and its caption in the picture says how it was made. Curves of
+the transistors are the sign-off run's own decks, replayed with one line that
+writes the waveform; the generator checks that each replay prints the same
+figures as the sign-off run.
+
+7.1 Supply rejection. PSRR of the model and of the transistors at every
+corner, 1.8 V input and 20 mA. The dip near 1 kHz is where the CA's own
+supply current cancels the residual of the main loop.
+
+.. image:: img/ds_psrr.png
+
+7.2 Loop gain. The return ratio of every loop together at the pass gate, at
+0 mA and 20 mA, 1.6 V input, typical.
+
+.. image:: img/ds_loop.png
+
+7.3 Load steps. The model's family (2 mA and 0 mA against 20 mA, both ways,
+1 µs edges) beside the transistors' 2 mA to 20 mA step, typical, 1.8 V.
+
+.. image:: img/ds_loadsteps.png
+
+7.4 Line steps. Input steps between 1.6 V and 1.95 V in 1 µs at 0 mA and
+20 mA, typical.
+
+.. image:: img/ds_linesteps.png
+
+7.5 Start-up at the 10 µs and 1 ms input ramps, 0 mA and 20 mA, typical.
+
+.. image:: img/ds_startup.png
+
+7.6 Recovery from dropout, input from 1.3 V at the 10 µs ramp's slew.
+
+.. image:: img/ds_recovery.png
+
+7.7 Output against input through dropout at 20 mA, every corner.
+
+.. image:: img/ds_dropout.png
+
+7.8 Output over 30 mismatch seeds, 1.6 V input, 20 mA, slow_cold.
+
+.. image:: img/ds_histogram.png
+
+8 Behavioural model
+-------------------
+
+model/husreg.va has the ports of husreg and follows the block diagram: a
+limited EA transconductance into the gate with Cm to VOUT, a limited CA
+transconductance into its capacitor with the window clamp, the pass device
+as a fitted I(VSG, VSD), the divider, and the overshoot sink and dropout
+detector as they act at limits. Every parameter is taken at each corner
+from runs of the blocks themselves by benches/model.tcl. The design note on
+the model (doc/husreg_model.rst) lists the runs and the per-corner
+comparison.
+
+The table compares the model with the transistors at 1.8 V and 20 mA, from
+the model bench of the same sign-off run.
+
+========== ============ ============ ====== ============ ============ ============ ============ ========= =========
+Corner     PSRR 1 kHz   PSRR 1 kHz   Error  PSRR 100 kHz PSRR 100 kHz Undershoot   Undershoot   PM 0 mA   PM 20 mA
+           model (dB)   trans. (dB)  (dB)   model (dB)   trans. (dB)  model (mV)   trans. (mV)  model     model
+========== ============ ============ ====== ============ ============ ============ ============ ========= =========
+typical    93.98        94.56        0.58   22.13        22.47        47.57        49.13        60.24°    88.46°
+slow_cold  94.92        95.92        1.01   23.02        23.37        37.43        39.24        61.18°    88.48°
+slow_hot   90.31        90.33        0.02   20.97        21.13        57.28        59.67        56.54°    88.53°
+fast_cold  89.58        88.80        0.78   23.26        23.85        38.50        39.33        65.57°    88.30°
+fast_hot   80.70        80.68        0.02   21.37        21.51        56.78        58.59        61.54°    88.41°
+========== ============ ============ ====== ============ ============ ============ ============ ========= =========
+
+9 Layout
+--------
+
+The correction amplifier (32,275 µm²) and the divider (8,871 µm²) are drawn
+in common centroid with dummies, and the bias block (782 µm²) beside them.
+Each passes DRC, LVS and extraction in its own sign-off configuration. The
+error amplifier, the pass array and the top level are not drawn.
+
+.. image:: img/husreg_ca.png
+
+.. image:: img/husreg_div.png
+
+10 Changes from the published design
+------------------------------------
+
+Three changes are made to the regulator of the cited paper (section 3).
+
+* The input is capped at 1.95 V, because the pass device is pfet_01v8, a
+  1.8 V device.
+* The load is scaled to 20 mA.
+* The forward body drive of the pass device is dropped. A forward-biased
+  n-well under a 20 mA device invites latch-up and leakage when hot, so the
+  n-well stays at the input. The correction loop, which is the technique
+  that the design carries, does not depend on it.
+
+11 Verification status
+----------------------
+
+``signoff run signoff/husreg.toml`` ends SIGNOFF OPEN: every binding row of
+the specification is met at every corner, and every item that fails is on
+signoff/pending. The open items are:
+
+* Three of the project's own mismatch rows of the parts that act at limits:
+  the highest output after a release (1496.2 mV against 1470 mV), the lowest
+  after a release (1381.0 mV against 1385 mV) and the recovery peak
+  (1481.8 mV against 1470 mV), each in a few seeds of 150. The EA's overshoot
+  excess is off in regulation by about 3σ of its own mirrors' spread rather
+  than 6σ.
+* Stretch rows missed: PSRR at 100 kHz (21.0 dB model, 21.1 dB transistors,
+  against 30 dB), the lowest output after a 0 to 20 mA step (1063.4 mV) and
+  after a 1.95 V to 1.6 V input step (1233.5 mV), against 1320 mV.
+* The planted fault in logic, because husreg has no logic.
+
+Not done: the EA, the pass array and the top level are not drawn, so their
+wire loads are estimates; extraction is capacitance only; noise is not run.

@@ -1,0 +1,128 @@
+# ============================================================================
+# datasheet.tcl    tests of the datasheet readers and histogram bins
+# ============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools datasheet.tcl]
+
+set tmp_base [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set scratch  [file join $tmp_base husreg-datasheet-tests-[pid]]
+file mkdir $scratch
+
+set passed 0
+set failed 0
+
+proc report {name ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name: $detail"
+    }
+}
+
+proc expect {name script expected} {
+    if {[catch {uplevel 1 $script} result]} {
+        report $name 0 "error: $result"
+    } else {
+        report $name [expr {$result eq $expected}] "got {$result}, expected {$expected}"
+    }
+}
+
+# The procedure must stop with the generator's own error, not a Tcl one.
+proc expect_failure {name script} {
+    set status [catch {uplevel 1 $script} result options]
+    if {!$status} {
+        report $name 0 "no failure, got {$result}"
+    } else {
+        set code [dict get $options -errorcode]
+        report $name [expr {$code eq "DATASHEET"}] "failed with $code: $result"
+    }
+}
+
+proc file_with {name text} {
+    global scratch
+    set file [file join $scratch $name]
+    set handle [open $file w]
+    puts -nonewline $handle $text
+    close $handle
+    return $file
+}
+
+# ---------------------------------------------------------------- bins
+set values {1391.2 1391.7 1392.0 1394.9 1390.99}
+expect bins_ascending  {datasheet::bin_counts [lsort -real $values] 1} {1390 1 1391 2 1392 1 1394 1}
+expect bins_descending {datasheet::bin_counts [lsort -real -decreasing $values] 1} {1390 1 1391 2 1392 1 1394 1}
+expect bins_given      {datasheet::bin_counts $values 1} {1390 1 1391 2 1392 1 1394 1}
+expect bins_negative   {datasheet::bin_counts {-0.5 0.5 -1.0} 1} {-1 2 0 1}
+expect bins_two_mv     {datasheet::bin_counts {1380 1381.9 1382} 2} {1380 2 1382 1}
+expect_failure bins_empty     {datasheet::bin_counts {} 1}
+expect_failure bins_garbled   {datasheet::bin_counts {1391.2 13x1} 1}
+expect_failure bins_nan       {datasheet::bin_counts {1391.2 nan} 1}
+expect_failure bins_width     {datasheet::bin_counts {1391.2} 0}
+
+# stacked bars: lower edge, then running sums, empty bins included
+expect stack {datasheet::stack_bins {a {1.5 3.2} b {1.1 1.9 2.5}} 1} {{1 1 3} {2 0 1} {3 1 1}}
+expect stack_reversed {datasheet::stack_bins {a {3.2 1.5} b {2.5 1.9 1.1}} 1} {{1 1 3} {2 0 1} {3 1 1}}
+
+# ---------------------------------------------------------------- values.csv
+set header "row,where,value,unit,netlist\n"
+set csv [file_with values.csv "${header}vout_1v6,typical iload=0.02 vdd=1.6,1399.95,mV,schematic
+vout_mismatch,slow_cold iload=0.02 vdd=1.6 sample 1,1395.2,mV,schematic
+vout_mismatch,slow_cold iload=0.02 vdd=1.6 sample 2,1402.6,mV,schematic
+vout_mismatch,fast_hot iload=0.02 vdd=1.6 sample 1,1400.4,mV,schematic
+dropout,slow_hot,129.97,mV,schematic
+"]
+expect values_count   {llength [datasheet::read_values $csv]} 5
+expect values_row     {datasheet::row_values [datasheet::read_values $csv] vout_mismatch} \
+    {slow_cold {1395.2 1402.6} fast_hot 1400.4}
+expect values_corners {datasheet::run_corners [datasheet::read_values $csv]} {typical slow_cold fast_hot slow_hot}
+expect values_bins    {
+    datasheet::bin_counts [dict get [datasheet::row_values [datasheet::read_values $csv] vout_mismatch] slow_cold] 1
+} {1395 1 1402 1}
+expect_failure values_missing  {datasheet::read_values [file join $scratch none.csv]}
+expect_failure values_empty    {datasheet::read_values [file_with empty.csv ""]}
+expect_failure values_header   {datasheet::read_values [file_with header.csv "row,value\nvout_1v6,1399\n"]}
+expect_failure values_fields   {datasheet::read_values [file_with fields.csv "${header}vout_1v6,typical,1399,mV\n"]}
+expect_failure values_number   {datasheet::read_values [file_with number.csv "${header}vout_1v6,typical,14o0,mV,schematic\n"]}
+expect_failure values_blank    {datasheet::read_values [file_with blank.csv "${header}vout_1v6,typical,,mV,schematic\n"]}
+expect_failure values_gap      {datasheet::read_values [file_with gap.csv "${header}vout_1v6,typical,1,mV,schematic\n\nq,typical,1,mV,schematic\n"]}
+expect_failure values_no_rows  {datasheet::read_values [file_with only.csv $header]}
+expect_failure values_row_none {datasheet::row_values [datasheet::read_values $csv] no_such_row}
+expect_failure values_typical  {datasheet::run_corners [datasheet::read_values [file_with corner.csv "${header}dropout,slow_hot,1,mV,schematic\n"]]}
+
+# ---------------------------------------------------------------- data files
+set good [file_with good.dat " 1.0000000000e+01 -9.9208017818e+01 \n 1.1220184543e+01 -9.8788766559e+01 \n"]
+expect data_rows     {llength [datasheet::read_data $good 2]} 2
+expect data_value    {lindex [datasheet::read_data $good 2] 1 1} -9.8788766559e+01
+expect_failure data_missing  {datasheet::read_data [file join $scratch none.dat] 2}
+expect_failure data_empty    {datasheet::read_data [file_with empty.dat "\n"] 2}
+expect_failure data_garbled  {datasheet::read_data [file_with garbled.dat "1.0 2.0\n1.5 abc\n"] 2}
+expect_failure data_nan      {datasheet::read_data [file_with nan.dat "1.0 2.0\n1.5 nan\n"] 2}
+expect_failure data_short    {datasheet::read_data [file_with short.dat "1.0 2.0\n1.5\n"] 2}
+expect_failure data_columns  {datasheet::read_data $good 4}
+expect_failure data_single   {datasheet::read_data [file_with single.dat "1.0 2.0\n"] 2}
+
+# ---------------------------------------------------------------- decks
+set deck [file_with run.sp "* title\n.param vdd=1.6\n.param ramp_us = 10 t = {ramp_us*1u}\n.param vdd=1.8 iload=0.02\n"]
+expect deck_last     {datasheet::deck_param $deck vdd} 1.8
+expect deck_spaced   {datasheet::deck_param $deck ramp_us} 10
+expect_failure deck_expression {datasheet::deck_param $deck t}
+set cells [file_with cells.spice "* The cells of bench loop
+* husreg_bias, extracted by Magic
+.subckt husreg_bias VIN VSS
+.ends
+* husreg_ea
+.subckt husreg_ea VIN VSS
+.ends
+* husreg_pass
+.subckt husreg_pass VIN GATE VOUT
+.ends
+"]
+expect netlist_kind {datasheet::netlist_kind $cells} "bias extracted, EA and pass schematic"
+expect_failure netlist_none {datasheet::netlist_kind [file_with plain.spice ".subckt x a b\n.ends\n"]}
+
+file delete -force $scratch
+puts "tests: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -48,8 +48,9 @@ the schematic". The table gives the worst figure over the five corners
 signoff/husreg.toml`. The column "extracted" is that run with the three drawn
 blocks extracted. The column "schematic" is the same configuration before any
 layout existed, with every block a schematic. Mismatch rows draw other seeds
-in the two runs, because the drawn blocks have other devices. No model is
-built yet.
+in the two runs, because the drawn blocks have other devices. The model rows
+come from the model bench of the extracted run; the model did not exist at
+the time of the schematic run.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |-----|-------|-----------|-----------|-------------------|
@@ -66,7 +67,10 @@ built yet.
 | Output after start-up, every corner | 1385 to 1415 mV | 1399.4 mV | 1399.4 mV | slow_cold, 20 mA, 1 ms |
 | Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1400.1 mV | 1401.8 mV | slow_cold, 0 mA, 1 ms |
 | Start-up settling | ≤ 200 µs | 23.1 µs | 24.6 µs | slow_cold, 20 mA, 10 µs |
-| Model PSRR against transistors | ≤ 2 dB | not built | not built | |
+| Model PSRR at 1 kHz against transistors | ≤ 2 dB | − | 1.01 dB | slow_cold |
+| Model undershoot 2 to 20 mA (stretch) | ≤ 80 mV | − | 57.3 mV | slow_hot |
+| Model PSRR at 100 kHz (stretch) | ≥ 30 dB | − | 21.0 dB, missed | slow_hot |
+| Model phase margin, 0 and 20 mA (own row) | ≥ 45° | − | 56.5° | slow_hot, 0 mA |
 | Recovery peak from 1.3 V (own row) | ≤ 1470 mV | 1461.0 mV | 1462.6 mV | fast_hot, 0 mA |
 | Recovery settling from 1.3 V (own row) | ≤ 200 µs | 14.3 µs | 12.5 µs | slow_cold, 20 mA |
 | Release 20 mA to 0, highest (own row) | ≤ 1470 mV | 1466.5 mV | 1467.7 mV | slow_hot, 1.6 V |
@@ -94,6 +98,13 @@ other seeds; its cause is the same. The runs at the crossings of the
 specification's ranges, on the schematic, are in the design note on the
 crossings.
 
+The model (model/husreg.va) takes every parameter at each corner from runs
+of the blocks themselves (benches/model.tcl). Its PSRR at 1 kHz is within
+0.02 dB to 1.01 dB of the transistors', its 2 mA to 20 mA undershoot within
+2.4 mV, and cutting Cm to a tenth fails both the transistors' and the model's
+phase-margin rows. The datasheet is [doc/datasheet.rst](doc/datasheet.rst),
+and the model's design note [doc/husreg_model.rst](doc/husreg_model.rst).
+
 Each drawn block has its own configuration with one row on the block alone,
 judged on its extracted layout with 30 mismatch seeds or at the five corners.
 The figures come from `signoff run signoff/BLOCK.toml`.
@@ -120,9 +131,11 @@ make sim      # netlists the cells, runs the start-up bench at typical, prints V
 make test     # runs the measurement tests of the benches
 ```
 
-`make` alone builds the netlists and the layouts into build/, `make signoff`
-runs the sign-off of the regulator, and `make pictures` redraws the layout
-pictures in doc/img from the built layouts.
+`make` alone builds the netlists, the layouts and the Verilog-A model into
+build/, `make signoff` runs the sign-off of the regulator, `make pictures`
+redraws the layout pictures in doc/img from the built layouts, and `make
+datasheet` redraws the datasheet's curves in doc/img from the last sign-off
+run of the regulator (about nine minutes, most of it the dropout sweeps).
 
 ## 4 Sign-off
 
@@ -135,10 +148,14 @@ drawn block has its own configuration of kind analog
 (`signoff/husreg_bias.toml`, `signoff/husreg_ca.toml`,
 `signoff/husreg_div.toml`), which checks DRC in KLayout's deck and Magic's
 full rules, LVS and the capacitance extraction, and holds one row on the block
-alone. The divider's configuration carries the planted layout fault, a unit
-wired into the wrong half, which LVS must report.
+alone. The regulator's configuration carries two planted circuit faults:
+the CA's inputs swapped, which must fail the output row, and Cm cut to a
+tenth, entered twice so that it must fail both the transistors' phase margin
+and the model's. The divider's configuration carries the planted layout
+fault, a unit wired into the wrong half, which LVS must report. The fault in
+logic has nothing to act on, because husreg has no logic, and stays listed.
 
-CI (`.ci/run`) builds the netlists and layouts, runs `make test`, runs
+CI (`.ci/run`) builds the netlists, layouts and model, runs `make test`, runs
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending`
 and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Two whole runs of `.ci/run`
 on a fresh clone with an empty HOME took 644 s and 610 s on 8 cores. Nearly
@@ -154,7 +171,9 @@ corner for the rows of the parts that act at limits, and the planted faults.
 | xschem | netlists of the leaf schematics |
 | Magic 8.3 | layouts, drawn from the kit's device generators by one Tcl script per block |
 | KLayout, Netgen | DRC and LVS inside `signoff run`; KLayout also draws the layout pictures |
-| Tcl 8.6, GNU make | scripts, tests and build |
+| OpenVAF | compiles the Verilog-A model for ngspice |
+| gnuplot | the datasheet's curves (`make datasheet`) |
+| Tcl 8.6 with tcllib, GNU make | scripts, tests and build |
 
 ## 6 Files
 
@@ -163,10 +182,15 @@ corner for the rows of the parts that act at limits, and the planted faults.
 | xschem/ | leaf schematics and symbols (`symbols.tcl` writes the symbols) |
 | spice/husreg.spice | top level, hand-written, with estimated wire loads |
 | benches/ | sign-off testbenches; benches/blocks/ holds block testbenches |
-| tests/ | measurement tests of the benches (`run.tcl`), their stand-ins, and planted faults (`faults/`) |
+| model/husreg.va | Verilog-A model of the regulator, one module with the ports of husreg |
+| benches/model.tcl | the model's command bench: block runs, parameters, model and transistors side by side |
+| tests/ | measurement tests of the benches (`run.tcl`), of the model's fitting (`model.tcl`) and of the datasheet's readers (`datasheet.tcl`), the stand-ins, and planted faults (`faults/`) |
 | tools/blocksim.tcl | one block bench at one corner in plain ngspice |
 | layout/ | Magic scripts of the drawn blocks (husreg_bias, husreg_ca, husreg_div) |
+| tools/model_lib.tcl | fitting, parameter files and loop margins for the model bench |
 | tools/layout_png.py | layout pictures through KLayout (`make pictures`) |
-| doc/img/ | layout pictures, made by tools/layout_png.py |
+| tools/datasheet.tcl | the datasheet's curves from a sign-off run (`make datasheet`) |
+| doc/img/ | layout pictures (tools/layout_png.py) and datasheet curves (tools/datasheet.tcl), both generated |
+| doc/datasheet.rst | the datasheet |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design notes, the design review table and notes on design failures |
