@@ -165,10 +165,10 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS);
                + (ca_gvin_hi - ca_gvin) * V(VIN, vinlow);
         I(VSS, vrefv) <+ i_ca;
         I(VSS, vrefv) <+ ca_cvin * ddt(V(VIN, VSS));
+        I(vrefv, VSS) <+ c_ca * ddt(V(vrefv, VSS));
 
         // VIN through the pole of the correction amplifier's supply path
         I(vinlow, VSS) <+ V(vinlow, VIN) + ca_tvin * ddt(V(vinlow, VSS));
-        I(vrefv, VSS) <+ c_ca * ddt(V(vrefv, VSS));
 
         // window clamp
         over  = clamp_vs * softplus((V(vrefv, VREF) - clamp_high) / clamp_vs);
