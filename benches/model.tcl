@@ -52,7 +52,7 @@ proc spice {name text} {
 }
 
 proc printed {log name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![model::is_number $value]} {
         puts stderr "model: no figure $name in the log"
         exit 1
     }

@@ -124,6 +124,11 @@ check read_data_garbled {
     fails { model::read_data [write_file bad.dat " 1.0e+00  2.0e-03\n 2.0e+00  nan(x)\n"] } garbled
 }
 
+check read_data_not_finite {
+    fails { model::read_data [write_file nan.dat " 1.0e+00  nan\n 2.0e+00  4.0e-03\n"] } garbled
+    fails { model::read_data [write_file inf.dat " 1.0e+00  2.0e-03\n 2.0e+00  -inf\n"] } garbled
+}
+
 check read_data_missing {
     fails { model::read_data [file join $scratch none.dat] } "no data file"
     fails { model::read_data [write_file empty.dat ""] } empty
@@ -160,6 +165,12 @@ check params_garbled_entry {
     set handle [open $file a]
     puts $handle "ea_gm20  0.17m"
     close $handle
+    fails { model::read_params $file $model::names } garbled
+}
+
+check params_not_finite {
+    set file [file join $scratch infinite.params]
+    model::write_params $file [dict merge [full_params] {c_m Inf}]
     fails { model::read_params $file $model::names } garbled
 }
 

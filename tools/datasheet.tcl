@@ -6,6 +6,7 @@
 package require Tcl 8.6
 package require json
 package require csv
+source [file join [file dirname [file normalize [info script]]] model_lib.tcl]
 
 namespace eval datasheet {
     variable root       [file dirname [file dirname [file normalize [info script]]]]
@@ -67,11 +68,7 @@ proc datasheet::write_text {file text} {
     close $handle
 }
 
-# plain decimal numbers only, so nan, inf and hex words are refused
-proc datasheet::is_number {text} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} { return 0 }
-    return [expr {abs(double($text)) < 1e300}]
-}
+interp alias {} datasheet::is_number {} model::is_number
 
 # spec/values.csv as a list of dictionaries
 proc datasheet::read_values {file} {

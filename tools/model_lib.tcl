@@ -30,6 +30,13 @@ proc model::spice_number {text} {
     return [expr {double($mantissa)}]
 }
 
+# A plain decimal number, so that nan, inf and hex words from a failed run
+# are refused
+proc model::is_number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} { return 0 }
+    expr {abs(double($text)) < 1e300}
+}
+
 # ---------------------------------------------------------------- data files
 # Columns of an ngspice wrdata file: the sweep, then one value per vector.
 proc model::read_data {file} {
@@ -41,7 +48,7 @@ proc model::read_data {file} {
         if {$line eq ""} continue
         set row {}
         foreach {x y} $line {
-            if {![string is double -strict $x] || ![string is double -strict $y]} {
+            if {![model::is_number $x] || ![model::is_number $y]} {
                 close $handle
                 error "garbled line in $file: $line"
             }
@@ -292,7 +299,7 @@ proc model::read_params {file names} {
         incr number
         set line [string trim [regsub {#.*$} $line ""]]
         if {$line eq ""} continue
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]
+        if {[llength $line] != 2 || ![model::is_number [lindex $line 1]]
             || ![regexp {^[a-z_][a-z0-9_]*$} [lindex $line 0]]} {
             close $handle
             error "garbled line $number of $file: $line"
