@@ -363,6 +363,33 @@ proc step_overshoot {zeta fn} {
     return [expr {100 * ($best - 1)}]
 }
 
+# ---------------------------------------------------------------- reference supply rejection
+# Rejection of a feedthrough stand-in at f, its form named by its parameters:
+# a resonance (psrr_f0, psrr_q), a pole (psrr_fp) or a zero (psrr_fz).
+proc stand_in_psrr {p f} {
+    set gain [dict get $p psrr_gain]
+    if {[dict exists $p psrr_f0]} {
+        set x [expr {$f / [dict get $p psrr_f0]}]
+        set gain [expr {$gain / hypot(1, [dict get $p psrr_q] * ($x - 1 / $x))}]
+    } elseif {[dict exists $p psrr_fp]} {
+        set gain [expr {$gain / hypot(1, $f / [dict get $p psrr_fp])}]
+    } else {
+        set gain [expr {$gain * hypot(1, $f / [dict get $p psrr_fz])}]
+    }
+    expr {-20 * log10($gain)}
+}
+
+# least rejection from 10 Hz to 1 kHz, both ends included
+proc band_psrr {p} {
+    set per_decade 5000
+    set least Inf
+    for {set i 0} {$i <= 2 * $per_decade} {incr i} {
+        set value [stand_in_psrr $p [expr {10 * 10 ** (double($i) / $per_decade)}]]
+        if {$value < $least} { set least $value }
+    }
+    return $least
+}
+
 # ---------------------------------------------------------------- cases
 set cases {}
 proc case {name deck stand_in params script} {
@@ -538,12 +565,32 @@ case quiescent_resistor quiescent.spice quiescent_resistor.spice {vdd 1.8} {
 # supply rejection
 case psrr_zero psrr.spice psrr_zero.spice {vdd 1.8 iload 0.02} {
     expect_clean $result
-    set gain [dict get $p psrr_gain]
-    set fz [dict get $p psrr_fz]
-    foreach {key f} {psrr_1k_db 1e3 psrr_100k_db 1e5} {
-        set expected [expr {-20 * log10($gain * hypot(1, $f / $fz))}]
-        expect_near $result $key $expected 0.05 abs
+    foreach {key f} {psrr_1k_db 1e3 psrr_10k_db 1e4 psrr_100k_db 1e5} {
+        expect_near $result $key [stand_in_psrr $p $f] 0.05 abs
     }
+}
+
+# A resonance with a Q of 10 midway between two points of the sweep reads
+# 0.06 dB low at 200 points a decade, and 3.2 dB low at 20.
+case psrr_peak psrr.spice psrr_peak.spice {vdd 1.8 iload 0.02} {
+    expect_clean $result
+    expect_near $result psrr_min_db [band_psrr $p] 0.08 abs
+    expect_near $result psrr_10k_db [stand_in_psrr $p 1e4] 0.05 abs
+}
+
+# least rejection at the band's low end and at its high end, each 0.1 dB
+# below the point next to it
+foreach stand_in {psrr_falling psrr_rising} {
+    case $stand_in psrr.spice $stand_in.spice {vdd 1.8 iload 0.02} {
+        expect_clean $result
+        expect_near $result psrr_min_db [band_psrr $p] 0.02 abs
+        expect_near $result psrr_10k_db [stand_in_psrr $p 1e4] 0.05 abs
+    }
+}
+
+case psrr_no_vout psrr.spice psrr_no_vout.spice {vdd 1.8 iload 0.02} {
+    foreach key {psrr_1k_db psrr_10k_db psrr_100k_db psrr_min_db} { expect_absent $result $key }
+    expect_message $result "meas ac gain_band*failed"
 }
 
 # regulation

@@ -1,0 +1,10 @@
+* ============================================================================
+* psrr_no_vout.spice    a regulator that never drives its output
+* ============================================================================
+.subckt husreg VIN VOUT VREF IBIAS VSS
+rin     VIN   VSS   1k
+rib     IBIAS VSS   100k
+.ends husreg
+
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.ends husreg_open
