@@ -531,6 +531,18 @@ set log [spice psrr_transistors [bench_deck psrr transistors [list vdd $vin iloa
 set transistor_1k   [printed $log psrr_1k_db]
 set transistor_100k [printed $log psrr_100k_db]
 
+# off the notch, from the same sweeps
+foreach dut {model transistors} {
+    set rows [data psrr_$dut.dat]
+    foreach f {300 3000} {
+        if {[catch {model::at_frequency [model::column $rows 0] [model::column $rows 1] $f} gain]} {
+            puts stderr "model: psrr_$dut.dat at $f Hz: $gain"
+            exit 1
+        }
+        set off_notch($dut,$f) [expr {-$gain}]
+    }
+}
+
 # ---------------------------------------------------------------- load steps
 set log [spice loadstep_model [bench_deck loadstep model [list vdd $vin] loadstep_model.dat v(vout)]]
 set model_undershoot [printed $log undershoot_mv]
@@ -542,7 +554,13 @@ set family {}
 foreach {label light istep} {2_20 0.002 0.018 20_2 0.002 -0.018 0_20 0 0.02 20_0 0 -0.02} {
     set log [spice steps_model_$label [bench_deck steps model [list vdd $vin iload $light istep $istep] steps_model_$label.dat v(vout)]]
     dict set family $label [list [printed $log high_mv] [printed $log low_mv]]
+    set before($label) [printed $log before_mv]
 }
+
+# 0 to 20 mA on the transistors
+set log [spice steps_transistors_0_20 [bench_deck steps transistors [list vdd $vin iload 0 istep 0.02] steps_transistors_0_20.dat v(vout)]]
+set transistor_before [printed $log before_mv]
+set transistor_low    [printed $log low_mv]
 
 # ---------------------------------------------------------------- model loop
 # Return ratio of the error amplifier's transconductance from the output
@@ -603,6 +621,11 @@ puts [format "psrr_1k_transistors_db = %.2f" $transistor_1k]
 puts [format "psrr_error_db = %.2f" [expr {abs($model_1k - $transistor_1k)}]]
 puts [format "psrr_100k_db = %.2f" $model_100k]
 puts [format "psrr_100k_transistors_db = %.2f" $transistor_100k]
+foreach {f tag} {300 300 3000 3k} {
+    puts [format "psrr_${tag}_db = %.2f" $off_notch(model,$f)]
+    puts [format "psrr_${tag}_transistors_db = %.2f" $off_notch(transistors,$f)]
+    puts [format "psrr_error_${tag}_db = %.2f" [expr {abs($off_notch(model,$f) - $off_notch(transistors,$f))}]]
+}
 puts [format "undershoot_mv = %.2f" $model_undershoot]
 puts [format "undershoot_transistors_mv = %.2f" $transistor_undershoot]
 dict for {load result} $margins {
@@ -617,4 +640,10 @@ dict for {label result} $family {
     puts [format "step_${label}_high_mv = %.2f" $high]
     puts [format "step_${label}_low_mv = %.2f" $low]
 }
+
+# undershoot against the mean before the step, as in the load-step bench
+puts [format "step_0_20_low_transistors_mv = %.2f" $transistor_low]
+puts [format "undershoot_0_20_mv = %.2f" [expr {$before(0_20) - [lindex [dict get $family 0_20] 1]}]]
+puts [format "undershoot_0_20_transistors_mv = %.2f" [expr {$transistor_before - $transistor_low}]]
+
 puts [format "pass_fit_rms_pct = %.2f" [expr {100 * $pass_rms}]]

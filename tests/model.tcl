@@ -114,6 +114,28 @@ check slope_known {
     near [model::slope_at {0 1 2 3 4} {9 7 5 3 1} 2.2] -2.0 1e-12 "negative slope"
 }
 
+check at_frequency_known {
+    set freqs {10.0 100.0 1000.0 10000.0}
+    set ys {}
+    foreach f $freqs { lappend ys [expr {20 * log10($f)}] }
+    near [model::at_frequency $freqs $ys 300.0] [expr {20 * log10(300.0)}] 1e-12 "300 Hz"
+    near [model::at_frequency $freqs $ys 3000.0] [expr {20 * log10(3000.0)}] 1e-12 "3 kHz"
+    near [model::at_frequency $freqs {0.0 10.0 4.0 -6.0} [expr {sqrt(1000.0)}]] 5.0 1e-12 "midway in log f"
+    near [model::at_frequency $freqs {0.0 10.0 4.0 -6.0} 1000.0] 4.0 1e-12 "on a point"
+    near [model::at_frequency $freqs {0.0 10.0 4.0 -6.0} 10.0] 0.0 1e-12 "first point"
+    near [model::at_frequency $freqs {0.0 10.0 4.0 -6.0} 10000.0] -6.0 1e-12 "last point"
+}
+
+check at_frequency_bad_input {
+    fails { model::at_frequency {10.0 100.0} {1.0 2.0} 5.0 } outside
+    fails { model::at_frequency {10.0 100.0} {1.0 2.0} 200.0 } outside
+    fails { model::at_frequency {10.0 100.0 1000.0} {1.0 2.0} 50.0 } unequal
+    fails { model::at_frequency {10.0 1000.0 100.0} {1.0 2.0 3.0} 50.0 } "does not rise"
+    fails { model::at_frequency {0.0 100.0} {1.0 2.0} 50.0 } "starts at"
+    fails { model::at_frequency {10.0 100.0} {1.0 nan} 50.0 } "not a number"
+    fails { model::at_frequency {10.0} {1.0} 10.0 } "too short"
+}
+
 check read_data_columns {
     set file [write_file good.dat " 1.0e+00  2.0e-03  1.0e+00  5.0e+00\n 2.0e+00  4.0e-03  2.0e+00  6.0e+00\n"]
     set rows [model::read_data $file]

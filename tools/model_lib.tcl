@@ -95,6 +95,25 @@ proc model::slope_at {xs ys x0} {
     expr {([lindex $ys $hi] - [lindex $ys $lo]) / double([lindex $xs $hi] - [lindex $xs $lo])}
 }
 
+# y at frequency f of a rising frequency sweep, linear in log f
+proc model::at_frequency {freqs ys f} {
+    set count [llength $freqs]
+    if {$count < 2 || [llength $ys] != $count} { error "sweep lists of unequal or too short length" }
+    foreach value [concat $freqs $ys [list $f]] {
+        if {![model::is_number $value]} { error "not a number: $value" }
+    }
+    if {[lindex $freqs 0] <= 0} { error "sweep starts at [lindex $freqs 0] Hz" }
+    for {set k 1} {$k < $count} {incr k} {
+        if {[lindex $freqs $k] <= [lindex $freqs [expr {$k-1}]]} { error "sweep does not rise at [lindex $freqs $k] Hz" }
+    }
+    if {$f < [lindex $freqs 0] || $f > [lindex $freqs end]} { error "$f Hz lies outside the sweep" }
+    set k [lsearch -real -sorted -increasing -bisect $freqs $f]
+    if {$k == $count - 1} { return [expr {double([lindex $ys end])}] }
+    set f0 [lindex $freqs $k]
+    set w  [expr {log($f / $f0) / log([lindex $freqs [expr {$k+1}]] / $f0)}]
+    expr {[lindex $ys $k] + $w * ([lindex $ys [expr {$k+1}]] - [lindex $ys $k])}
+}
+
 # ---------------------------------------------------------------- least squares
 # Gaussian elimination with partial pivoting
 proc model::solve {matrix vector} {
