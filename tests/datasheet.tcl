@@ -51,18 +51,18 @@ proc file_with {name text} {
 }
 
 # ---------------------------------------------------------------- bins
+# lower edge, then running sums over the groups, empty bins included
 set values {1391.2 1391.7 1392.0 1394.9 1390.99}
-expect bins_ascending  {datasheet::bin_counts [lsort -real $values] 1} {1390 1 1391 2 1392 1 1394 1}
-expect bins_descending {datasheet::bin_counts [lsort -real -decreasing $values] 1} {1390 1 1391 2 1392 1 1394 1}
-expect bins_given      {datasheet::bin_counts $values 1} {1390 1 1391 2 1392 1 1394 1}
-expect bins_negative   {datasheet::bin_counts {-0.5 0.5 -1.0} 1} {-1 2 0 1}
-expect bins_two_mv     {datasheet::bin_counts {1380 1381.9 1382} 2} {1380 2 1382 1}
-expect_failure bins_empty     {datasheet::bin_counts {} 1}
-expect_failure bins_garbled   {datasheet::bin_counts {1391.2 13x1} 1}
-expect_failure bins_nan       {datasheet::bin_counts {1391.2 nan} 1}
-expect_failure bins_width     {datasheet::bin_counts {1391.2} 0}
-
-# stacked bars: lower edge, then running sums, empty bins included
+set bars   {{1390 1} {1391 2} {1392 1} {1393 0} {1394 1}}
+expect bins_ascending  {datasheet::stack_bins [list a [lsort -real $values]] 1} $bars
+expect bins_descending {datasheet::stack_bins [list a [lsort -real -decreasing $values]] 1} $bars
+expect bins_given      {datasheet::stack_bins [list a $values] 1} $bars
+expect bins_negative   {datasheet::stack_bins {a {-0.5 0.5 -1.0}} 1} {{-1 2} {0 1}}
+expect bins_two_mv     {datasheet::stack_bins {a {1380 1381.9 1382}} 2} {{1380 2} {1382 1}}
+expect_failure bins_empty     {datasheet::stack_bins {a {}} 1}
+expect_failure bins_garbled   {datasheet::stack_bins {a {1391.2 13x1}} 1}
+expect_failure bins_nan       {datasheet::stack_bins {a {1391.2 nan}} 1}
+expect_failure bins_width     {datasheet::stack_bins {a 1391.2} 0}
 expect stack {datasheet::stack_bins {a {1.5 3.2} b {1.1 1.9 2.5}} 1} {{1 1 3} {2 0 1} {3 1 1}}
 expect stack_reversed {datasheet::stack_bins {a {3.2 1.5} b {2.5 1.9 1.1}} 1} {{1 1 3} {2 0 1} {3 1 1}}
 
@@ -75,12 +75,12 @@ vout_mismatch,fast_hot iload=0.02 vdd=1.6 sample 1,1400.4,mV,schematic
 dropout,slow_hot,129.97,mV,schematic
 "]
 expect values_count   {llength [datasheet::read_values $csv]} 5
-expect values_row     {datasheet::row_values [datasheet::read_values $csv] vout_mismatch} \
+expect values_row     {datasheet::row_values [datasheet::read_values $csv] vout_mismatch mV} \
     {slow_cold {1395.2 1402.6} fast_hot 1400.4}
 expect values_corners {datasheet::run_corners [datasheet::read_values $csv]} {typical slow_cold fast_hot slow_hot}
 expect values_bins    {
-    datasheet::bin_counts [dict get [datasheet::row_values [datasheet::read_values $csv] vout_mismatch] slow_cold] 1
-} {1395 1 1402 1}
+    datasheet::stack_bins [datasheet::row_values [datasheet::read_values $csv] vout_mismatch mV] 4
+} {{1392 1 1} {1396 0 0} {1400 1 2}}
 expect_failure values_missing  {datasheet::read_values [file join $scratch none.csv]}
 expect_failure values_empty    {datasheet::read_values [file_with empty.csv ""]}
 expect_failure values_header   {datasheet::read_values [file_with header.csv "row,value\nvout_1v6,1399\n"]}
@@ -89,7 +89,8 @@ expect_failure values_number   {datasheet::read_values [file_with number.csv "${
 expect_failure values_blank    {datasheet::read_values [file_with blank.csv "${header}vout_1v6,typical,,mV,schematic\n"]}
 expect_failure values_gap      {datasheet::read_values [file_with gap.csv "${header}vout_1v6,typical,1,mV,schematic\n\nq,typical,1,mV,schematic\n"]}
 expect_failure values_no_rows  {datasheet::read_values [file_with only.csv $header]}
-expect_failure values_row_none {datasheet::row_values [datasheet::read_values $csv] no_such_row}
+expect_failure values_row_none {datasheet::row_values [datasheet::read_values $csv] no_such_row mV}
+expect_failure values_unit     {datasheet::row_values [datasheet::read_values $csv] vout_mismatch V}
 expect_failure values_typical  {datasheet::run_corners [datasheet::read_values [file_with corner.csv "${header}dropout,slow_hot,1,mV,schematic\n"]]}
 
 # ---------------------------------------------------------------- data files
@@ -121,7 +122,24 @@ set cells [file_with cells.spice "* The cells of bench loop
 .ends
 "]
 expect netlist_kind {datasheet::netlist_kind $cells} "bias extracted, EA and pass schematic"
+expect netlist_alike {datasheet::netlist_kind [list $cells $cells]} "bias extracted, EA and pass schematic"
+set drawn [file_with drawn.spice "* husreg_ca, extracted by Magic\n.subckt husreg_ca A B\n.ends\n"]
+expect_failure netlist_unlike   {datasheet::netlist_kind [list $cells $drawn]}
+expect_failure netlist_reversed {datasheet::netlist_kind [list $drawn $cells]}
 expect_failure netlist_none {datasheet::netlist_kind [file_with plain.spice ".subckt x a b\n.ends\n"]}
+expect_failure netlist_empty {datasheet::netlist_kind {}}
+
+# ---------------------------------------------------------------- replayed figures
+set log "Circuit: regulation\nvout_mv = 1399.95\nnote = late\n  shifted = 1\nsettle_us = 4.2e+00\n"
+expect log_figures {datasheet::log_figures $log} {vout_mv 1399.95 note late settle_us 4.2e+00}
+set original {vout_mv 1399.95 settle_us 4.2 note late}
+expect same_equal {datasheet::same_figures $original {settle_us 4.2000001 vout_mv 1399.95} replay} ""
+expect_failure same_higher  {datasheet::same_figures $original {vout_mv 1400.95 settle_us 4.2} replay}
+expect_failure same_lower   {datasheet::same_figures $original {vout_mv 1399.95 settle_us 2.1} replay}
+expect_failure same_sign    {datasheet::same_figures {offset_mv 3.5} {offset_mv -3.5} replay}
+expect_failure same_missing {datasheet::same_figures $original {vout_mv 1399.95} replay}
+expect_failure same_garbled {datasheet::same_figures $original {vout_mv 1399.95 settle_us 4.2x} replay}
+expect_failure same_nan     {datasheet::same_figures $original {vout_mv nan settle_us 4.2} replay}
 
 file delete -force $scratch
 puts "tests: $passed passed, $failed failed"
