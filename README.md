@@ -135,7 +135,8 @@ make test     # runs the measurement tests of the benches
 build/, `make signoff` runs the sign-off of the regulator, `make pictures`
 redraws the layout pictures in doc/img from the built layouts, and `make
 datasheet` redraws the datasheet's curves in doc/img from the last sign-off
-run of the regulator (about nine minutes, most of it the dropout sweeps).
+run of the regulator. Its replayed decks run three at a time under `xargs`
+(about five minutes on three cores, most of it the dropout sweeps).
 
 ## 4 Sign-off
 
