@@ -616,6 +616,58 @@ case bias_no_pbias bias_lines.spice bias_no_pbias.spice {vdd 1.8} {
     expect_message $result "Too many parameters for subcircuit"
 }
 
+# ---------------------------------------------------------------- margins
+# Regulating state of the margins stand-ins, found by iterating on VFB, and
+# the trip and edges where each part moves 10 nA at VREFV.
+proc margins_expected {p params} {
+    foreach key {gp vt gain rest eos gm vos i0 v0 slope gc high low} {
+        set $key [dict get $p mg_$key]
+    }
+    set vin   [dict get $params vdd]
+    set rload [expr {1.4 / [dict get $params iload]}]
+    set vref  0.7
+    set ith   10e-9
+    set vfb   [expr {$vref + $vos}]
+    for {set i 0} {$i < 100} {incr i} {
+        set vout   [expr {2 * $vfb}]
+        set gate   [expr {$vin - $vt - ($vout / $rload + $vout / 20e3) / $gp}]
+        set vrefv  [expr {$vfb - $eos - ($gate - $rest) / $gain}]
+        set detect [expr {$i0 * exp(($v0 - $gate) / $slope)}]
+        set clamp  [expr {$gc * (max($vrefv - $vref - $high, 0) - max($vref - $low - $vrefv, 0))}]
+        set vfb    [expr {$vref + $vos - ($detect + $clamp) / $gm}]
+    }
+    set trip [expr {$v0 - $slope * log($ith / $i0 + exp(($v0 - $vin) / $slope))}]
+    set top  [expr {$vref + $high + $ith / $gc}]
+    set foot [expr {$vref - $low - $ith / $gc}]
+    return [dict create \
+        detector_trip_mv     [expr {1000 * $trip}] \
+        detector_margin_mv   [expr {1000 * ($gate - $trip)}] \
+        clamp_high_mv        [expr {1000 * ($top - $vref)}] \
+        clamp_high_margin_mv [expr {1000 * ($top - $vrefv)}] \
+        clamp_low_mv         [expr {1000 * ($foot - $vref)}] \
+        clamp_low_margin_mv  [expr {1000 * ($vrefv - $foot)}]]
+}
+
+set margin_figures {detector_trip_mv detector_margin_mv clamp_high_mv clamp_high_margin_mv clamp_low_mv clamp_low_margin_mv}
+
+# unequal margins on both sides, then the detector and the bottom edge
+# already acting in regulation, so that both margins read negative
+foreach stand_in {margins_known margins_acting} {
+    case $stand_in margins.spice $stand_in.spice {vdd 1.6 iload 0.02} {
+        expect_clean $result
+        dict for {key value} [margins_expected $p $params] {
+            expect_near $result $key $value 0.05 abs
+        }
+    }
+}
+
+case margins_no_vrefv margins.spice margins_no_vrefv.spice {vdd 1.6 iload 0.02} {
+    foreach key $margin_figures { expect_absent $result $key }
+    expect_message $result "the detector never trips"
+    expect_message $result "the clamp shows no bottom edge"
+    expect_message $result "the clamp shows no top edge"
+}
+
 # ---------------------------------------------------------------- runner
 file mkdir $scratch
 set passed 0
