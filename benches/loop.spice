@@ -18,45 +18,64 @@ cload  vout   0      100p
 * ---------------------------------------------------------------- breaks
 * Each probe is a zero-volt source from the driver side to the forward side
 * and a current source into the forward side. An idle probe joins its pair.
-xdut   vin vout vref ibias 0 vfb vfbea gate gateea  husreg_open
+xdut   vin vout vref ibias 0 vfb vfbea gate gateea sense  husreg_open
 vzm    vfbea  vfb     dc 0 ac 0
 izm    0      vfbea   dc 0 ac 0
 vzg    gate   gateea  dc 0 ac 0
 izg    0      gate    dc 0 ac 0
+
+* The transient path's tap of VOUT is joined through rsj. For the runs with
+* its coupling opened, rsj is raised to 1 Tohm, which still carries the DC
+* level to the capacitor plates, and rsg grounds the tap through 1 F.
+rsj    vout   sense   1m
+csg    sense  sg      1
+rsg    sg     0       1e12
 
 .control
 optran 1 1 1 0 0 0
 set num_threads=1
 save v(vfb) v(vfbea) v(gate) v(gateea) i(vzm) i(vzg)
 
-* ---------------------------------------------------------------- main break
-alter vzm acmag = 1
-ac dec 20 1 1g
-let tv = -v(vfb)/v(vfbea)
-set plot_v = $curplot
+* ---------------------------------------------------------------- breaks
+* Both breaks with the path's coupling joined, then both with it opened.
+foreach join joined open
+  alter vzm acmag = 1
+  ac dec 20 1 1g
+  let tv = -v(vfb)/v(vfbea)
+  set plot_v = $curplot
 
-alter vzm acmag = 0
-alter izm acmag = 1
-ac dec 20 1 1g
-let ti     = i(vzm)/(1-i(vzm))
-let tv     = {$plot_v}.tv
-let t_main = (tv*ti-1)/(tv+ti+2)
-set plot_main = $curplot
-alter izm acmag = 0
+  alter vzm acmag = 0
+  alter izm acmag = 1
+  ac dec 20 1 1g
+  let ti     = i(vzm)/(1-i(vzm))
+  let tv     = {$plot_v}.tv
+  let t_main = (tv*ti-1)/(tv+ti+2)
+  set plot_main_$join = $curplot
+  alter izm acmag = 0
 
-* ---------------------------------------------------------------- gate break
-alter vzg acmag = 1
-ac dec 20 1 1g
-let tv = -v(gateea)/v(gate)
-set plot_v = $curplot
+  alter vzg acmag = 1
+  ac dec 20 1 1g
+  let tv = -v(gateea)/v(gate)
+  set plot_v = $curplot
 
-alter vzg acmag = 0
-alter izg acmag = 1
-ac dec 20 1 1g
-let ti     = i(vzg)/(1-i(vzg))
-let tv     = {$plot_v}.tv
-let t_gate = (tv*ti-1)/(tv+ti+2)
-let t_main = {$plot_main}.t_main
+  alter vzg acmag = 0
+  alter izg acmag = 1
+  ac dec 20 1 1g
+  let ti     = i(vzg)/(1-i(vzg))
+  let tv     = {$plot_v}.tv
+  let t_gate = (tv*ti-1)/(tv+ti+2)
+  set plot_gate_$join = $curplot
+  alter izg acmag = 0
+
+  alter rsj = 1e12
+  alter rsg = 1m
+end
+* The last plot holds the opened gate break, so it is copied before the
+* joined one takes its name.
+let t_mainopen = {$plot_main_open}.t_main
+let t_gateopen = {$plot_gate_open}.t_gate
+let t_main     = {$plot_main_joined}.t_main
+let t_gate     = {$plot_gate_joined}.t_gate
 
 * ---------------------------------------------------------------- margins
 * The margin is 180 deg plus the phase at the crossing, taken as a lag of
@@ -74,7 +93,7 @@ let t_main = {$plot_main}.t_main
 let f   = real(frequency)
 let n   = length(f)
 let idx = vector(n-1)
-foreach brk main gate
+foreach brk main gate mainopen gateopen
   let t     = t_$brk
   let mag_t = mag(t)
   let ph    = 180/pi*cph(t)
@@ -113,6 +132,16 @@ end
 if found_gate
   let pm_gate_deg = pm_gate
   print pm_gate_deg
+end
+if found_mainopen
+  let pm_open_deg       = pm_mainopen
+  let crossover_open_hz = fc_mainopen
+  print pm_open_deg
+  print crossover_open_hz
+end
+if found_gateopen
+  let pm_gate_open_deg = pm_gateopen
+  print pm_gate_open_deg
 end
 .endc
 .end

@@ -4,11 +4,13 @@
 
 * ---------------------------------------------------------------- loops opened
 * The main-loop and gate nets come out as port pairs so that a loop bench can
-* break either one. husreg below joins each pair.
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+* break either one, and SENSE, the transient path's tap of VOUT, comes out so
+* that its coupling can be opened. husreg below joins each pair and SENSE to
+* VOUT.
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 xbias  VIN VSS IBIAS pbias ncas pcas                     husreg_bias
 xca    VIN VSS VREF VFB vrefv pbias IBIAS ncas pcas run  husreg_ca
-xea    VIN VSS VFBEA vrefv GATEEA VOUT pbias run IBIAS  husreg_ea
+xea    VIN VSS VFBEA vrefv GATEEA VOUT pbias run IBIAS SENSE  husreg_ea
 xpass  VIN GATE VOUT                                     husreg_pass
 xdiv   VOUT VFB VSS                                      husreg_div
 
@@ -29,5 +31,5 @@ cwrun    run    VSS  30f
 
 * ---------------------------------------------------------------- regulator
 .subckt husreg VIN VOUT VREF IBIAS VSS
-xcore VIN VOUT VREF IBIAS VSS vfb vfb gate gate husreg_open
+xcore VIN VOUT VREF IBIAS VSS vfb vfb gate gate VOUT husreg_open
 .ends husreg

@@ -397,15 +397,37 @@ proc case {name deck stand_in params script} {
 }
 
 # loops
+# The stand-ins leave SENSE unused, so the runs with the coupling opened
+# must give the same margins.
 foreach stand_in {loop_two_pole loop_coupled loop_unstable} {
     case $stand_in loop.spice $stand_in.spice {vdd 1.8 iload 0.02} {
         expect_clean $result
         lassign [loop_margin $p main] pm fc
         lassign [loop_margin $p gate] pm_gate
-        expect_near $result pm_deg       $pm      1.0 abs
-        expect_near $result crossover_hz $fc      0.02
-        expect_near $result pm_gate_deg  $pm_gate 1.0 abs
+        expect_near $result pm_deg            $pm      1.0 abs
+        expect_near $result crossover_hz      $fc      0.02
+        expect_near $result pm_gate_deg       $pm_gate 1.0 abs
+        expect_near $result pm_open_deg       $pm      1.0 abs
+        expect_near $result crossover_open_hz $fc      0.02
+        expect_near $result pm_gate_open_deg  $pm_gate 1.0 abs
     }
+}
+
+# local path fed from SENSE: joined it counts, opened it is gone
+case loop_sense loop.spice loop_sense.spice {vdd 1.8 iload 0.02} {
+    expect_clean $result
+    lassign [loop_margin $p main] pm fc
+    lassign [loop_margin $p gate] pm_gate
+    set opened [dict replace $p loop_gm3 0]
+    lassign [loop_margin $opened main] pm_open fc_open
+    lassign [loop_margin $opened gate] pm_gate_open
+    expect_near $result pm_deg            $pm           1.0 abs
+    expect_near $result crossover_hz      $fc           0.02
+    expect_near $result pm_gate_deg       $pm_gate      1.0 abs
+    expect_near $result pm_open_deg       $pm_open      1.0 abs
+    expect_near $result crossover_open_hz $fc_open      0.02
+    expect_near $result pm_gate_open_deg  $pm_gate_open 1.0 abs
+    lappend notes [format "joined %.1f deg at %.3g Hz, opened %.1f deg at %.3g Hz" $pm $fc $pm_open $fc_open]
 }
 
 # integrator below the sweep: near -90 deg at 1 Hz, still negative feedback
@@ -417,8 +439,8 @@ case loop_slow_pole loop.spice loop_slow_pole.spice {vdd 1.8 iload 0.02} {
 
 case loop_positive loop.spice loop_positive.spice {vdd 1.8 iload 0.0} {
     expect_clean $result
-    if {[regexp -all {No. of Data Rows} [dict get $result log]] != 4} { lappend problems "not every analysis ran" }
-    foreach key {pm_deg pm_gate_deg} {
+    if {[regexp -all {No. of Data Rows} [dict get $result log]] != 8} { lappend problems "not every analysis ran" }
+    foreach key {pm_deg pm_gate_deg pm_open_deg pm_gate_open_deg} {
         set value [figure $result $key]
         if {$value ne "" && $value >= 45} { lappend problems "$key = $value passes" }
         lappend notes "$key [expr {$value eq "" ? "absent" : $value}]"
@@ -429,6 +451,9 @@ case loop_low_gain loop.spice loop_low_gain.spice {vdd 1.6 iload 0.0} {
     expect_absent $result pm_deg
     expect_absent $result crossover_hz
     expect_absent $result pm_gate_deg
+    expect_absent $result pm_open_deg
+    expect_absent $result crossover_open_hz
+    expect_absent $result pm_gate_open_deg
     expect_message $result "main break never falls through 1"
     expect_message $result "gate break never falls through 1"
 }

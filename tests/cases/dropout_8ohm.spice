@@ -10,5 +10,5 @@ bclamp  VOUT  VSS   i = max(0, 100*(v(VOUT,VSS)-1.4))
 rib     IBIAS VSS   100k
 .ends husreg
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 .ends husreg_open

@@ -9,5 +9,5 @@ bout    VOUT  VSS   v = 1.4 - line_gain*(v(VIN,VSS)-line_peak)**2
 rib     IBIAS VSS   100k
 .ends husreg
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 .ends husreg_open

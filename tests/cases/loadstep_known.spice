@@ -6,5 +6,5 @@ vpath VOUT VSS pwl(0 1.402 20u 1.402 21.5u 1.35 25u 1.37 27u 1.361 40u 1.401 60u
 rib   IBIAS VSS 100k
 .ends husreg
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 .ends husreg_open

@@ -6,5 +6,5 @@ vpath VOUT VSS pwl(0 1.398 20u 1.398 21.5u 1.37 25u 1.38 27u 1.318 40u 1.397 60u
 rib   IBIAS VSS 100k
 .ends husreg
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 .ends husreg_open

@@ -15,7 +15,7 @@
 .param mg_high    = 25m
 .param mg_low     = 30m
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 * pass device and divider
 bpass   VIN   VOUT  I = {mg_gp}*(V(VIN) - V(GATE) - {mg_vt})
 rtop    VOUT  VFB   10k
@@ -37,5 +37,5 @@ bclamp  vrefv VSS   I = {mg_gc}*(max(V(vrefv) - V(VREF) - {mg_high}, 0) - max(V(
 .ends husreg_open
 
 .subckt husreg VIN VOUT VREF IBIAS VSS
-xcore VIN VOUT VREF IBIAS VSS vfb vfb gate gate husreg_open
+xcore VIN VOUT VREF IBIAS VSS vfb vfb gate gate VOUT husreg_open
 .ends husreg

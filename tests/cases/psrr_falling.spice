@@ -12,5 +12,5 @@ bout    VOUT  VSS  v = 1.4 + psrr_gain*v(lag,VSS)
 rib     IBIAS VSS  100k
 .ends husreg
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 .ends husreg_open

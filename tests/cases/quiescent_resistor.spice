@@ -10,5 +10,5 @@ rib     IBIAS VSS   1
 eout    VOUT  VSS   VREF VSS 2
 .ends husreg
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 .ends husreg_open

@@ -6,7 +6,7 @@
 .param reg_rhalf  = 10k
 .param reg_vrefv  = -1.7m
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 esrc    src   VSS   VREF VSS 2
 voff    set   src   {reg_offset}
 rout    set   VOUT  {reg_rout}
@@ -17,5 +17,5 @@ vvrefv  vrefv VREF  {reg_vrefv}
 .ends husreg_open
 
 .subckt husreg VIN VOUT VREF IBIAS VSS
-xcore VIN VOUT VREF IBIAS VSS vfb vfb gate gate husreg_open
+xcore VIN VOUT VREF IBIAS VSS vfb vfb gate gate VOUT husreg_open
 .ends husreg

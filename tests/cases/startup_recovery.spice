@@ -6,5 +6,5 @@ vpath VOUT VSS pwl(0 1.25 2u 1.39 2.5u 1.462 9u 1.388 14u 1.402 2m 1.402)
 rib   IBIAS VSS 100k
 .ends husreg
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 .ends husreg_open

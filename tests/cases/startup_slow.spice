@@ -6,5 +6,5 @@ vpath VOUT VSS pwl(0 0 500u 1.39 1200u 1.42 1300u 1.41 2m 1.41)
 rib   IBIAS VSS 100k
 .ends husreg
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 .ends husreg_open

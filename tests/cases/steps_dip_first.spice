@@ -6,5 +6,5 @@ vpath VOUT VSS pwl(0 1.399 20u 1.401 21.4u 1.360 23.5u 1.378 25.5u 1.352 29u 1.4
 rib   IBIAS VSS 100k
 .ends husreg
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 .ends husreg_open

@@ -6,5 +6,5 @@ vpath VOUT VSS pwl(0 1.4012 20u 1.3992 21.3u 1.455 23.5u 1.441 25.5u 1.462 30u 1
 rib   IBIAS VSS 100k
 .ends husreg
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 .ends husreg_open

@@ -6,5 +6,5 @@ vpath VOUT VSS pwl(0 1.4006 20u 1.4006 21u 1.3912 24u 1.4098 27u 1.3968 30u 1.40
 rib   IBIAS VSS 100k
 .ends husreg
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 .ends husreg_open

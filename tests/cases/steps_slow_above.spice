@@ -6,5 +6,5 @@ vpath VOUT VSS pwl(0 1.4003 20u 1.4003 20.6u 1.3968 21.5u 1.447 24u 1.439 262u 1
 rib   IBIAS VSS 100k
 .ends husreg
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 .ends husreg_open

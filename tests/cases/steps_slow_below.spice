@@ -6,5 +6,5 @@ vpath VOUT VSS pwl(0 1.3998 20u 1.3998 20.5u 1.4046 21.5u 1.343 25u 1.352 262u 1
 rib   IBIAS VSS 100k
 .ends husreg
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA
+.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
 .ends husreg_open
