@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 1860 1130 1 0 {name=lp9b lab=sf}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 1100 0 0 {name=CCF8 model=cap_mim_m3_1 W=20 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1070 3 0 {name=lp10a lab=SENSE}
 C {devices/lab_pin.sym} 1920 1130 1 0 {name=lp10b lab=sf}
-T {16 pF, senses VOUT falling} 1460 1140 0 0 0.15 0.15 {}
+T {8 pF, senses SENSE falling} 1460 1140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1100 0 0 {name=CCV1 model=cap_mim_m3_1 W=20 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 1070 3 0 {name=lp19a lab=VIN}
 C {devices/lab_pin.sym} 2600 1130 1 0 {name=lp19b lab=sf}
@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 2140 1510 0 1 {name=lp25a lab=nf}
 C {devices/lab_pin.sym} 2100 1540 0 0 {name=lp25b lab=NBIAS}
 C {devices/lab_pin.sym} 2140 1570 0 1 {name=lp25c lab=VSS}
 C {devices/lab_pin.sym} 2140 1540 0 1 {name=lp25d lab=VSS}
-T {dead zone, 1.4 times the idle current of MPYF} 2080 1580 0 0 0.15 0.15 {}
+T {dead zone, two units, 1.8 times MPYF at rest} 2080 1580 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 1540 0 0 {name=MNXF W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 1510 0 1 {name=lp26a lab=nf}
 C {devices/lab_pin.sym} 2280 1540 0 0 {name=lp26b lab=nf}
@@ -319,7 +319,7 @@ C {devices/lab_pin.sym} 2840 930 1 0 {name=lp49b lab=gr}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 900 0 0 {name=CCR6 model=cap_mim_m3_1 W=20 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 870 3 0 {name=lp50a lab=SENSE}
 C {devices/lab_pin.sym} 2900 930 1 0 {name=lp50b lab=gr}
-T {6 pF, senses VOUT rising} 2560 940 0 0 0.15 0.15 {}
+T {6 pF, senses SENSE rising} 2560 940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1740 1960 0 0 {name=RBR L=1750 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1740 1930 3 0 {name=lp51a lab=gr}
 C {devices/lab_pin.sym} 1740 1990 1 0 {name=lp51b lab=vbr}
@@ -378,13 +378,13 @@ C {devices/lab_pin.sym} 2720 2070 0 1 {name=lp60a lab=RUN}
 C {devices/lab_pin.sym} 2680 2100 0 0 {name=lp60b lab=nx}
 C {devices/lab_pin.sym} 2720 2130 0 1 {name=lp60c lab=VSS}
 C {devices/lab_pin.sym} 2720 2100 0 1 {name=lp60d lab=VSS}
-T {RUN low while the sink acts, ten times MNXR} 2660 2140 0 0 0.15 0.15 {}
+T {short, about 500 times MNXR, RUN low while the sink acts} 2660 2140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2880 2100 0 0 {name=MNTB W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 2070 0 1 {name=lp61a lab=tbd}
 C {devices/lab_pin.sym} 2860 2100 0 0 {name=lp61b lab=nx}
 C {devices/lab_pin.sym} 2900 2130 0 1 {name=lp61c lab=tbl}
 C {devices/lab_pin.sym} 2900 2100 0 1 {name=lp61d lab=VSS}
-T {tail boost, ten times MNXR} 2840 2140 0 0 0.15 0.15 {}
+T {tail boost, about twice MNXR} 2840 2140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2880 2240 0 0 {name=MNTL W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 2210 0 1 {name=lp62a lab=tbl}
 C {devices/lab_pin.sym} 2860 2240 0 0 {name=lp62b lab=NBIAS}
