@@ -12,8 +12,9 @@ The plan was reviewed before design by reviewers who worked concrete cases
 through it by hand. A second review of the plan added cases 11 and 12, and a
 review of the parts added while building added cases 13 to 19, whose failing
 cases were run on the netlists of that time. Drawing the layouts added cases
-20 to 22, and the model case 23. The
-table keeps each finding with the case that fails, its severity, the fix in
+20 to 22, and the model case 23. The review of the transient path and the
+two modes added cases 24 to 31, of which 25 to 28 concern the modes and wait
+for them. The table keeps each finding with the case that fails, its severity, the fix in
 the design, and the test or run that covers it. Figures come from the
 schematic sign-off run ``signoff run signoff/husreg.toml`` at five corners
 unless the row says otherwise.
@@ -252,6 +253,78 @@ unless the row says otherwise.
        node, and VIN's coupling onto VREF and VFB, all from block runs
        (design failure notes 25 and 26).
      - Row model_psrr_agreement: 0.02 dB to 1.01 dB over the five corners.
+
+   * - 24
+     - A path that senses VOUT through Cc with a current gain K into the gate
+       adds K·Cc to Cm. The 20 µA and 50 µA it must deliver at 0.2 V/µs need
+       100 pF to 250 pF of K·Cc, which would pull the no-load crossover from
+       about 374 kHz down onto the correction loop. An upward action that
+       pulls the gate would slow every intended rise.
+     - blocking
+     - The transient path is class B with a dead zone on the slope: at rest
+       its output devices carry no current, and only beyond the dead zone do
+       they pull the gate down (fall path) or sink VOUT (rise path). The
+       upward action is a sink from VOUT. The stage-1 excess is removed.
+     - Loop bench with the path in and with its coupling opened
+       (pm_deg against pm_open_deg, crossover_hz against crossover_open_hz),
+       rows phase_margin and phase_margin_mismatch; refstep at 0 mA
+       (ref_step_overshoot). Wake-up waits for the power-down pin.
+   * - 25
+     - Light-load range at no load: the output pole at 60 kHz to 120 kHz
+       against a crossover near 140 kHz gives 18° to 35°.
+     - blocking
+     - Waits for the light-load range (the EA's tail in that range set from
+       the ratio of crossover to output pole).
+     - None yet; listed with the light-load range.
+   * - 26
+     - A tenfold divider puts a pole of 1.0 MHz to 1.9 MHz at VFB.
+     - serious
+     - Waits for the light-load range (MIM across both halves of the
+       divider).
+     - None yet; listed with the light-load range.
+   * - 27
+     - The light-load quiescent budget left out the 5 µA bias reference.
+     - serious
+     - Waits for the light-load range (budget of 6.9 µA beside the reference
+       and the divider).
+     - None yet; listed with the light-load range.
+   * - 28
+     - Mode rows over 30 seeds at five corners would take CI past 40
+       minutes.
+     - serious
+     - Waits for the modes (seeds at each event's two worst corners, found
+       by a recorded make target).
+     - CI wall time in the README.
+   * - 29
+     - A 0 to 20 mA step from no load dipped to 1063 mV at slow_hot, set in
+       the first 100 ns while the load is still a fraction of a milliampere.
+     - serious
+     - The fall path pulls the gate down within tens of nanoseconds of the
+       fall, with a bounded charge. The minimum load was tried as a second
+       lever and not taken (the EA's design note).
+     - Row load_step_low, still a stretch row: 1267.7 mV at slow_hot against
+       1320 mV, listed with its attempts. Row line_down_low is met (1342.9 mV
+       at worst) and binding.
+   * - 30
+     - PSRR at 1 kHz lies next to a notch and overstates the rejection across
+       the band, and the model's agreement is judged where the curve is
+       steepest.
+     - minor
+     - The PSRR bench prints the least rejection from 10 Hz to 1 kHz and the
+       rejection at 10 kHz. The model bench prints its error at 300 Hz and
+       3 kHz beside the one at 1 kHz.
+     - Row psrr_band (≥ 46 dB); model bench figures psrr_error_300_db and
+       psrr_error_3k_db.
+   * - 31
+     - The datasheet quoted a 30-seed phase margin from the draw with three
+       blocks extracted, while the draw with every block a schematic gave
+       37.3°.
+     - minor
+     - A figure over seeds that differs between draws is quoted at its worse
+       draw with the other beside it. The cause, the stage-1 excess, is
+       removed.
+     - Datasheet, section 6; the recorded schematic draw in the EA's design
+       note.
 
 2 Sound parts
 -------------

@@ -180,3 +180,34 @@ least 1320 mV, and the six at 20 mA between 1349.9 mV and 1363.8 mV, which
 meet it (schematic, same run). The row also misses at the five corners
 (*husreg_ea error amplifier*, section 5). The cause at the crossings was not
 analysed.
+
+5 Steps with the transient path
+-------------------------------
+
+After the EA's stage-1 excess gave way to the transient path (*husreg_ea
+error amplifier*, section 6), the steps testbench ran once more at the six
+crossings, with ``signoff run`` on a scratch configuration that holds the six
+crossing corners and the sixteen steps rows and nothing else. The blocks are
+as in the sign-off: husreg_bias, husreg_ca and husreg_div extracted,
+husreg_ea and husreg_pass schematics. The configuration is not kept in the
+project. Every gating row passed, and the table gives the worst figure of
+each kind over the six crossings.
+
+========================================= =========== ========= =============================
+Row                                       Limit       Worst     Where
+========================================= =========== ========= =============================
+release 20 mA to 0, highest               ≤ 1470 mV   1446.3 mV fs_hot, 1.6 V
+release 20 mA to 0, lowest                ≥ 1385 mV   1387.8 mV fs_hot, 1.6 V
+0 to 20 mA, highest                       ≤ 1470 mV   1412.2 mV fs_hot, 1.95 V
+input 1.6 to 1.95 V, highest              ≤ 1470 mV   1457.9 mV fs_hot, no load
+input 1.6 to 1.95 V, lowest               ≥ 1385 mV   1388.5 mV fs_hot, no load
+input 1.95 to 1.6 V, highest              ≤ 1470 mV   1422.6 mV fs_hot, no load
+input 1.95 to 1.6 V, lowest               ≥ 1320 mV   1337.4 mV sf_cold, no load
+settling after any step                   ≤ 200 µs    5.9 µs    ff_highrc, release, 1.95 V
+range over the last 50 µs, any step       ≤ 2 mV      0.007 mV  ff_hot_low, input step up
+0 to 20 mA, lowest (stretch)              ≥ 1320 mV   1272.2 mV ff_hot_low, 1.6 V, missed
+========================================= =========== ========= =============================
+
+The release at fs_hot, which missed by 0.1 mV before (section 4), now peaks
+at 1446.3 mV. The load step from no load still misses its stretch limit at
+every crossing, as it does at the five corners.

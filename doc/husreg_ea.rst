@@ -24,31 +24,41 @@ loop crosses over near 1 MHz instead of 0.35 MHz. The second pole at 20 mA
 lies above 200 MHz, so the faster loop costs no margin, and the load-step
 undershoot and the PSRR at 100 kHz improve.
 
-Overshoots are handled by the stage-1 excess. MNCA and MPCD/MPCA copy the
-INN-side current I_na into node x, and MNCB sinks 1.25 times the INP-side
-current I_nb from it. In regulation the gate current is zero, so I_na equals
-I_nb to within the stage-2 mirrors, MNCB pulls x to about 0.1 V and nothing
-else conducts. When VFB rises far enough above VREFV that I_na exceeds
-1.25 I_nb plus the 0.5 µA dead zone of MNDZ, the excess flows into the long,
-narrow diode MNE, and x drives three copies of it:
+Fast edges are handled by a transient path that senses the edges of VOUT
+through capacitors, on its own tap SENSE, which the top level ties to VOUT.
+It is class B with a dead zone on the slope: in regulation its output devices
+carry no current and its DC state holds no level of VOUT that mismatch could
+cross, so it adds nothing to the loop's small-signal gain. Beyond the dead
+zone it acts in two ways.
 
-* MNSK sinks about 4800 times the excess from VOUT, so the charge that the
-  pass device delivers after a load release is taken off the output instead
-  of being carried by the 100 pF,
-* MNBO pulls the pull-up mirror's diode node pd down with about ten times the
-  excess, which speeds the gate up without a separate pull-up,
-* MNRN pulls RUN low against MPRN's 0.5 µA once the excess passes about
-  0.5 µA, and RUN low takes the correction amplifier's tail, so the
-  correction loop does not integrate while the excess acts.
+* The fall path pulls the gate down when SENSE falls. SENSE couples through
+  CCF (8 pF) into the source sf of the common-gate nfet MCF, whose gate sits
+  at vbn and whose idle current of about 0.5 µA comes from MBF. VIN couples
+  into the same node through CCV (2 pF), so a falling input also acts. The
+  current of MCF is mirrored (MPXF, MPYF, twice) into nf, where MTF2 sinks
+  about 1.8 times the mirrored idle current. The excess flows into the
+  minimum diode MNXF and MNYF pulls OUT down with 40 times it. MNYF's source
+  returns through CLF (16 pF), which bounds the charge of one pull to about
+  8 pC, and MNLF empties CLF between edges.
+* The rise path sinks VOUT when SENSE rises. SENSE couples through CCR (6 pF)
+  into gr, the gate of MGR, which RBR (1.7 MΩ) holds at the voltage of the
+  diode MNBR with a time constant of about 10 µs. MGR therefore responds to
+  the rise of VOUT above its own recent value, not to its slope alone, so it
+  keeps acting while the gate rises after a load release. Its current is
+  mirrored 1:1 (MPXR, MPYR) into nx, where MTR2 sinks about 1.4 times the
+  idle current. The excess flows into the long, narrow diode MNXR, and MNYR
+  (300/0.15 µm) sinks from VOUT with a W/L about 19000 times MNXR's. MNRN
+  pulls RUN low against MPRN's 0.5 µA once the sink passes a few tens of
+  microamperes, which freezes the correction amplifier. MNTB, MPTD and MPTB
+  add up to about 30 µA to the tail (MNTL caps it), which speeds the gate
+  without pulling it in either direction.
 
-Every action is proportional to the excess and none of them touches the pass
-gate directly, so the EA's own output stays in charge of the pass device and
-the loop resumes from where it stands when the excess ends. The threshold is a
-ratio of the EA's own currents, so it follows VREFV and cannot be crossed by
-the correction amplifier's window. It does not fall with temperature in
-current terms, but in the EA's input it is about n·U_T·ln(1.25) at no load,
-7.5 mV at 27 °C, and larger at 20 mA, where the replica-boosted tail puts the
-pair in moderate inversion.
+MNIF and MNIR let each path hold the other off while it acts, so the fall of
+VOUT that the sink causes cannot start a pull-down, and the rise that a
+pull-down causes cannot start the sink. The upward action is a sink from
+VOUT and never pulls the gate up, so it cannot fight an intended rise such as
+a start-up. The path draws about 4.2 µA at rest at typical, from the bias
+lines of MVNS, MBF, MPYF, MPBR, MGR and MPYR.
 
 A dropout detector moves VREFV to the bottom of the correction amplifier's
 window while the EA is saturated. A pfet_01v8 pair with a 1 µA tail compares
@@ -77,8 +87,9 @@ INN      input     VREFV from husreg_ca, gate only
 OUT      output    pass gate
 VOUT     inout     regulator output, bottom plate of Cm, drain of the sink
 PBIAS    input     gate line of the unit pfet source (4/2 µm, 1 µA)
-RUN      output    low while the stage-1 excess acts; freezes husreg_ca
+RUN      output    low while the rise path sinks; freezes husreg_ca
 NBIAS    input     IBIAS line, gate of the unit nfet sink (2/2 µm, 1 µA)
+SENSE    input     the transient path's tap of VOUT, capacitors only
 ======== ========= ===================================================
 
 3 Sizes
@@ -99,16 +110,37 @@ MPUP    pfet_01v8      8     1    1    1:1 pull-up
 CM1..8  cap_mim_m3_1   20    25   −    Cm = 8 pF, kit maximum 30 µm a side
 MPS     pfet_01v8      12    0.15 2    pass replica, 6 µm fingers
 MPL     pfet_01v8      120   1    12   limits the added tail near 30 to 60 µA
-MNCA    nfet_01v8      8     2    1    copy of I_na
-MPCD    pfet_01v8      4     1    1    pfet diode for the copy
-MPCA    pfet_01v8      4     1    1    I_na into x
-MNCB    nfet_01v8      10    2    1    1.25 I_nb out of x
-MNDZ    nfet_01v8      1     2    1    0.5 µA dead zone from the IBIAS line
-MNE     nfet_01v8      0.42  4    1    excess diode, W/L 0.1 keeps the sink off
-MNSK    nfet_01v8      75    0.15 15   sink from VOUT, W/L about 4800 times MNE
-MNBO    nfet_01v8      4     4    1    pull-up boost, ten times the excess
-MNRN    nfet_01v8      0.42  4    1    copy of the excess onto RUN
 MPRN    pfet_01v8      2     2    1    RUN pull-up, half a unit
+MVNS    pfet_01v8      2     2    1    half unit, bias of the common gate
+MVN     nfet_01v8      4     8    1    long diode, keeps sf near 0.15 V
+CCF1..8 cap_mim_m3_1   20    25   −    8 pF from SENSE, fall coupling
+CCV1..2 cap_mim_m3_1   20    25   −    2 pF from VIN, falling input
+MCF     nfet_01v8      8     0.15 1    common gate, weak inversion at 0.5 µA
+MBF     nfet_01v8      2     4    1    half unit, idle current of MCF
+MPXF    pfet_01v8      2     1    1    diode, carries the idle current
+MPYF    pfet_01v8      4     1    1    twice MCF into nf
+MTF2    nfet_01v8      4     2    1    dead zone, two units, 1.8 times MPYF at rest
+MNXF    nfet_01v8      0.42  0.15 1    minimum diode, fast
+MNYF    nfet_01v8      16.8  0.15 1    gate pull-down, 40 times MNXF
+MNLF    nfet_01v8      8     2    1    four units, empties CLF between edges
+CLF1..16 cap_mim_m3_1  20    25   −    16 pF, bounds the charge of one pull
+CCR1..6 cap_mim_m3_1   20    25   −    6 pF from SENSE, rise coupling
+RBR     res_high_po    0.35  1750 −    1.7 MΩ, about 10 µs with CCR
+MPBR    pfet_01v8      2     2    1    half unit
+MNBR    nfet_01v8      16    2    1    weak inversion, matched to MGR
+MGR     nfet_01v8      16    2    1    gate coupled to SENSE
+MPXR    pfet_01v8      2     1    1    diode, carries the idle current
+MPYR    pfet_01v8      2     1    1    1:1 into nx
+MTR2    nfet_01v8      2     2    1    dead zone, 1.4 times MPYR at rest
+MNXR    nfet_01v8      0.42  4    1    narrow, long diode for a large ratio
+MNYR    nfet_01v8      300   0.15 60   sink from VOUT, W/L 19000 times MNXR
+MNRN    nfet_01v8      8     0.15 1    RUN low while the sink acts
+MNTB    nfet_01v8      2     2    1    tail boost from nx
+MNTL    nfet_01v8      2     2    1    one unit, caps the boost near 30 µA
+MPTD    pfet_01v8      2     0.5  1    diode of the boost
+MPTB    pfet_01v8      60    0.5  6    thirty times into the tail
+MNIF    nfet_01v8      2     0.15 1    holds the pull-down off while sinking
+MNIR    nfet_01v8      2     0.15 1    holds the sink off while pulling down
 MFT     pfet_01v8      4     2    1    detector tail, one unit
 MFA     pfet_01v8      8     1    4    gate side, four times MFB
 MFB     pfet_01v8      2     1    1    reference side, gate at VSS

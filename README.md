@@ -149,10 +149,11 @@ drawn block has its own configuration of kind analog
 (`signoff/husreg_bias.toml`, `signoff/husreg_ca.toml`,
 `signoff/husreg_div.toml`), which checks DRC in KLayout's deck and Magic's
 full rules, LVS and the capacitance extraction, and holds one row on the block
-alone. The regulator's configuration carries two planted circuit faults:
-the CA's inputs swapped, which must fail the output row, and Cm cut to a
-tenth, entered twice so that it must fail both the transistors' phase margin
-and the model's. The divider's configuration carries the planted layout
+alone. The regulator's configuration carries three planted circuit faults:
+the CA's inputs swapped, which must fail the output row, Cm cut to a tenth,
+entered twice so that it must fail both the transistors' phase margin and the
+model's, and the rise path's coupling capacitor tied to VIN instead of its
+tap of VOUT, which must fail the release row of the steps testbench. The divider's configuration carries the planted layout
 fault, a unit wired into the wrong half, which LVS must report. The fault in
 logic has nothing to act on, because husreg has no logic, and stays listed.
 
@@ -186,6 +187,7 @@ corner, and the planted faults.
 | benches/ | sign-off testbenches; benches/blocks/ holds block testbenches |
 | model/husreg.va | Verilog-A model of the regulator, one module with the ports of husreg |
 | benches/model.tcl | the model's command bench: block runs, parameters, model and transistors side by side |
+| benches/margins.spice | margins of the dropout detector and of the CA's window clamp in regulation, for the rows over 30 seeds |
 | tests/ | measurement tests of the benches (`run.tcl`), of the model's fitting (`model.tcl`) and of the datasheet's readers (`datasheet.tcl`), the stand-ins, and planted faults (`faults/`) |
 | tools/blocksim.tcl | one block bench at one corner in plain ngspice |
 | layout/ | Magic scripts of the drawn blocks (husreg_bias, husreg_ca, husreg_div) |
