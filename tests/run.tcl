@@ -740,6 +740,113 @@ case margins_no_vrefv margins.spice margins_no_vrefv.spice {vdd 1.6 iload 0.02} 
     expect_message $result "the clamp shows no top edge"
 }
 
+# ---------------------------------------------------------------- transient path
+# Each side of the path stand-ins is a capacitor into a resistor, the fall
+# side with an optional low-pass of path_tlp after it. Beyond its dead zone
+# the resistor's current times a gain pulls OUT down or sinks from VOUT, and
+# cx and gx couple SENSE into OUT.
+
+# Current of a high-pass of tau1 and a low-pass of tau2 per farad, for SENSE
+# moving by t^2/2 (order 2) or by t (order 1) from rest
+proc path_response {order t tau1 tau2} {
+    set e1 [expr {$tau1 * exp(-$t / $tau1)}]
+    set e2 [expr {$tau2 == 0 ? 0.0 : $tau2 * exp(-$t / $tau2)}]
+    if {$order == 2} {
+        return [expr {$t - $tau1 - $tau2 + ($tau1 * $e1 - $tau2 * $e2) / ($tau1 - $tau2)}]
+    }
+    return [expr {1 - ($e1 - $e2) / ($tau1 - $tau2)}]
+}
+
+# pull-down and sink at time t of the parabolas
+proc path_pull {p acc t} {
+    dict with p {
+        set tlp [expr {[info exists path_tlp] ? $path_tlp : 0.0}]
+        set drive [expr {$path_cf * $acc * [path_response 2 $t [expr {$path_rf * $path_cf}] $tlp]}]
+        return [expr {$path_fgain * max($drive - $path_fdz, 0) + $path_cx * $acc * $t + $path_gx * $acc * $t * $t / 2}]
+    }
+}
+
+proc path_sink {p acc t} {
+    dict with p {
+        set drive [expr {$path_cr * $acc * [path_response 2 $t [expr {$path_rr * $path_cr}] 0]}]
+        return [expr {$path_rgain * max($drive - $path_rdz, 0)}]
+    }
+}
+
+# first time at which a current rising with time reaches 1 uA
+proc path_crossing {what p acc stop} {
+    set low 0.0
+    set high $stop
+    for {set i 0} {$i < 100} {incr i} {
+        set mid [expr {($low + $high) / 2}]
+        if {[$what $p $acc $mid] >= 1e-6} { set high $mid } else { set low $mid }
+    }
+    return $high
+}
+
+# Every figure of the path deck for a stand-in. Both edge responses still
+# rise at the end of the edge, so their largest values lie there.
+proc path_expected {p sweep vdd} {
+    foreach key {acc_fall acc_rise fall_stop rise_stop edge_time edge_down edge_up} {
+        set $key [dict get $sweep $key]
+    }
+    set tlp [expr {[dict exists $p path_tlp] ? [dict get $p path_tlp] : 0.0}]
+    set idle 0.0
+    for {set i 1} {$i <= 9} {incr i} { set idle [expr {$idle + [dict get $p path_idle$i]}] }
+    dict with p {
+        set gate [expr {$vdd - $path_vt - 1.4 / (2 * $path_rdiv) / $path_gp}]
+        set down [expr {$edge_down / $edge_time}]
+        set up   [expr {$edge_up / $edge_time}]
+        set drive [expr {$path_cf * $down * [path_response 1 $edge_time [expr {$path_rf * $path_cf}] $tlp]}]
+        set pulldown [expr {$path_fgain * max($drive - $path_fdz, 0) + $path_cx * $down + $path_gx * $edge_down}]
+        set drive [expr {$path_cr * $up * [path_response 1 $edge_time [expr {$path_rr * $path_cr}] 0]}]
+        set sink [expr {$path_rgain * max($drive - $path_rdz, 0)}]
+        set c_equiv $path_cx
+        set gm_equiv $path_gx
+    }
+    set t_fall [path_crossing path_pull $p $acc_fall $fall_stop]
+    set t_rise [path_crossing path_sink $p $acc_rise $rise_stop]
+    return [dict create \
+        gate_mv           [expr {1000 * $gate}] \
+        idle_ua           [expr {1e6 * $idle}] \
+        c_equiv_pf        [expr {1e12 * $c_equiv}] \
+        gm_equiv_us       [expr {1e6 * $gm_equiv}] \
+        fall_deadzone_vus [expr {1e-6 * $acc_fall * $t_fall}] \
+        rise_deadzone_vus [expr {1e-6 * $acc_rise * $t_rise}] \
+        pulldown_20mv_ua  [expr {1e6 * $pulldown}] \
+        sink_fast_ua      [expr {1e6 * $sink}]]
+}
+
+set path_figures {gate_mv idle_ua c_equiv_pf gm_equiv_us fall_deadzone_vus rise_deadzone_vus pulldown_20mv_ua sink_fast_ua}
+
+# rest currents of both signs, and a pull-down that goes on rising after
+# its 100 ns window
+foreach stand_in {path_known path_lagging} {
+    case $stand_in path.spice $stand_in.spice {vdd 1.8} {
+        expect_clean $result
+        set sweep [stand_in_params [file join $benches path.spice]]
+        dict for {key value} [path_expected $p $sweep [dict get $params vdd]] {
+            expect_near $result $key $value 1e-3
+        }
+    }
+}
+
+# a path that answers each edge on the wrong output
+case path_reversed path.spice path_reversed.spice {vdd 1.8} {
+    expect_clean $result
+    expect_absent $result fall_deadzone_vus
+    expect_absent $result rise_deadzone_vus
+    expect_message $result "pull-down never rises 1 uA above rest"
+    expect_message $result "sink never rises 1 uA above rest"
+    expect_near $result pulldown_20mv_ua 0.0 1e-3 abs
+    expect_near $result sink_fast_ua     0.0 1e-3 abs
+}
+
+case path_no_sense path.spice path_no_sense.spice {vdd 1.8} {
+    foreach key $path_figures { expect_absent $result $key }
+    expect_message $result "Too many parameters for subcircuit"
+}
+
 # ---------------------------------------------------------------- runner
 file mkdir $scratch
 set passed 0
