@@ -174,15 +174,14 @@ set supply_bias [printed $log supply_a]
 # INP swept against INN at VREF, the gate held at the pass device's no-load,
 # 2 mA and 20 mA voltages. The gate node's conductance at each, and its
 # current from VIN at 20 mA, are taken where the output current is zero,
-# as it is in regulation.
+# as it is in regulation. SENSE sits on VOUT, as in the regulator.
 set sweeps ""
 foreach {label gate} [list g0 $vg0 g2 $vg2 g20 $vg20] {
     append sweeps "
 alter vg dc=$gate
 dc vinp [expr {$vref - 0.15}] [expr {$vref + 0.15}] 0.0005
 let iea = i(vg)
-let isink = -i(vout)
-wrdata ea_$label.dat iea isink v(run)
+wrdata ea_$label.dat iea
 meas dc zero_$label when iea=0
 alter vinp dc=\$&zero_$label
 alter vg ac=1
@@ -197,7 +196,7 @@ vinn  inn 0 $vref
 vout  vout 0 $vout
 vg    out 0 $vg0
 rrun  run 0 1g
-xea   vin 0 inp inn out vout pbias run ibias husreg_ea
+xea   vin 0 inp inn out vout pbias run ibias vout husreg_ea
 .control
 optran 1 1 1 0 0 0
 set num_threads=1
@@ -253,9 +252,6 @@ foreach label {g0 g2 g20} {
         puts stderr "model: the error amplifier sweep $label has the wrong sense"
         exit 1
     }
-    set sink($label) [model::column $rows 2]
-    set run($label)  [model::column $rows 3]
-    set axis($label) $inputs
 }
 foreach {name label} {ea_gm0 g0 ea_gm20 g20} { dict set p $name $gm($label) }
 foreach {name label} {ea_up0 g0 ea_up20 g20} { dict set p $name $up($label) }
@@ -279,38 +275,6 @@ dict set p det_gvin [printed $log det_gvin]
 dict set p c_det_vin [printed $log c_det_vin]
 set c_fb_ea [printed $log c_inp_vin]
 dict set p vin_q $vin
-
-# Excess sink on the no-load sweep: its limit is the largest current of the
-# sweep, and the threshold, slope and knee are fitted on the log of its rise.
-set inputs $axis(g0)
-set sinks  $sink(g0)
-set top [tcl::mathfunc::max {*}$sinks]
-set sink_points {}
-foreach x $inputs s $sinks {
-    if {$s > 1e-6} { lappend sink_points [list $x $s] }
-}
-if {[llength $sink_points] < 5} { puts stderr "model: the excess sink never acts"; exit 1 }
-proc sink_residuals {points top p} {
-    lassign $p slope threshold width
-    if {$slope <= 0 || $width <= 1e-5} { error "out of range" }
-    set r {}
-    foreach point $points {
-        lassign $point x s
-        set model [expr {$top * tanh($slope * $width * [model::softplus [expr {($x - $threshold) / $width}]] / $top)}]
-        lappend r [expr {log($model / $s)}]
-    }
-    return $r
-}
-set threshold [model::crossing $inputs $sinks 1e-6]
-lassign [model::fit [list sink_residuals $sink_points $top] [list 0.3 $threshold 2e-3]] fitted sink_rms
-dict set p sink_max $top
-foreach name {sink_gm sink_th sink_vs} value $fitted { dict set p $name $value }
-
-# RUN falls at half VIN; the sink current there holds the correction loop
-set fall [model::crossing $inputs $run(g0) [expr {$vin / 2}]]
-set below 0
-foreach x $inputs s $sinks { if {$x <= $fall} { set below $s } }
-dict set p run_sink [expr {max($below, 1e-6)}]
 
 # Dropout detector against the gate voltage: a logistic above the leakage
 # floor that it reaches once the gate is off. Its tail reaches into the
@@ -365,6 +329,182 @@ lassign [model::fit [list model::admittance_residuals detector_form $admittance_
 lassign $fitted detector_g0 pole cap
 dict set p det_tau [expr {1 / (2 * acos(-1) * $pole)}]
 dict set p c_det $cap
+
+# ---------------------------------------------------------------- transient path
+# husreg_ea with SENSE driven on its own while VOUT and the gate are held at
+# the no-load point, so Cm carries no current: the gate's current is the
+# fall path's pull and VOUT's the rise path's sink. INP sits at the zero of
+# the output current for the fall runs, and 150 mV above INN for the rise
+# runs, where the gate's current is the pull-up limit that the sink's tail
+# copy raises.
+proc path_deck {label inp sense analysis} {
+    global bias_lines vref vout vg0
+    blocks_deck "husreg_ea transient path, $label" "$bias_lines
+vinp   inp   0 $inp
+vinn   inn   0 $vref
+vout   vout  0 $vout
+vg     out   0 $vg0
+rrun   run   0 1g
+vsense sense 0 $sense
+xea    vin 0 inp inn out vout pbias run ibias sense husreg_ea
+.control
+optran 1 1 1 0 0 0
+set num_threads=1
+$analysis
+.endc"
+}
+
+# SENSE as a PWL source from deviations {t dv ...} from VOUT
+proc sense_source {points} {
+    global vout
+    set text "pwl("
+    foreach {t dv} $points { append text [format " %.6g %.6g" $t [expr {$vout + $dv}]] }
+    return "$text )"
+}
+
+# SENSE falling as a load ramp of slope (A/s) would start to pull 100 pF
+# down, to depth, then held for hold and back to rest over back
+proc load_edge {slope depth hold back} {
+    set k [expr {$slope / (2 * 100e-12)}]
+    set end [expr {sqrt($depth / $k)}]
+    set points {0 0 1e-6 0}
+    for {set step 1} {$step <= 20} {incr step} {
+        set t [expr {$end * $step / 20.0}]
+        lappend points [expr {1e-6 + $t}] [expr {-$k * $t * $t}]
+    }
+    if {$hold > 0} { lappend points [expr {1e-6 + $end + $hold}] [expr {-$depth}] }
+    if {$back > 0} { lappend points [expr {1e-6 + $end + $hold + $back}] 0 }
+    return $points
+}
+
+set inp_zero [expr {$vref + $zero(g0)}]
+set inp_high [expr {$vref + 0.15}]
+
+# Coupling at idle: SENSE's admittance, a capacitance into each path's
+# node, and VIN's transfer into SENSE far above the fall path's pole. The
+# branch with the lower pole is the rise path's.
+set log [spice path_ac [path_deck "SENSE admittance" $inp_zero $vout "
+alter vsense ac=1
+ac dec 20 10 100meg
+let yr = real(-i(vsense))
+let yc = imag(-i(vsense))/(2*pi*real(frequency))
+wrdata path_ac.dat yr yc
+alter vsense ac=0
+alter vin ac=1
+ac lin 1 10meg 10meg
+let c_vin_sense = imag(i(vsense))/(2*pi*1e7)
+print c_vin_sense"]]
+set c_vin_sense [printed $log c_vin_sense]
+
+set rows [data path_ac.dat]
+set capacitances [model::column $rows 2]
+set freqs [model::column $rows 0]
+set low  [lindex $capacitances 0]
+set high [lindex $capacitances end]
+if {$low <= $high || $high <= 0} { puts stderr "model: SENSE's admittance does not roll off"; exit 1 }
+set start [list $high [expr {($low - $high) / 2}] \
+               [model::crossing $freqs $capacitances [expr {$high + 0.25 * ($low - $high)}]] \
+               [expr {($low - $high) / 2}] \
+               [model::crossing $freqs $capacitances [expr {$high + 0.75 * ($low - $high)}]]]
+lassign [model::fit [list model::admittance_residuals model::coupling_form [model::admittance_points $rows 1e8]] $start] fitted coupling_rms
+lassign $fitted high fall pole_fall rise pole_rise
+if {$pole_rise >= $pole_fall} {
+    lassign [list $fall $pole_fall $rise $pole_rise] rise pole_rise fall pole_fall
+}
+set coupling [dict create fall $fall pole_fall $pole_fall rise $rise pole_rise $pole_rise \
+                  vin $c_vin_sense total [expr {$high + $fall + $rise}]]
+
+# Fall runs: load edges at 20 mA/us, three times and a third of that, and
+# two steady ramps. The path is integrated on the grid and fitted to the
+# gate's and SENSE's currents.
+set fall_stimuli [list \
+    [load_edge 20e3 0.1 30e-9 100e-9] [load_edge 60e3 0.15 0 50e-9] [load_edge 6.7e3 0.06 0 0] \
+    {0 0 1e-6 0 1.5e-6 -0.5} {0 0 1e-6 0 2e-6 -0.3}]
+set fall_grid [model::grid 0.99e-6 {1.25e-6 1e-9 3.5e-6 25e-9}]
+set fall_runs {}
+set index 0
+foreach stimulus $fall_stimuli {
+    incr index
+    spice path_fall_$index [path_deck "fall $index" $inp_zero [sense_source $stimulus] "
+tran 0.5n 3.5u 0 0.5n
+let pull = -i(vg)
+let current = -i(vsense)
+wrdata path_fall_$index.dat pull current"]
+    set rows [data path_fall_$index.dat]
+    set times [model::column $rows 0]
+    set idle [lindex $rows 0 1]
+    set pull [model::resample $times [lmap value [model::column $rows 1] {expr {$value - $idle}}] $fall_grid]
+    set current [model::resample $times [model::column $rows 2] $fall_grid]
+    lappend fall_runs [list $fall_grid [model::waveform $stimulus $fall_grid] $pull $current]
+}
+set start [lmap value [list 1.3 5e-8 0.55 1.35 2.4 100 2.8e-5 8] {expr {log($value)}}]
+if {[catch {model::fit [list model::fall_residuals $coupling $ut $fall_runs] $start 60} result]} {
+    puts stderr "model: fall path fit: $result"
+    exit 1
+}
+lassign $result fitted fall_rms
+set fall_params [model::fall_params $coupling $ut $fitted]
+dict for {name value} $fall_params { if {$name ne "p_ut"} { dict set p $name $value } }
+
+# Rise runs: SENSE up by 30, 20 and 50 mV over 1 or 0.5 us, and by 40 mV
+# along a parabola over 0.7 us, fitted to VOUT's current. The rise path's
+# coupling is what SENSE's capacitance leaves beside CCF.
+set parabola {0 0 1e-6 0}
+for {set step 1} {$step <= 20} {incr step} {
+    lappend parabola [expr {1e-6 + 0.7e-6 * $step / 20.0}] [expr {0.04 * ($step / 20.0) ** 2}]
+}
+set rise_stimuli [list {0 0 1e-6 0 2e-6 0.03} {0 0 1e-6 0 1.5e-6 0.02} {0 0 1e-6 0 2e-6 0.05} $parabola]
+set rise_grid [model::grid 0.9e-6 {4e-6 10e-9 25e-6 200e-9}]
+set rise_runs {}
+set tail_points {}
+set index 0
+foreach stimulus $rise_stimuli {
+    incr index
+    spice path_rise_$index [path_deck "rise $index" $inp_high [sense_source $stimulus] "
+tran 2n 25u 0 2n
+let sink = -i(vout)
+let up = i(vg)
+wrdata path_rise_$index.dat sink up v(run)"]
+    set rows [data path_rise_$index.dat]
+    set times [model::column $rows 0]
+    set sink_idle [lindex $rows 0 1]
+    set up_idle [lindex $rows 0 2]
+    set sinks [lmap value [model::column $rows 1] {expr {$value - $sink_idle}}]
+    set sampled [model::resample $times $sinks $rise_grid]
+    lappend rise_runs [list $rise_grid [model::waveform $stimulus $rise_grid] $sampled]
+    # the tail copy lags the sink's rise, so it is read as the sink decays
+    set peak [lsearch -exact $sampled [tcl::mathfunc::max {*}$sampled]]
+    foreach sink [lrange $sampled $peak end] limit [lrange [model::resample $times [model::column $rows 2] $rise_grid] $peak end] {
+        if {$sink > 10e-6} { lappend tail_points [list $sink [expr {$limit - $up_idle}]] }
+    }
+    # RUN falls at half VIN; the sink at that instant holds the correction loop
+    if {$index == 1} {
+        if {[catch {model::crossing $times [model::column $rows 3] [expr {$vin / 2}]} fall_time]} {
+            puts stderr "model: RUN never falls in the rise run"
+            exit 1
+        }
+        dict set p run_sink [lindex [model::resample $times $sinks [list $fall_time]] 0]
+    }
+}
+set rise_coupling [model::rise_coupling $coupling [dict get $p fall_ccf]]
+set start [lmap value [list 2.5 4e-7 1.3 0.5 0.08 4e-3 0.6 1.4] {expr {log($value)}}]
+if {[catch {model::fit [list model::rise_residuals $rise_coupling $ut $rise_runs] $start 60} result]} {
+    puts stderr "model: rise path fit: $result"
+    exit 1
+}
+lassign $result fitted rise_rms
+dict for {name value} [model::rise_params $rise_coupling $ut $fitted] { if {$name ne "p_ut"} { dict set p $name $value } }
+
+# the sink's tail copy, as a share of the pull-up limit's rise from no load
+# to 20 mA
+if {[llength $tail_points] < 5} { puts stderr "model: the rise path never sinks"; exit 1 }
+set top [tcl::mathfunc::max {*}[model::column $tail_points 1]]
+lassign [model::fit [list model::tail_residuals $tail_points] [list $top 1e-3]] fitted tail_rms
+lassign $fitted tail_up tail_knee
+set span [expr {[dict get $p ea_up20] - [dict get $p ea_up0]}]
+if {$span <= 0} { puts stderr "model: the pull-up limit does not rise with the load"; exit 1 }
+dict set p tail_max  [expr {$tail_up / $span}]
+dict set p tail_knee $tail_knee
 
 # ---------------------------------------------------------------- correction amplifier
 set log [spice ca [blocks_deck "husreg_ca characteristics" "$bias_lines
@@ -557,10 +697,13 @@ foreach {label light istep} {2_20 0.002 0.018 20_2 0.002 -0.018 0_20 0 0.02 20_0
     set before($label) [printed $log before_mv]
 }
 
-# 0 to 20 mA on the transistors
+# 0 to 20 mA and back on the transistors
 set log [spice steps_transistors_0_20 [bench_deck steps transistors [list vdd $vin iload 0 istep 0.02] steps_transistors_0_20.dat v(vout)]]
 set transistor_before [printed $log before_mv]
 set transistor_low    [printed $log low_mv]
+set log [spice steps_transistors_20_0 [bench_deck steps transistors [list vdd $vin iload 0 istep -0.02] steps_transistors_20_0.dat v(vout)]]
+set transistor_release_high [printed $log high_mv]
+set transistor_release_low  [printed $log low_mv]
 
 # ---------------------------------------------------------------- model loop
 # Return ratio of the error amplifier's transconductance from the output
@@ -645,5 +788,9 @@ dict for {label result} $family {
 puts [format "step_0_20_low_transistors_mv = %.2f" $transistor_low]
 puts [format "undershoot_0_20_mv = %.2f" [expr {$before(0_20) - [lindex [dict get $family 0_20] 1]}]]
 puts [format "undershoot_0_20_transistors_mv = %.2f" [expr {$transistor_before - $transistor_low}]]
+puts [format "step_20_0_high_transistors_mv = %.2f" $transistor_release_high]
+puts [format "step_20_0_low_transistors_mv = %.2f" $transistor_release_low]
 
 puts [format "pass_fit_rms_pct = %.2f" [expr {100 * $pass_rms}]]
+puts [format "fall_fit_rms = %.4f" $fall_rms]
+puts [format "rise_fit_rms = %.4f" $rise_rms]

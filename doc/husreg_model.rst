@@ -11,8 +11,9 @@ husreg behavioural model
 model/husreg.va is one Verilog-A module with the ports of husreg (VIN, VOUT,
 VREF, IBIAS, VSS), compiled by OpenVAF into build/model/husreg.osdi. It is
 continuous in time throughout. Its internal nodes are the pass gate, VREFV,
-VFB, the dropout detector's mirror node and a low-passed copy of VIN. The
-equations follow the block diagram:
+VFB, the dropout detector's mirror node, a low-passed copy of VIN and the
+nodes of the error amplifier's transient path (sf, nf and lf for falls, gr
+and nx for rises). The equations follow the block diagram:
 
 * Divider. Two resistors, r_top and r_bottom, from VOUT through VFB to VSS.
 * Pass device. I(VSG, VSD) = p_is · F^p_power · tanh(VSD / V_dsat) ·
@@ -24,24 +25,50 @@ equations follow the block diagram:
 * Error amplifier. Its output current into the gate is a tanh-limited
   transconductance of VFB − VREFV, with separate pull-up and pull-down
   limits. The transconductance and both limits move from their no-load to
-  their 20 mA values with tanh(I_pass/ea_knee), as the replica tail does. The
-  gate node's own conductance draws g_out·(V_gate − V_h) from the amplifier,
-  and VIN adds ea_gvin·ΔVIN. Cm and the gate's own capacitance complete the
-  node.
-* Overshoot excess. A sink from VOUT rises from the amplifier's input axis
-  above a fitted threshold, and its current holds the correction amplifier
-  (RUN) as the transistors do.
+  their 20 mA values with tanh(I_pass/ea_knee), as the replica tail does,
+  and further with the rise path's tail copy. The gate node's own
+  conductance draws g_out·(V_gate − V_h) from the amplifier, and VIN adds
+  ea_gvin·ΔVIN. Cm and the gate's own capacitance complete the node.
+* Transient path, falls. CCF from VOUT (the regulator ties SENSE to VOUT)
+  and CCV from VIN couple into sf, where MCF's current
+  I_f = I_idle·exp(−V_sf/(n_f·U_T)) works against MBF's idle current I_idle
+  and so discharges sf back to rest. I_f charges the mirror node nf (C_nf)
+  against the dead-zone sink I_zone·tanh(V_nf/0.1 V) and the diode MNXF,
+  I_spec·F(u)² with F(u) = ln(1 + e^(u/2)) and u = (V_nf − V_t)/(1.4·U_T).
+  MNYF pulls the gate with gain·I_spec·F(u − V_lf/U_T)², its source at lf,
+  which C_lf holds and MNLF empties with I_bleed·tanh(V_lf/(4·U_T)). A pull
+  ends once it has charged C_lf, which bounds its charge.
+* Transient path, rises. CCR couples VOUT into gr, which R_BR holds at rest
+  and C_gr loads, a high pass of about 11 µs. MGR's current over its idle,
+  exp(V_gr/(n_r·U_T)), charges nx against a dead zone and the diode MNXR of
+  the same form as at nf, all in units of that idle current, which no port
+  shows. The node's capacitance is then a time per volt (rise_tnx). MNYR
+  sinks rise_sspec·F((V_nx − rise_svt)/(rise_sn·U_T))² from VOUT. The sink
+  holds the correction amplifier with run = 1/(1 + (I_sink/run_sink)²), as
+  RUN does, and its tail copy adds tail_max·I_sink/(I_sink + tail_knee) to
+  the error amplifier's load term.
 * Dropout detector. A logistic in the gate voltage with its leakage floor,
   plus a conductance to VIN, passes through the pole of its mirror node and
   sinks from VREFV. Capacitive terms from the gate and from VIN act on VREFV
   directly.
-* Correction amplifier. A tanh-limited transconductance of VREF − VFB into
-  its capacitor, with its output conductance, its window clamp (edges, slope,
-  limit and knee) and its current from VIN. That current is a conductance
-  that steps up through a pole near 100 Hz, plus a capacitance.
+* Correction amplifier. A tanh-limited transconductance of VREF − VFB,
+  scaled by run, into its capacitor, with its output conductance, its
+  window clamp (edges, slope, limit and knee) and its current from VIN.
+  That current is a conductance that steps up through a pole near 100 Hz,
+  plus a capacitance.
 * Pins. IBIAS is a resistor as the bias diode presents it, VIN carries the
   blocks' quiescent current, and VIN reaches VREF and VFB through the input
   pairs' capacitances.
+
+No port shows the voltage scale of the path's mirror nodes, which trades
+against their threshold and capacitance, so the diodes' slope factor is
+fixed at 1.4. MTF2 leaves the triode within about 0.1 V of nf, and MNYF and
+MNYR saturate within about 0.1 V of their drains (the gate and VOUT), so
+those knees are 0.1 V. MNIF and MNIR, by which each path holds the other
+off, are left out. In a scratch copy of the steps testbench run at typical
+with the path's internal nodes saved (not kept in the project), the other
+path's mirror node stays at rest through both the 0 to 20 mA step and the
+release, so the hold-off does not act on those figures.
 
 2 Parameters
 ------------
@@ -65,8 +92,16 @@ ea_down*, ea_knee   the pass device's no-load, 2 mA and 20 mA voltages      2 mA
 ea_gout*, ea_vh*    same, AC on the gate at zero output current             conductance and its zero
 ea_gvin, det_gvin   same, AC on VIN at 20 mA                                currents into OUT and INN
 c_m, c_g            same, AC on VOUT and on the gate, 1 MHz                 plus the top level's wire loads
-sink_*, run_sink    no-load sweep, sink current and RUN                     fit of the log of the rise; RUN at VIN/2
 det_*, c_det*       gate swept from VSS to VIN; AC on gate and VIN          logistic on the tail; complex fit to 3 kHz
+fall_ccf, fall_ccv, path runs (below), AC on SENSE 10 Hz to 100 MHz, AC on  two-branch fit of SENSE's admittance, VIN's
+fall_idle           VIN at 10 MHz                                           transfer into SENSE
+rise_ccr, rise_cgr, same                                                    what SENSE's capacitance leaves beside CCF,
+rise_rbr                                                                    the rise branch's share and pole
+fall_*              path runs, falls 1 to 5                                 path integrated, fitted to the gate's and
+                                                                            SENSE's currents
+rise_*              path runs, rises 1 to 4                                 path integrated, fitted to VOUT's current
+run_sink            path run, rise 1                                        sink as RUN falls through VIN/2
+tail_max, tail_knee path runs, rises 1 to 4, as the sink decays             added pull-up limit over ea_up20 − ea_up0
 ca_gm, ca_max,      husreg_ca (with husreg_bias), INN swept, OUT held       slope at zero output current, sweep ends
 ca_offset
 clamp_*             same, OUT swept ±250 mV around VREF                     least squares, relative with a 20 nA floor
@@ -83,6 +118,38 @@ notch where the correction amplifier's supply current and the current that
 moves VREFV cancel, so a 1 % error in the error amplifier's supply
 admittance moves it by about 2 dB (design review case 23).
 
+The path runs drive SENSE of husreg_ea (with husreg_bias) on its own, with
+VOUT held at 1.4 V and the gate at the pass device's no-load voltage, so Cm
+carries no current. The gate's current is then the fall path's pull and
+VOUT's current the rise path's sink. INP sits where the output current is
+zero for the falls, and 150 mV above INN for the rises, so that the gate's
+current there is the pull-up limit that the sink's tail copy raises. RUN is
+left free. The stimuli are given as SENSE less VOUT.
+
+============ ============================================================== ====================
+Run          SENSE                                                          Read
+============ ============================================================== ====================
+AC           AC, 10 Hz to 100 MHz; then AC on VIN at 10 MHz                 SENSE's current
+fall 1       falls as a 20 mA/µs load ramp starts to pull 100 pF down, to   gate and SENSE
+             −100 mV, held 30 ns, back over 100 ns
+fall 2       the same at three times the ramp, to −150 mV, back over 50 ns  gate and SENSE
+fall 3       the same at a third of the ramp, to −60 mV, held               gate and SENSE
+fall 4, 5    −1 V/µs for 0.5 µs; −0.3 V/µs for 1 µs                         gate and SENSE
+rise 1 to 3  +30 mV over 1 µs, +20 mV over 0.5 µs, +50 mV over 1 µs         VOUT, gate and RUN
+rise 4       +40 mV along a parabola over 0.7 µs                            VOUT, gate and RUN
+============ ============================================================== ====================
+
+tools/model_lib.tcl integrates each path's equations as husreg.va writes
+them, by backward Euler on a grid of 1 ns over the falls' edges and 10 ns
+over the rises', and the least-squares fit matches the integrated path to
+the runs. SENSE's admittance at idle is a capacitance into each path's
+node, and the branch with the lower pole is the rise path's. sf's own
+capacitance (MCF's gate and the junctions, tens of fF) is left out, so the
+fall branch's share CCF²/(CCF + CCV) and VIN's transfer
+CCF·CCV/(CCF + CCV) give CCF and CCV, and the fall branch's pole gives
+I_idle. What SENSE's capacitance leaves beside CCF is CCR. The tail copy
+lags the sink's rise, so it is read as the sink decays.
+
 3 Loop margin
 -------------
 
@@ -90,36 +157,66 @@ The model has no inner port at which a loop can be broken. Its return ratio
 T with respect to the error amplifier's transconductance comes from the
 output impedance at full and at half transconductance (Blackman): with no
 loop left when the output is shorted, 1/Z is linear in the transconductance,
-and T = 2(y₁ − y½)/(2y½ − y₁) with y = 1/Z. Both copies sit in one deck. The
-sweep runs from 10 kHz to 1 GHz, because below about 10 kHz the detector
-closes a loop through the gate with the output shorted. model.pm_deg is the
-smaller margin at 0 and 20 mA (own row, at least 45°).
+and T = 2(y₁ − y½)/(2y½ − y₁) with y = 1/Z. Both copies sit in one deck, and
+the path's couplings load VOUT in each. The sweep runs from 10 kHz to 1 GHz,
+because below about 10 kHz the detector closes a loop through the gate with
+the output shorted. model.pm_deg is the smaller margin at 0 and 20 mA (own
+row, at least 45°).
 
 4 Results
 ---------
 
-The table compares the model with the transistors at 1.8 V input and 20 mA,
-from the model bench of ``signoff run signoff/husreg.toml`` (bias, CA and
-divider extracted, EA and pass schematic).
+The tables compare the model with the transistors at 1.8 V input, from
+``signoff sim signoff/husreg.toml model --corner
+typical,slow_cold,slow_hot,fast_cold,fast_hot`` (bias, CA and divider
+extracted, EA and pass schematic), 3 min 24 s for the five corners on three
+cores. The first table holds the model's rows: PSRR at 20 mA, the undershoot
+of the load-step testbench (2 mA to 20 mA) and the margins.
 
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
 Corner     PSRR 1 kHz   PSRR 1 kHz   Error  PSRR 100 kHz PSRR 100 kHz Undershoot   Undershoot   PM 0 mA   PM 20 mA
            model (dB)   trans. (dB)  (dB)   model (dB)   trans. (dB)  model (mV)   trans. (mV)  model     model
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
-typical    93.98        94.56        0.58   22.13        22.47        47.57        49.13        60.24°    88.46°
-slow_cold  94.92        95.92        1.01   23.02        23.37        37.43        39.24        61.18°    88.48°
-slow_hot   90.31        90.33        0.02   20.97        21.13        57.28        59.67        56.54°    88.53°
-fast_cold  89.58        88.80        0.78   23.26        23.85        38.50        39.33        65.57°    88.30°
-fast_hot   80.70        80.68        0.02   21.37        21.51        56.78        58.59        61.54°    88.41°
+typical    94.00        95.23        1.23   22.12        22.45        47.52        48.95        60.03°    88.45°
+slow_cold  94.93        95.93        1.01   23.01        23.35        37.42        39.10        60.83°    88.47°
+slow_hot   90.33        90.39        0.06   20.96        21.12        57.03        59.46        56.78°    88.52°
+fast_cold  89.59        88.81        0.78   23.25        23.84        38.46        39.17        65.25°    88.29°
+fast_hot   80.70        80.68        0.02   21.36        21.49        52.01        56.24        61.90°    88.41°
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
+
+The second table holds the steps testbench's 0 to 20 mA step and its
+release from 20 mA to 0, which the transient path shapes, with the path
+fits' rms residuals (weighted, relative to each run's peak) and the bench's
+wall time at each corner. The model's 0 to 20 mA dip lies 4 mV to 14 mV
+above the transistors', and its release peak within 2 mV of theirs. Its dip
+after the release is 2 mV to 10 mV shallower.
+
+========== ========= ========= ========= ========= ========= ========= ====== ====== ========
+Corner     0→20 mA   0→20 mA   release   release   release   release   fit    fit    run time
+           lowest    lowest    highest   highest   lowest    lowest    fall   rise
+           model     trans.    model     trans.    model     trans.
+           (mV)      (mV)      (mV)      (mV)      (mV)      (mV)
+========== ========= ========= ========= ========= ========= ========= ====== ====== ========
+typical    1296.5    1290.0    1438.4    1437.8    1397.7    1391.7    0.033  0.004  89 s
+slow_cold  1312.6    1308.9    1435.2    1434.3    1398.0    1396.0    0.033  0.005  105 s
+slow_hot   1279.7    1269.5    1445.6    1446.7    1397.3    1391.9    0.033  0.003  103 s
+fast_cold  1310.7    1307.0    1430.8    1429.0    1397.7    1392.1    0.029  0.007  112 s
+fast_hot   1288.6    1275.1    1440.3    1440.5    1399.0    1389.4    0.032  0.004  94 s
+========== ========= ========= ========= ========= ========= ========= ====== ====== ========
+
+With Cm cut to a tenth (tests/faults/cm_tenth.patch on a copy, husreg_ea
+netlisted and the model rebuilt), the same command gives the model 24.6° to
+31.9° over the five corners, so model_phase_margin fails.
 
 5 Limits
 --------
 
 The pass device's capacitances are constant at their 20 mA values, and the
 fit is least accurate in deep triode at high VSG (up to about 10 %). The
-amplifiers' internal poles above 50 MHz are left out. The excess sink is
-fitted at no load only. Mismatch is not modelled: the model describes each
-corner's nominal devices. The window clamp and the detector are fitted on
-their static curves, so recovery from dropout in the model follows the
-transistors only roughly. Noise is not modelled.
+amplifiers' internal poles above 50 MHz are left out. The transient path is
+fitted with the gate held at its no-load voltage and VIN at 1.8 V, its
+mutual hold-off is left out, and the input's coupling into sf (CCV) is
+taken from a small-signal run only. Mismatch is not modelled: the model
+describes each corner's nominal devices. The window clamp and the detector
+are fitted on their static curves, so recovery from dropout in the model
+follows the transistors only roughly. Noise is not modelled.

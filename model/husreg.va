@@ -10,7 +10,7 @@
 module husreg(VIN, VOUT, VREF, IBIAS, VSS);
     inout VIN, VOUT, VREF, IBIAS, VSS;
     electrical VIN, VOUT, VREF, IBIAS, VSS;
-    electrical gate, vrefv, vfb, vinlow, detector;
+    electrical gate, vrefv, vfb, vinlow, detector, sf, nf, lf, gr, nx;
 
     // ------------------------------------------------------------ divider
     parameter real r_top    = 23e3    from (0:inf);
@@ -53,12 +53,6 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS);
     parameter real vin_q      = 1.8;
     parameter real c_m       = 8e-12   from [0:inf);
     parameter real c_g       = 0.2e-12 from [0:inf);
-    // excess sink from VOUT, on the same input axis
-    parameter real sink_max   = 20e-3  from (0:inf);
-    parameter real sink_gm    = 0.2    from (0:inf);
-    parameter real sink_th    = 20e-3;
-    parameter real sink_vs    = 2e-3   from (0:inf);
-    parameter real run_sink   = 1e-3   from (0:inf);
     // dropout detector, sinking from VREFV while the gate is near VSS
     parameter real det_max    = 1e-6   from [0:inf);
     parameter real det_vg     = 0.1;
@@ -68,6 +62,42 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS);
     parameter real det_gvin   = 0;
     parameter real c_det      = 20e-15;
     parameter real c_det_vin  = -20e-15;
+
+    // ------------------------------------------------------------ transient path, fall
+    // coupling into sf, held at its idle by the common-gate MCF against MBF
+    parameter real fall_ccf   = 8e-12   from (0:inf);
+    parameter real fall_ccv   = 2e-12   from [0:inf);
+    parameter real fall_idle  = 0.5e-6  from (0:inf);
+    parameter real fall_n     = 1.5     from (0:inf);
+    // mirror node nf: dead-zone sink MTF2, diode MNXF and its copy MNYF
+    parameter real fall_cnf   = 30e-15  from (0:inf);
+    parameter real fall_zone  = 1.3e-6  from (0:inf);
+    parameter real fall_vt    = 0.5;
+    parameter real fall_spec  = 1e-6    from (0:inf);
+    parameter real fall_gain  = 60      from (0:inf);
+    // charge bound at MNYF's source
+    parameter real fall_clf   = 16e-12  from (0:inf);
+    parameter real fall_bleed = 4e-6    from (0:inf);
+
+    // ------------------------------------------------------------ transient path, rise
+    // high pass onto gr, MGR's gate
+    parameter real rise_ccr   = 6e-12   from (0:inf);
+    parameter real rise_cgr   = 0.5e-12 from [0:inf);
+    parameter real rise_rbr   = 1.7e6   from (0:inf);
+    parameter real rise_n     = 1.7     from (0:inf);
+    // Mirror node nx, in units of MGR's idle current, which no port shows.
+    // rise_tnx is the time that current takes to charge nx by 1 V.
+    parameter real rise_tnx   = 1e-6    from (0:inf);
+    parameter real rise_zone  = 1.4     from (0:inf);
+    parameter real rise_vt    = 0.4;
+    parameter real rise_spec  = 0.05    from (0:inf);
+    // sink MNYR, and the copies onto RUN and the EA's tail
+    parameter real rise_sspec = 1e-3    from (0:inf);
+    parameter real rise_svt   = 0.4;
+    parameter real rise_sn    = 1.4     from (0:inf);
+    parameter real run_sink   = 25e-6   from (0:inf);
+    parameter real tail_max   = 0.5     from [0:inf);
+    parameter real tail_knee  = 1e-3    from (0:inf);
 
     // ------------------------------------------------------------ correction amplifier
     parameter real ca_gm      = 5e-6   from (0:inf);
@@ -99,7 +129,8 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS);
 
     real vsg, vsd, vt, forward, vdsat, i_pass;
     real boost, gm, up, down, held, x, i_ea;
-    real i_sink, i_det, run, i_ca, over, under, i_clamp;
+    real i_det, run, i_ca, over, under, i_clamp;
+    real i_fall, drive_fall, i_pull, ratio_rise, drive_rise, i_sink;
 
     // ln(1 + exp(u)) without overflow
     analog function real softplus;
@@ -110,6 +141,24 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS);
                 softplus = u;
             else
                 softplus = ln(1 + exp(u));
+        end
+    endfunction
+
+    // ln(1 + exp(u/2)) squared, EKV from weak to strong inversion
+    analog function real ekv;
+        input u;
+        real u;
+        begin
+            ekv = pow(softplus(u / 2), 2);
+        end
+    endfunction
+
+    // exp(u) with its argument bounded
+    analog function real bounded_exp;
+        input u;
+        real u;
+        begin
+            bounded_exp = exp(min(u, 40));
         end
     endfunction
 
@@ -132,8 +181,39 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS);
         I(VOUT, VIN)  <+ c_ds * ddt(V(VOUT, VIN));
         I(gate, VSS)  <+ c_g * ddt(V(gate, VSS));
 
-        // error amplifier, pull-up positive
-        boost = tanh(max(i_pass, 0) / ea_knee);
+        // transient path, fall
+        I(VOUT, sf) <+ fall_ccf * ddt(V(VOUT, sf));
+        I(VIN, sf)  <+ fall_ccv * ddt(V(VIN, sf));
+        i_fall = fall_idle * bounded_exp(-V(sf, VSS) / (fall_n * p_ut));
+        I(sf, VSS)  <+ fall_idle - i_fall;
+
+        // MTF2 leaves the triode within about 0.1 V of nf, as MNYF and MNYR
+        // do within 0.1 V of their drains (the gate and VOUT), so those
+        // knees are fixed there. MNLF's is a few U_T. No port shows the
+        // mirror nodes' voltage scale, which trades against their threshold
+        // and capacitance, so the diodes' slope factor is fixed at 1.4.
+        drive_fall = (V(nf, VSS) - fall_vt) / (1.4 * p_ut);
+        I(nf, VSS)  <+ fall_zone * tanh(V(nf, VSS) / 0.1) + fall_spec * ekv(drive_fall) - i_fall;
+        I(nf, VSS)  <+ fall_cnf * ddt(V(nf, VSS));
+        i_pull = fall_gain * fall_spec * ekv(drive_fall - V(lf, VSS) / p_ut) * tanh(max(V(gate, VSS), 0) / 0.1);
+        I(gate, lf) <+ i_pull;
+        I(lf, VSS)  <+ fall_clf * ddt(V(lf, VSS)) + fall_bleed * tanh(V(lf, VSS) / (4 * p_ut));
+
+        // transient path, rise; nx's currents are scaled to 1 uA per idle
+        // current so that the solver sees ordinary magnitudes
+        I(VOUT, gr) <+ rise_ccr * ddt(V(VOUT, gr));
+        I(gr, VSS)  <+ V(gr, VSS) / rise_rbr + rise_cgr * ddt(V(gr, VSS));
+        ratio_rise = bounded_exp(V(gr, VSS) / (rise_n * p_ut));
+        drive_rise = (V(nx, VSS) - rise_vt) / (1.4 * p_ut);
+        I(nx, VSS)  <+ 1e-6 * (rise_zone * tanh(V(nx, VSS) / 0.1) + rise_spec * ekv(drive_rise) - ratio_rise);
+        I(nx, VSS)  <+ 1e-6 * rise_tnx * ddt(V(nx, VSS));
+        i_sink = rise_sspec * ekv((V(nx, VSS) - rise_svt) / (rise_sn * p_ut)) * tanh(max(V(VOUT, VSS), 0) / 0.1);
+        I(VOUT, VSS) <+ i_sink;
+        run = 1 / (1 + pow(i_sink / run_sink, 2));
+
+        // error amplifier, pull-up positive; the load and the sink's copy
+        // both add to its tail
+        boost = tanh(max(i_pass, 0) / ea_knee) + tail_max * i_sink / (i_sink + tail_knee);
         gm   = ea_gm0   + (ea_gm20   - ea_gm0)   * boost;
         up   = ea_up0   + (ea_up20   - ea_up0)   * boost;
         down = ea_down0 + (ea_down20 - ea_down0) * boost;
@@ -146,11 +226,6 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS);
         else
             i_ea = down * tanh(gm * x / down) - held;
         I(VIN, gate) <+ i_ea;
-
-        // excess sink and the correction loop's hold
-        i_sink = sink_max * tanh(sink_gm * sink_vs * softplus((x - sink_th) / sink_vs) / sink_max);
-        I(VOUT, VSS) <+ i_sink;
-        run = 1 / (1 + pow(i_sink / run_sink, 2));
 
         // dropout detector, through the pole of its mirror node
         i_det = det_max / (1 + exp((V(gate, VSS) - det_vg) / det_vs)) + det_floor

@@ -308,6 +308,220 @@ check admittance_fit_known {
     fails { model::admittance_points $rows 2.0 } "too few"
 }
 
+# ---------------------------------------------------------------- transient path
+check grid_segments {
+    set grid [model::grid 0.0 {1.0 0.25 2.0 0.5}]
+    if {[llength $grid] != 7} { error "[llength $grid] points" }
+    foreach value $grid expected {0.0 0.25 0.5 0.75 1.0 1.5 2.0} { near $value $expected 1e-12 "grid point" }
+    fails { model::grid 0.0 {1.0} } pairs
+    fails { model::grid 1.0 {0.5 0.1} } "does not advance"
+    fails { model::grid 0.0 {1.0 0.0} } "does not advance"
+}
+
+check waveform_known {
+    set values [model::waveform {1.0 0.0 2.0 1.0 4.0 -1.0} {0.0 1.0 1.5 2.0 3.0 4.0 5.0}]
+    foreach value $values expected {0.0 0.0 0.5 1.0 0.0 -1.0 -1.0} { near $value $expected 1e-12 "waveform" }
+}
+
+check waveform_garbled {
+    fails { model::waveform {0.0 1.0 1.0} {0.0} } pairs
+    fails { model::waveform {0.0 1.0 0.0 2.0} {0.0} } "do not rise"
+    fails { model::waveform {0.0 1.0 1.0 nan} {0.0} } "not a number"
+}
+
+check resample_known {
+    set values [model::resample {0.0 1.0 3.0} {0.0 2.0 -2.0} {0.0 0.5 1.0 2.0 3.0}]
+    foreach value $values expected {0.0 1.0 2.0 0.0 -2.0} { near $value $expected 1e-12 "resampled" }
+}
+
+check resample_bad_input {
+    fails { model::resample {0.0 1.0} {0.0 1.0} {0.5 1.5} } "do not cover"
+    fails { model::resample {0.5 1.0} {0.0 1.0} {0.0 1.0} } "do not cover"
+    fails { model::resample {0.0 1.0 2.0} {0.0 1.0} {0.5} } unequal
+    fails { model::resample {0.0 1.0 1.0 2.0} {0.0 1.0 2.0 3.0} {1.5} } "do not rise"
+}
+
+check derivative_known {
+    set grid {0.0 0.5 1.0 1.5 2.0}
+    set slopes [model::derivative $grid [lmap t $grid {expr {3.0 * $t * $t}}]]
+    foreach k {1 2 3} { near [lindex $slopes $k] [expr {6.0 * [lindex $grid $k]}] 1e-12 "slope at $k" }
+}
+
+check ekv_known {
+    near [model::ekv 0.0] [expr {log(2.0) ** 2}] 1e-12 "at zero"
+    near [model::ekv 200.0] 10000.0 1e-12 "strong inversion"
+    near [model::ekv -40.0] [expr {exp(-40.0)}] 1e-6 "weak inversion"
+    foreach u {-6.0 0.0 5.0} {
+        set step 1e-5
+        set numeric [expr {([model::ekv [expr {$u + $step}]] - [model::ekv [expr {$u - $step}]]) / (2 * $step)}]
+        near [model::ekv_slope $u] $numeric 1e-6 "slope at $u"
+    }
+}
+
+# fall path of round numbers: 8 pF and 2 pF onto sf, 0.5 uA idle
+proc fall_test_params {args} {
+    dict merge [dict create fall_ccf 8e-12 fall_ccv 2e-12 fall_idle 0.5e-6 fall_n 1.3 fall_cnf 30e-15 \
+                    fall_zone 1.2e-6 fall_vt 0.55 fall_spec 0.7e-6 fall_gain 60 fall_clf 16e-12 \
+                    fall_bleed 4e-6 p_ut 0.025865] $args
+}
+
+check fall_path_rest {
+    set grid [model::grid 0.0 {1e-6 10e-9}]
+    lassign [model::fall_path [fall_test_params] $grid [lrepeat [llength $grid] 0.0]] pull sf
+    foreach value $sf { if {abs($value) > 1e-12} { error "sf moved to $value" } }
+    if {abs([lindex $pull end] - [lindex $pull 0]) > 1e-15 || [lindex $pull 0] > 1e-9} { error "pull [lindex $pull 0] to [lindex $pull end]" }
+}
+
+# A step of 0.1 mV on SENSE couples 0.08 mV onto sf, which MCF's
+# conductance, idle over n·U_T, takes back with C_sf·n·U_T/idle
+check fall_path_sf_decay {
+    set params [fall_test_params]
+    set tau [expr {10e-12 * 1.3 * 0.025865 / 0.5e-6}]
+    set grid [model::grid 0.0 [list 1e-12 1e-12 [expr {3 * $tau}] [expr {$tau / 2000}]]]
+    set sense [lrepeat [llength $grid] -1e-4]
+    lset sense 0 0.0
+    lassign [model::fall_path $params $grid $sense] pull sf
+    foreach time [list $tau [expr {2 * $tau}]] {
+        set k [lsearch -real -sorted -increasing -bisect $grid $time]
+        near [lindex $sf $k] [expr {-0.8e-4 * exp(-[lindex $grid $k] / $tau)}] 0.01 "sf at [lindex $grid $k] s"
+    }
+}
+
+# With CLF large enough to hold lf and a small mirror node, a steady fall
+# of SENSE at 1 V/us keeps 8 uA more in MCF, and the pull settles at the
+# gain times what passes the dead zone.
+check fall_path_steady_pull {
+    set params [fall_test_params fall_clf 1.0 fall_cnf 1e-15]
+    set grid [model::grid 0.0 {2e-6 2e-9}]
+    set sense [model::waveform {0.0 0.0 2e-6 -2.0} $grid]
+    lassign [model::fall_path $params $grid $sense] pull
+    near [lindex $pull end] [expr {60 * (0.5e-6 + 8e-6 - 1.2e-6)}] 0.01 "pull"
+    set slow [model::waveform {0.0 0.0 2e-6 -0.1} $grid]
+    lassign [model::fall_path $params $grid $slow] pull
+    if {[lindex $pull end] > 1e-9} { error "a fall inside the dead zone pulls [lindex $pull end] A" }
+}
+
+check fall_path_bad_input {
+    fails { model::fall_path [fall_test_params] {0.0 1e-9} {0.0} } unequal
+    fails { model::fall_path [dict remove [fall_test_params] fall_gain] {0.0 1e-9} {0.0 0.0} } fall_gain
+}
+
+# rise path with the sink a copy of the diode, so that it passes what
+# MGR's current leaves above the dead zone
+proc rise_test_params {args} {
+    dict merge [dict create rise_ccr 6e-12 rise_cgr 0.2e-12 rise_rbr 1.6e6 rise_n 1.5 rise_tnx 1e-9 \
+                    rise_zone 1.4 rise_vt 0.5 rise_spec 0.05 rise_sspec 0.05 rise_svt 0.5 \
+                    rise_sn 1.4 p_ut 0.025865] $args
+}
+
+# A steady rise at 5 mV/us lifts gr toward share·rate·tau along
+# 1 - exp(-t/tau), and the sink follows exp(gr/(n·U_T)) less the dead zone.
+check rise_path_level {
+    set params [rise_test_params]
+    set tau [expr {1.6e6 * 6.2e-12}]
+    set grid [model::grid 0.0 {20e-6 5e-9}]
+    set sense [model::waveform {0.0 0.0 20e-6 0.1} $grid]
+    set sinks [model::rise_path $params $grid $sense]
+    foreach time {10e-6 20e-6} {
+        set k [lsearch -real -sorted -increasing -bisect $grid $time]
+        set level [expr {6.0 / 6.2 * 5e3 * $tau * (1 - exp(-[lindex $grid $k] / $tau))}]
+        near [lindex $sinks $k] [expr {exp($level / (1.5 * 0.025865)) - 1.4}] 0.01 "sink at $time s"
+    }
+    set still [model::rise_path $params $grid [lrepeat [llength $grid] 0.0]]
+    if {[lindex $still end] > 1e-3} { error "the sink at rest passes [lindex $still end]" }
+}
+
+check rise_path_bad_input {
+    fails { model::rise_path [rise_test_params] {0.0 1e-9 2e-9} {0.0 0.0} } unequal
+}
+
+# ---------------------------------------------------------------- path fits
+check coupling_fit_known {
+    set truth {1.8e-12 6.5e-12 3e5 5.9e-12 1.4e4}
+    set rows {}
+    foreach f {10 100 1e3 3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7 1e8} {
+        lassign [model::coupling_form $truth $f] re im
+        lappend rows [list $f $re [expr {$im / (2 * acos(-1) * $f)}]]
+    }
+    set points [model::admittance_points $rows 1e8]
+    lassign [model::fit [list model::admittance_residuals model::coupling_form $points] {1.5e-12 5e-12 2e5 5e-12 2e4}] p
+    foreach value $p expected $truth name {high fall pole_fall rise pole_rise} { near $value $expected 1e-4 $name }
+}
+
+check fall_params_known {
+    set coupling {fall 6.4e-12 vin 1.6e-12 pole_fall 3e5 total 14e-12}
+    set logp [lmap value {1.3 5e-8 0.55 1.35 2.4 100 3e-5 8} {expr {log($value)}}]
+    set params [model::fall_params $coupling 0.025865 $logp]
+    near [dict get $params fall_ccf] 8e-12 1e-9 CCF
+    near [dict get $params fall_ccv] 2e-12 1e-9 CCV
+    set idle [expr {2 * acos(-1) * 3e5 * 1.3 * 0.025865 * 10e-12}]
+    near [dict get $params fall_idle] $idle 1e-9 idle
+    near [dict get $params fall_zone] [expr {2.4 * $idle}] 1e-9 "dead zone"
+    near [dict get $params fall_clf] [expr {3e-5 * $idle}] 1e-9 CLF
+    near [dict get $params fall_gain] 100 1e-9 gain
+    fails { model::fall_params $coupling 0.025865 [lrange $logp 1 end] } "8 fitted"
+}
+
+check rise_coupling_known {
+    set rise [model::rise_coupling {total 14e-12 rise 5.8e-12 pole_rise 1.4e4} 8e-12]
+    near [dict get $rise rise_ccr] 6e-12 1e-9 CCR
+    near [dict get $rise rise_cgr] [expr {36e-24 / 5.8e-12 - 6e-12}] 1e-9 "gr's capacitance"
+    near [dict get $rise rise_rbr] [expr {1 / (2 * acos(-1) * 1.4e4 * 36e-24 / 5.8e-12)}] 1e-9 RBR
+    fails { model::rise_coupling {total 14e-12 rise 6.5e-12 pole_rise 1.4e4} 8e-12 } "1 or above"
+    fails { model::rise_params $rise 0.025865 {0 0 0} } "8 fitted"
+}
+
+# Block runs stood in for by each path itself: the fit finds the
+# parameters again from a start 20 % off (fall) or 10 % off (rise).
+check fall_fit_known {
+    set coupling {fall 6.4e-12 vin 1.6e-12 pole_fall 3e5 rise 5.8e-12 pole_rise 1.4e4 total 14e-12}
+    set truth [lmap value {1.3 5e-8 0.55 1.35 2.4 100 3e-5 8} {expr {log($value)}}]
+    set params [model::fall_params $coupling 0.025865 $truth]
+    set rise [model::rise_coupling $coupling [dict get $params fall_ccf]]
+    set runs {}
+    set grid [model::grid 0.0 {2e-7 1e-9 1.2e-6 25e-9}]
+    foreach points {{0 0 1e-8 0 4e-8 -0.1 1.5e-7 0} {0 0 1e-8 0 5.1e-7 -0.5}} {
+        set sense [model::waveform $points $grid]
+        lassign [model::fall_path $params $grid $sense] pull sf
+        lappend runs [list $grid $sense $pull [model::sense_current [dict get $params fall_ccf] $rise $grid $sense $sf]]
+    }
+    set start [lmap value $truth {expr {$value + 0.2}}]
+    lassign [model::fit [list model::fall_residuals $coupling 0.025865 $runs] $start 60] fitted rms
+    if {$rms > 1e-4} { error "rms residual $rms" }
+    foreach value $fitted expected $truth name {n cnf vt spec zone gain clf bleed} {
+        near [expr {exp($value)}] [expr {exp($expected)}] 0.02 $name
+    }
+    fails { model::fall_residuals $coupling 0.025865 [list [lrange [lindex $runs 0] 0 2]] $truth } unequal
+}
+
+check rise_fit_known {
+    set rise_coupling [model::rise_coupling {total 14e-12 rise 5.8e-12 pole_rise 1.4e4} 8e-12]
+    set truth [lmap value {2.5 4e-7 1.3 0.5 0.08 4e-3 0.6 1.4} {expr {log($value)}}]
+    set params [model::rise_params $rise_coupling 0.025865 $truth]
+    set grid [model::grid 0.9e-6 {4e-6 10e-9 20e-6 200e-9}]
+    set runs {}
+    foreach points {{0 0 1e-6 0 2e-6 0.03} {0 0 1e-6 0 2e-6 0.05}} {
+        set sense [model::waveform $points $grid]
+        lappend runs [list $grid $sense [model::rise_path $params $grid $sense]]
+    }
+    set start [lmap value $truth {expr {$value + 0.1}}]
+    lassign [model::fit [list model::rise_residuals $rise_coupling 0.025865 $runs] $start 60] fitted rms
+    if {$rms > 1e-4} { error "rms residual $rms" }
+    foreach value $fitted expected $truth name {n tnx zone vt spec sspec svt sn} {
+        near [expr {exp($value)}] [expr {exp($expected)}] 0.02 $name
+    }
+    fails { model::rise_residuals $rise_coupling 0.025865 [list [lrange [lindex $runs 0] 0 1]] $truth } unequal
+}
+
+check tail_fit_known {
+    set points {}
+    foreach sink {20e-6 100e-6 300e-6 1e-3 3e-3 10e-3} { lappend points [list $sink [expr {10e-6 * $sink / ($sink + 1e-3)}]] }
+    lassign [model::fit [list model::tail_residuals $points] {5e-6 3e-3}] p
+    near [lindex $p 0] 10e-6 1e-4 limit
+    near [lindex $p 1] 1e-3 1e-4 knee
+    fails { model::tail_residuals $points {-1e-6 1e-3} } "out of range"
+}
+
 # ---------------------------------------------------------------- numbers
 check spice_numbers {
     near [model::spice_number 150f] 150e-15 1e-12 femto

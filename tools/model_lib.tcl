@@ -3,13 +3,19 @@
 # ============================================================================
 
 namespace eval model {
+    # slope factor of the path's mirror diodes, as fixed in husreg.va
+    variable diode_n 1.4
+
     # parameters of model/husreg.va, every one written from a block run
     variable names {
         r_top r_bottom c_fb
         p_is p_vt p_n p_lambda p_sigma p_vsat p_power p_ut c_gs c_gd c_ds
         ea_gm0 ea_gm20 ea_up0 ea_up20 ea_down0 ea_down20 ea_knee
         ea_gout0 ea_gout20 ea_vh0 ea_vh20 ea_gvin vin_q c_m c_g
-        sink_max sink_gm sink_th sink_vs run_sink det_max det_vg det_vs det_floor det_tau det_gvin c_det c_det_vin
+        fall_ccf fall_ccv fall_idle fall_n fall_cnf fall_zone fall_vt fall_spec fall_gain fall_clf fall_bleed
+        rise_ccr rise_cgr rise_rbr rise_n rise_tnx rise_zone rise_vt rise_spec rise_sspec rise_svt rise_sn
+        run_sink tail_max tail_knee
+        det_max det_vg det_vs det_floor det_tau det_gvin c_det c_det_vin
         ca_gm ca_max ca_offset ca_gout ca_gvin ca_gvin_hi ca_tvin ca_cvin c_ca
         clamp_low clamp_high clamp_gm clamp_max clamp_vs
         i_q r_ibias c_ref c_out c_vin_ref c_vin_fb
@@ -298,6 +304,371 @@ proc model::fit_pass {points ut {floor 20e-6}} {
         }
     }
     model::fit [list model::pass_residuals $points $ut $floor] $best
+}
+
+# ---------------------------------------------------------------- transient path
+# Time grid from start through segments of {end step}, each end included
+proc model::grid {start segments} {
+    if {[llength $segments] < 2 || [llength $segments] % 2} { error "grid segments must be end and step pairs" }
+    set times [list [expr {double($start)}]]
+    foreach {end step} $segments {
+        if {$step <= 0 || $end <= [lindex $times end]} { error "grid segment to $end by $step does not advance" }
+        set count [expr {max(1, round(($end - [lindex $times end]) / $step))}]
+        set from [lindex $times end]
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend times [expr {$from + ($end - $from) * $k / double($count)}]
+        }
+    }
+    return $times
+}
+
+# A piecewise-linear waveform {t v t v ...} at the grid times. The value
+# holds beyond either end, as a SPICE PWL source does.
+proc model::waveform {points grid} {
+    if {[llength $points] < 4 || [llength $points] % 2} { error "a waveform needs at least two time and value pairs" }
+    set times {}
+    set values {}
+    foreach {t v} $points {
+        if {![model::is_number $t] || ![model::is_number $v]} { error "not a number in the waveform: $t $v" }
+        if {[llength $times] && $t <= [lindex $times end]} { error "waveform times do not rise at $t" }
+        lappend times $t
+        lappend values $v
+    }
+    set result {}
+    set k 0
+    set last [expr {[llength $times] - 1}]
+    foreach t $grid {
+        if {$t <= [lindex $times 0]} { lappend result [lindex $values 0]; continue }
+        if {$t >= [lindex $times end]} { lappend result [lindex $values end]; continue }
+        while {$k < $last && [lindex $times [expr {$k+1}]] < $t} { incr k }
+        set t0 [lindex $times $k]
+        set t1 [lindex $times [expr {$k+1}]]
+        set v0 [lindex $values $k]
+        lappend result [expr {$v0 + ([lindex $values [expr {$k+1}]] - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    }
+    return $result
+}
+
+# Samples of a simulated waveform at the grid times, linear between them.
+# The samples must rise in time and cover the grid.
+proc model::resample {times values grid} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} { error "sample lists of unequal or too short length" }
+    if {[lindex $grid 0] < [lindex $times 0] || [lindex $grid end] > [lindex $times end]} {
+        error "the samples from [lindex $times 0] s to [lindex $times end] s do not cover the grid"
+    }
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] {
+        if {$t1 <= $t0} { error "sample times do not rise at $t1" }
+    }
+    set result {}
+    set k 0
+    set last [expr {[llength $times] - 1}]
+    foreach t $grid {
+        while {$k < $last - 1 && [lindex $times [expr {$k+1}]] < $t} { incr k }
+        set t0 [lindex $times $k]
+        set t1 [lindex $times [expr {$k+1}]]
+        set v0 [lindex $values $k]
+        lappend result [expr {$v0 + ([lindex $values [expr {$k+1}]] - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    }
+    return $result
+}
+
+# d/dt of values on the grid, central inside and one-sided at the ends
+proc model::derivative {grid values} {
+    set count [llength $grid]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set lo [expr {max($k - 1, 0)}]
+        set hi [expr {min($k + 1, $count - 1)}]
+        lappend result [expr {([lindex $values $hi] - [lindex $values $lo]) / ([lindex $grid $hi] - [lindex $grid $lo])}]
+    }
+    return $result
+}
+
+# ln(1 + exp(u/2)) squared and its derivative in u, as ekv() in husreg.va
+proc model::ekv {u} {
+    set s [model::softplus [expr {$u / 2}]]
+    expr {$s * $s}
+}
+
+proc model::ekv_slope {u} {
+    set s [model::softplus [expr {$u / 2}]]
+    expr {$u > 80 ? $s : $s / (1 + exp(-$u / 2))}
+}
+
+# Root of a rising function between lo and hi, by bisection
+proc model::rising_root {function lo hi} {
+    if {[{*}$function $lo] > 0 || [{*}$function $hi] < 0} { error "no root between $lo and $hi" }
+    for {set k 0} {$k < 80} {incr k} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[{*}$function $mid] > 0} { set hi $mid } else { set lo $mid }
+    }
+    expr {($lo + $hi) / 2}
+}
+
+# Net current out of a mirror node at voltage v, the dead-zone sink and the
+# diode against the mirrored input
+proc model::mirror_load {zone spec vt slope input v} {
+    expr {$zone * tanh($v / 0.1) + $spec * [model::ekv [expr {($v - $vt) / $slope}]] - $input}
+}
+
+# One backward-Euler step of a mirror node: capacitance (or, in units of
+# the input, time per volt) c, from v over h with the input current
+proc model::mirror_step {c zone spec vt slope input v h} {
+    set y $v
+    for {set k 0} {$k < 60} {incr k} {
+        set u [expr {($y - $vt) / $slope}]
+        set th [expr {tanh($y / 0.1)}]
+        set f [expr {$c * ($y - $v) / $h - $input + $zone * $th + $spec * [model::ekv $u]}]
+        set df [expr {$c / $h + $zone * (1 - $th * $th) / 0.1 + $spec * [model::ekv_slope $u] / $slope}]
+        set dy [expr {max(min(-$f / $df, 0.05), -0.05)}]
+        set y [expr {$y + $dy}]
+        if {abs($dy) < 1e-9} break
+    }
+    return $y
+}
+
+# The fall path of husreg.va with VIN held, by backward Euler on the grid.
+# params holds the fall_* parameters and p_ut, sense the SENSE deviation at
+# the grid times. Returns the pull from the gate and V(sf) at each time;
+# the gate is taken far above MNYF's saturation voltage.
+proc model::fall_path {params grid sense} {
+    if {[llength $grid] != [llength $sense] || [llength $grid] < 2} { error "grid and waveform of unequal or too short length" }
+    foreach name {fall_ccf fall_ccv fall_idle fall_n fall_cnf fall_zone fall_vt fall_spec fall_gain fall_clf fall_bleed p_ut} {
+        set $name [dict get $params $name]
+    }
+    set total [expr {$fall_ccf + $fall_ccv}]
+    set share [expr {$fall_ccf / $total}]
+    set rate  [expr {$fall_idle / $total}]
+    set nut   [expr {$fall_n * $p_ut}]
+    set dut   [expr {$model::diode_n * $p_ut}]
+
+    # rest: sf at its idle, nf where the sink and the diode take the idle
+    # current, lf where the copy's leakage meets the bleed
+    set v 0.0
+    set x [model::rising_root [list model::mirror_load $fall_zone $fall_spec $fall_vt $dut $fall_idle] -1.0 3.0]
+    set u0 [expr {($x - $fall_vt) / $dut}]
+    set l [model::rising_root [list apply {{gain spec bleed ut u0 l} {
+        expr {$bleed * tanh($l / (4 * $ut)) - $gain * $spec * [model::ekv [expr {$u0 - $l / $ut}]]}
+    }} $fall_gain $fall_spec $fall_bleed $p_ut $u0] -0.5 2.0]
+
+    set pulls [list [expr {$fall_gain * $fall_spec * [model::ekv [expr {$u0 - $l / $p_ut}]]}]]
+    set sfs {0.0}
+    set t_last [lindex $grid 0]
+    set s_last [lindex $sense 0]
+    foreach t [lrange $grid 1 end] s [lrange $sense 1 end] {
+        set h [expr {$t - $t_last}]
+        set ds [expr {$s - $s_last}]
+        set t_last $t
+        set s_last $s
+
+        # sf
+        set y $v
+        for {set k 0} {$k < 60} {incr k} {
+            set arg [expr {-$y / $nut}]
+            set e [expr {exp(min($arg, 40))}]
+            set f [expr {$y - $v - $share * $ds - $h * $rate * ($e - 1)}]
+            set df [expr {$arg < 40 ? 1 + $h * $rate * $e / $nut : 1.0}]
+            set dy [expr {max(min(-$f / $df, 0.05), -0.05)}]
+            set y [expr {$y + $dy}]
+            if {abs($dy) < 1e-9} break
+        }
+        set v $y
+        set i_fall [expr {$fall_idle * exp(min(-$v / $nut, 40))}]
+
+        # nf, then lf under the pull
+        set x [model::mirror_step $fall_cnf $fall_zone $fall_spec $fall_vt $dut $i_fall $x $h]
+        set u0 [expr {($x - $fall_vt) / $dut}]
+        set y $l
+        for {set k 0} {$k < 60} {incr k} {
+            set u [expr {$u0 - $y / $p_ut}]
+            set th [expr {tanh($y / (4 * $p_ut))}]
+            set f [expr {$fall_clf * ($y - $l) / $h - $fall_gain * $fall_spec * [model::ekv $u] + $fall_bleed * $th}]
+            set df [expr {$fall_clf / $h + $fall_gain * $fall_spec * [model::ekv_slope $u] / $p_ut
+                          + $fall_bleed * (1 - $th * $th) / (4 * $p_ut)}]
+            set dy [expr {max(min(-$f / $df, 0.02), -0.02)}]
+            set y [expr {$y + $dy}]
+            if {abs($dy) < 1e-9} break
+        }
+        set l $y
+        lappend pulls [expr {$fall_gain * $fall_spec * [model::ekv [expr {$u0 - $l / $p_ut}]]}]
+        lappend sfs $v
+    }
+    return [list $pulls $sfs]
+}
+
+# The rise path of husreg.va by backward Euler on the grid: gr, MGR's
+# current over its idle, nx and the sink from VOUT at each time.
+proc model::rise_path {params grid sense} {
+    if {[llength $grid] != [llength $sense] || [llength $grid] < 2} { error "grid and waveform of unequal or too short length" }
+    foreach name {rise_ccr rise_cgr rise_rbr rise_n rise_tnx rise_zone rise_vt rise_spec rise_sspec rise_svt rise_sn p_ut} {
+        set $name [dict get $params $name]
+    }
+    set total [expr {$rise_ccr + $rise_cgr}]
+    set share [expr {$rise_ccr / $total}]
+    set tau   [expr {$rise_rbr * $total}]
+    set nut   [expr {$rise_n * $p_ut}]
+    set dut   [expr {$model::diode_n * $p_ut}]
+    set sut   [expr {$rise_sn * $p_ut}]
+
+    set g 0.0
+    set x [model::rising_root [list model::mirror_load $rise_zone $rise_spec $rise_vt $dut 1.0] -1.0 3.0]
+    set sinks [list [expr {$rise_sspec * [model::ekv [expr {($x - $rise_svt) / $sut}]]}]]
+    set t_last [lindex $grid 0]
+    set s_last [lindex $sense 0]
+    foreach t [lrange $grid 1 end] s [lrange $sense 1 end] {
+        set h [expr {$t - $t_last}]
+        set g [expr {($g + $share * ($s - $s_last)) / (1 + $h / $tau)}]
+        set t_last $t
+        set s_last $s
+        set ratio [expr {exp(min($g / $nut, 40))}]
+        set x [model::mirror_step $rise_tnx $rise_zone $rise_spec $rise_vt $dut $ratio $x $h]
+        lappend sinks [expr {$rise_sspec * [model::ekv [expr {($x - $rise_svt) / $sut}]]}]
+    }
+    return $sinks
+}
+
+# ---------------------------------------------------------------- path fits
+# SENSE's admittance at idle: a capacitance in series with each path's
+# coupling node. p is {high fall pole_fall rise pole_rise}: the capacitance
+# left at high frequency, each path's share that rolls off above its node's
+# pole (Hz). Returns the real and imaginary parts at f.
+proc model::coupling_form {p f} {
+    lassign $p high fall pole_fall rise pole_rise
+    if {$pole_fall <= 0 || $pole_rise <= 0} { error "out of range" }
+    set w [expr {2 * acos(-1) * $f}]
+    set xf [expr {$f / $pole_fall}]
+    set xr [expr {$f / $pole_rise}]
+    list [expr {$w * ($fall * $xf / (1 + $xf * $xf) + $rise * $xr / (1 + $xr * $xr))}] \
+         [expr {$w * ($high + $fall / (1 + $xf * $xf) + $rise / (1 + $xr * $xr))}]
+}
+
+# The fall path's parameters from the coupling fit (a dict of fall, vin,
+# pole_fall and total) and the fitted list, in logs: n cnf vt spec zone gain
+# clf bleed, with cnf, spec, zone, clf and bleed per ampere of the idle
+# current. sf's own capacitance (MCF's gate and the junctions, tens of fF)
+# is left out, so the fall share of the coupling, CCF²/(CCF + CCV), and
+# VIN's transfer, CCF·CCV/(CCF + CCV), give CCF and CCV, and the node's pole
+# gives the idle current.
+proc model::fall_params {coupling ut logp} {
+    if {[llength $logp] != 8} { error "the fall path has 8 fitted values, not [llength $logp]" }
+    lassign [lmap value $logp {expr {exp($value)}}] n cnf vt spec zone gain clf bleed
+    if {$n < 0.5 || $n > 4 || $vt < 0.05 || $vt > 2} { error "out of range" }
+    set ccf [expr {[dict get $coupling fall] + [dict get $coupling vin]}]
+    set total [expr {$ccf * $ccf / [dict get $coupling fall]}]
+    set idle [expr {2 * acos(-1) * [dict get $coupling pole_fall] * $n * $ut * $total}]
+    dict create fall_ccf $ccf fall_ccv [expr {$total - $ccf}] fall_idle $idle \
+        fall_n $n fall_cnf [expr {$cnf * $idle}] fall_zone [expr {$zone * $idle}] fall_vt $vt \
+        fall_spec [expr {$spec * $idle}] fall_gain $gain fall_clf [expr {$clf * $idle}] \
+        fall_bleed [expr {$bleed * $idle}] p_ut $ut
+}
+
+# The rise path's coupling: what SENSE's capacitance leaves beside CCF is
+# CCR, and its rolled-off share and pole give gr's capacitance and RBR.
+proc model::rise_coupling {coupling ccf} {
+    set ccr [expr {[dict get $coupling total] - $ccf}]
+    set rise [dict get $coupling rise]
+    if {$ccr <= $rise} { error "the rise path's coupling ratio comes out at 1 or above" }
+    set total [expr {$ccr * $ccr / $rise}]
+    dict create rise_ccr $ccr rise_cgr [expr {$total - $ccr}] \
+        rise_rbr [expr {1 / (2 * acos(-1) * [dict get $coupling pole_rise] * $total)}]
+}
+
+# The rise path's parameters from its coupling and the fitted list, in
+# logs: n tnx zone vt spec sspec svt sn
+proc model::rise_params {rise_coupling ut logp} {
+    if {[llength $logp] != 8} { error "the rise path has 8 fitted values, not [llength $logp]" }
+    set params [dict merge $rise_coupling [dict create p_ut $ut]]
+    foreach name {rise_n rise_tnx rise_zone rise_vt rise_spec rise_sspec rise_svt rise_sn} value $logp {
+        dict set params $name [expr {exp($value)}]
+    }
+    dict with params {
+        if {$rise_n < 0.5 || $rise_n > 4 || $rise_vt < 0.05 || $rise_vt > 2 || $rise_svt < 0.05 || $rise_svt > 2
+            || $rise_sn < 0.1 || $rise_sn > 5} {
+            error "out of range"
+        }
+    }
+    return $params
+}
+
+# weights of a grid's points, the square root of their share of time in
+# units of unit
+proc model::grid_weights {grid unit} {
+    set count [llength $grid]
+    set weights {}
+    for {set k 0} {$k < $count} {incr k} {
+        set lo [lindex $grid [expr {max($k - 1, 0)}]]
+        set hi [lindex $grid [expr {min($k + 1, $count - 1)}]]
+        lappend weights [expr {sqrt(($hi - $lo) / (2 * $unit))}]
+    }
+    return $weights
+}
+
+# Current into SENSE: CCF across SENSE and sf, and CCR across SENSE and
+# gr, which follows SENSE through its high pass
+proc model::sense_current {ccf rise_coupling grid sense sf} {
+    dict with rise_coupling {
+        set share [expr {$rise_ccr / ($rise_ccr + $rise_cgr)}]
+        set tau [expr {$rise_rbr * ($rise_ccr + $rise_cgr)}]
+    }
+    set g 0.0
+    set gr {0.0}
+    foreach t0 [lrange $grid 0 end-1] t1 [lrange $grid 1 end] s0 [lrange $sense 0 end-1] s1 [lrange $sense 1 end] {
+        set g [expr {($g + $share * ($s1 - $s0)) / (1 + ($t1 - $t0) / $tau)}]
+        lappend gr $g
+    }
+    set across_fall [model::derivative $grid [lmap s $sense v $sf {expr {$s - $v}}]]
+    set across_rise [model::derivative $grid [lmap s $sense v $gr {expr {$s - $v}}]]
+    lmap a $across_fall b $across_rise {expr {$ccf * $a + $rise_ccr * $b}}
+}
+
+# Residuals of the fall path against block runs, each {grid sense pull
+# current}: the pull from the gate and the current into SENSE
+proc model::fall_residuals {coupling ut runs logp} {
+    set fall [model::fall_params $coupling $ut $logp]
+    set ccf [dict get $fall fall_ccf]
+    set rise [model::rise_coupling $coupling $ccf]
+    set r {}
+    foreach run $runs {
+        lassign $run grid sense pull current
+        if {[llength $pull] != [llength $grid] || [llength $current] != [llength $grid]} { error "run lists of unequal length" }
+        lassign [model::fall_path $fall $grid $sense] model_pull sf
+        set model_current [model::sense_current $ccf $rise $grid $sense $sf]
+        set pull_scale [expr {max([tcl::mathfunc::max {*}$pull], 20e-6)}]
+        set current_scale [expr {max([tcl::mathfunc::max {*}[lmap i $current {expr {abs($i)}}]], 1e-9)}]
+        foreach w [model::grid_weights $grid 1e-9] m $model_pull o $pull mc $model_current oc $current {
+            lappend r [expr {$w * ($m - $o) / $pull_scale}] [expr {$w * ($mc - $oc) / $current_scale}]
+        }
+    }
+    return $r
+}
+
+# Residuals of the rise path's sink against block runs, each {grid sense
+# sink}
+proc model::rise_residuals {rise_coupling ut runs logp} {
+    set params [model::rise_params $rise_coupling $ut $logp]
+    set r {}
+    foreach run $runs {
+        lassign $run grid sense sink
+        if {[llength $sink] != [llength $grid]} { error "run lists of unequal length" }
+        set scale [expr {max([tcl::mathfunc::max {*}$sink], 100e-6)}]
+        foreach w [model::grid_weights $grid 10e-9] m [model::rise_path $params $grid $sense] o $sink {
+            lappend r [expr {$w * ($m - $o) / $scale}]
+        }
+    }
+    return $r
+}
+
+# The tail's added pull-up against the sink, saturating as MNTL caps the
+# copy: points {sink added}, p {limit knee}
+proc model::tail_residuals {points p} {
+    lassign $p limit knee
+    if {$limit <= 0 || $knee <= 0} { error "out of range" }
+    set r {}
+    foreach point $points {
+        lassign $point sink added
+        lappend r [expr {($limit * $sink / ($sink + $knee) - $added) / (abs($added) + 0.2e-6)}]
+    }
+    return $r
 }
 
 # ---------------------------------------------------------------- parameter files
