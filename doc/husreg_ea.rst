@@ -211,62 +211,134 @@ loaded by 100 pF.
 --------------------------
 
 The figures below are the worst over the five corners of the sign-off run of
-the regulator on the schematic (``signoff run signoff/husreg.toml``), read
-from build/signoff/husreg/spec/values.csv. The steps rows use the steps
-testbench, with 1 µs edges.
+the regulator (``signoff run signoff/husreg.toml``, with husreg_bias,
+husreg_ca and husreg_div extracted and this cell a schematic), read from
+build/signoff/husreg/spec/table.md. The steps rows use the steps testbench,
+with 1 µs edges.
 
 ============================================== ========= ========= ================================
 Figure                                         Limit     Worst     Where
 ============================================== ========= ========= ================================
-main-loop phase margin, 0 and 20 mA            ≥ 45°     53.9°     slow_hot, 0 mA, 1.95 V
-all loops at the pass gate, 0 and 20 mA        ≥ 45°     59.2°     slow_hot, 0 mA, 1.95 V
-highest output after a 20 mA to 0 release      ≤ 1470 mV 1466.5 mV slow_hot, 1.6 V
-lowest output after a 20 mA to 0 release       ≥ 1385 mV 1387.9 mV fast_hot, 1.6 V
-highest output after a 1.6 V to 1.95 V step    ≤ 1470 mV 1468.7 mV slow_hot, no load
-lowest output after a 1.6 V to 1.95 V step     ≥ 1385 mV 1387.2 mV slow_hot, no load
-settling after any step                        ≤ 200 µs  3.6 µs    slow_cold, 1.95 V to 1.6 V
-output range over the last 50 µs, any step     ≤ 2 mV    0.001 mV  every corner
-lowest output after 0 to 20 mA (stretch)       ≥ 1320 mV 1063.5 mV slow_hot, 1.95 V, missed
-lowest output after 1.95 V to 1.6 V (stretch)  ≥ 1320 mV 1233.5 mV slow_hot, no load, missed
-peak on recovery from dropout at 1.3 V         ≤ 1470 mV 1461.0 mV fast_hot, no load
+main-loop phase margin, 0 and 20 mA            ≥ 45°     54.2°     slow_hot, 0 mA, 1.95 V
+all loops at the pass gate, 0 and 20 mA        ≥ 45°     60.4°     slow_hot, 0 mA, 1.95 V
+highest output after a 20 mA to 0 release      ≤ 1470 mV 1449.3 mV slow_hot, 1.6 V
+lowest output after a 20 mA to 0 release       ≥ 1385 mV 1388.3 mV fast_hot, 1.6 V
+highest output after a 0 to 20 mA step         ≤ 1470 mV 1411.1 mV slow_cold, 1.95 V
+highest output after a 1.6 V to 1.95 V step    ≤ 1470 mV 1460.5 mV slow_hot, no load
+lowest output after a 1.6 V to 1.95 V step     ≥ 1385 mV 1389.1 mV slow_hot, no load
+lowest output after a 1.95 V to 1.6 V step     ≥ 1320 mV 1342.9 mV fast_hot, no load
+settling after any step                        ≤ 200 µs  5.4 µs    slow_hot, release, 1.95 V
+output range over the last 50 µs, any step     ≤ 2 mV    0.007 mV  fast_hot, 1.6 V to 1.95 V
+lowest output after 0 to 20 mA (stretch)       ≥ 1320 mV 1267.7 mV slow_hot, 1.6 V, missed
+peak on recovery from dropout at 1.3 V         ≤ 1470 mV 1407.6 mV fast_hot, no load
+settling after start-up                        ≤ 200 µs  130.0 µs  slow_cold, 20 mA, 10 µs ramp
+phase margin, no load, 30 seeds                ≥ 45°     53.3°     slow_hot, 1.95 V
+release highest, 30 seeds                      ≤ 1470 mV 1457.8 mV slow_hot
+release lowest, 30 seeds                       ≥ 1385 mV 1385.5 mV typical
+recovery peak, 30 seeds                        ≤ 1470 mV 1427.4 mV slow_cold
 ============================================== ========= ========= ================================
 
-The margins on the release and the upward input step are small, and they
-depend on the instant at which the excess takes over. That instant moves with
-the mismatch of the stage-2 mirrors and the copies, whose spread in the ratio
-I_na/I_nb at balance is about 7 % from stage 1 and 2 alone (1σ; 2.2 mV to 2.6
-mV in na − nb over 30 seeds) and about 10 % with the copies. Over the 30 seeds
-at every corner, with every block as a schematic, the release peaked at up to
-1513.3 mV (slow_cold, seed 11), dipped to 1380.4 mV (slow_hot, seed 6), and
-one seed of 300 loop runs kept only 37.3° at fast_cold, 1.95 V and no load.
-With husreg_bias, husreg_ca and husreg_div extracted the seeds draw
-differently. The release then peaks at up to 1496.2 mV (slow_cold, seed 7)
-and dips to 1381.0 mV (slow_hot, seed 7), the recovery from dropout peaks at
-1481.8 mV (fast_hot, seed 11), and all 300 loop runs keep at least 52.7°. The
-cause is the same, so the release and recovery rows stay listed in
-signoff/pending.
+The release's lowest output over the seeds keeps only 0.5 mV. After a
+release the rise path holds VOUT 20 mV to 30 mV high for 2 µs to 4 µs while
+the gate rises, and the correction amplifier lowers VREFV by 5 mV to 6 mV in
+that time even with RUN low, which the output repeats twice over once the
+hold ends (design failure note 32). The same hold lengthens start-up: the
+sink holds the output back while the input ramps, and the settling at
+slow_cold grew from 24.6 µs to 130.0 µs, within the 200 µs limit.
 
-At no load and 1.95 V the stage-2 mirrors put I_na/I_nb near 1.1 even without
-mismatch, because MPUP works at about 0.5 V and MNDN at about 1.45 V against
-their diodes. The dead zone of MNDZ adds about 17 % to the threshold there
-and only about 3 % at 20 mA. The margin was measured by a DC sweep of a test
-current pushed into x in regulation, until x reached 0.45 V, over 30 seeds
-(signoff sim with a scratch copy of the netlist and a probe deck, not kept in
-the project). At 1.95 V and no load it is 0.875 µA on average with a spread
-of 0.317 µA (1σ) at typical, 2.8σ, and 3.2σ to 3.3σ at slow_hot and
-fast_hot. In one seed of 30 at slow_cold and at fast_cold the excess is
-already on. The parts that act at limits must have 6σ.
+6 Transient path
+----------------
 
-Larger margins were tried, each on a scratch copy of the netlist. Stage-2
-mirrors and copies four times larger (16/4 µm nfets, 16/2 µm pfets) gave
-6.6σ at typical, but the extra capacitance on na, nb and pd slowed the
-excess, and the release peaked at 1491 mV to 1504 mV. A 1.5 or 1.6 ratio, a
-1 µA dead zone, a wide input pair and a separate comparator of VFB against
-VREF with a resistor offset each raised the release or input-step peak at
-nominal corners to between 1475 mV and 1566 mV, and a feed-forward capacitor
-from VIN to the gate made the load step worse. The runs are summarised in the
-notes on design failures 13 to 18.
+6.1 Why a path on the edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On recovery from dropout the detector holds VREFV at the bottom of the window
-and the excess speeds the gate up, so the output peaks at 1461.0 mV at most.
-The dropout row reads 89 mV to 130 mV (limit 200 mV).
+At no load the pass device carries only the divider's 30 µA, and a 0 to
+20 mA step needs 0.3 V to 0.4 V more VSG. Cm couples about 0.8 of a fall of
+VOUT onto the gate, and the input pair reaches its full current only at about
+60 mV of error at VFB, so without help the output fell to 1063 mV at
+slow_hot. Earlier, overshoots were caught by the stage-1 excess, a level
+threshold on a ratio of the EA's own currents whose margin in regulation was
+only about 3σ of its mirrors' spread, so a few seeds in 30 missed the release
+rows and one loop run kept 37.3°.
+
+The path replaces the excess and has no level threshold: its detectors sense
+SENSE through capacitors, and their dead zones are ratios of idle currents.
+At rest its output devices carry no current, so it adds nothing to the
+small-signal loop. The loop testbench runs every break twice, with the
+coupling joined and with SENSE held at its DC level (rsj raised to 1 TΩ and
+the tap grounded through 1 F). At typical and no load the main-loop margin is
+58.0° joined and 58.2° opened at 1.6 V, and 56.4° and 56.5° at 1.95 V, with the
+crossover within 3 % (``signoff sim signoff/husreg.toml loop``, schematic EA).
+
+6.2 Dead zones and large-signal currents
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The path testbench (benches/path.spice) holds VOUT at 1.4 V and the gate at
+its no-load voltage, drives SENSE alone, and reads the pull-down and the sink
+as the changes of the currents of the two holding sources. The dead zone is
+the slope of a parabolic SENSE at which the output reaches 1 µA. The table
+gives the figures of ``signoff sim signoff/husreg.toml path --samples 30`` at
+the five corners (schematic EA, other blocks extracted).
+
+=============================== ============= ==================== ==========
+Figure                          Limit         Worst                Status
+=============================== ============= ==================== ==========
+fall dead zone, mean over σ     ≥ 6           7.1 (fast_cold)      met
+fall dead zone, lowest seed     > 0           0.086 V/µs           met
+rise dead zone, mean over σ     ≥ 6           2.3 (fast_cold)      missed
+rise dead zone, lowest seed     > 0           0.37 mV/µs           met
+pull-down, 20 mV fall in 100 ns ≥ 20 µA       below 0.001 µA       missed
+sink, 50 mV rise in 100 ns      ≥ 50 µA       1931 µA (one seed)   met
+idle current of the path        ≤ 5 µA        4.46 µA (fast_cold)  met
+capacitance at the gate         ≤ 1.6 pF      0.029 pF             met
+transconductance from SENSE     ≤ 4.4 µS      0.097 µS             met
+=============================== ============= ==================== ==========
+
+The fall path acts from about 0.1 V/µs of a steady fall. A single edge of
+20 mV in 100 ns moves sf by only about 14 mV, which stays inside the dead
+zone, and a fall of 100 mV gives 106 µA within the edge. The dead zone was
+raised to about 1.8 times the idle current after a smaller one let the end of
+a release hold start a pull-down, and the two paths then drove each other in
+a few seeds of 30 (design failure note 31). The rise path's dead zone is a
+ratio of 1.4 between MTR2 and the mirrored idle current of MGR, whose spread
+of about 10 % (1σ) is set mostly by the 2/1 µm pfet mirror MPXR and MPYR.
+Mirrors four times larger gave 21σ, but the ratios that followed from their
+currents either raised the release peak to 1510 mV or dipped the input step
+to 1373 mV. Both misses are listed in signoff/pending.
+
+6.3 Load steps from no load and the minimum load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 0 to 20 mA step in 1 µs now dips to 1268 mV at slow_hot and 1301 mV to
+1304 mV at the cold corners, against the stretch limit of 1320 mV; a 1.95 V
+to 1.6 V step at no load dips to 1343 mV at worst, which meets 1320 mV, so
+that row is binding. The load step's dip is set in the first 40 ns, before the
+pass device reaches the load's current. Three changes were recorded against
+it on the schematic: an unbounded pull-down reached 1293 mV at slow_hot but
+overshot to 1489 mV; a pull-down bounded by 12 pF to 16 pF reached 1291 mV to
+1294 mV; and 40 µA or 70 µA more minimum load from VOUT raised the typical
+dip by 13 mV and 20 mV. The minimum load stays the divider's 30 µA: the extra
+sink lowered the input step's dip by 21 mV and 27 mV, because VOUT then falls
+faster while the pass device is cut off, and it would take 40 µA to 70 µA of
+the 86 µA left under the quiescent limit for a gain that does not reach the
+limit.
+
+6.4 Rows over 30 seeds with every block a schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows over 30 seeds were run once more outside CI with every block a
+schematic (``signoff sim signoff/husreg.toml BENCH --corner C --schematic`` for
+the loop, steps and startup testbenches at the five corners). The seeds draw
+differently from the sign-off run, whose bias, CA and divider are extracted.
+Every row is met.
+
+====================================== =========== ========== ============
+Row                                    Limit       Worst      Where
+====================================== =========== ========== ============
+phase margin, no load                  ≥ 45°       53.2°      slow_hot
+all loops at the gate, no load         ≥ 45°       59.4°      slow_hot
+release 20 mA to 0, highest            ≤ 1470 mV   1466.1 mV  slow_hot
+release 20 mA to 0, lowest             ≥ 1385 mV   1385.8 mV  fast_hot
+release, range over the last 50 µs     ≤ 2 mV      0.001 mV   every corner
+recovery from 1.3 V, highest           ≤ 1470 mV   1423.0 mV  slow_cold
+====================================== =========== ========== ============

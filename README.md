@@ -45,64 +45,75 @@ schematics, and the wire loads between blocks in `spice/husreg.spice` are
 estimates, so the sign-off reports every regulator row as met or missed "on
 the schematic". The table gives the worst figure over the five corners
 (typical, slow_cold, slow_hot, fast_cold, fast_hot) of `signoff run
-signoff/husreg.toml`. The column "extracted" is that run with the three drawn
-blocks extracted. The column "schematic" is the same configuration before any
-layout existed, with every block a schematic. Mismatch rows draw other seeds
-in the two runs, because the drawn blocks have other devices. The model rows
-come from the model bench of the extracted run; the model did not exist at
-the time of the schematic run.
+signoff/husreg.toml` with the three drawn blocks extracted, after the EA's
+stage-1 excess gave way to the transient path (the EA's design note, section
+6). The model rows come from the model bench of the same run.
 
-| Row | Limit | Schematic | Extracted | Where (extracted) |
-|-----|-------|-----------|-----------|-------------------|
-| Output at 1.6 V, 20 mA | 1385 to 1415 mV | 1399.4 mV | 1399.4 mV | slow_cold |
-| Output, 30 mismatch seeds, slow_cold | 1380 to 1420 mV | 1393.5 to 1405.3 mV | 1391.5 to 1406.1 mV | slow_cold |
-| Dropout at 20 mA | ≤ 200 mV | 130.0 mV | 130.0 mV | slow_cold |
-| Line regulation, 1.6 to 1.95 V | ≤ 2 mV | 0.59 mV | 0.60 mV | slow_cold |
-| PSRR at 1 kHz, 20 mA | ≥ 46 dB | 86.2 dB | 80.7 dB | fast_hot |
-| Main-loop phase margin | ≥ 45° | 53.9° | 53.7° | slow_hot, 0 mA, 1.95 V |
-| All loops at the pass gate | ≥ 45° | 59.2° | 59.3° | slow_hot, 0 mA, 1.95 V |
-| Reference-step overshoot | ≤ 5 % | 0 % | 0 % | every corner |
-| Quiescent current | ≤ 150 µA | 66.0 µA | 65.9 µA | typical |
-| Output after start-up, typical | 1385 to 1415 mV | 1400.0 mV | 1400.0 mV | typical |
-| Output after start-up, every corner | 1385 to 1415 mV | 1399.4 mV | 1399.4 mV | slow_cold, 20 mA, 1 ms |
-| Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1400.1 mV | 1401.8 mV | slow_cold, 0 mA, 1 ms |
-| Start-up settling | ≤ 200 µs | 23.1 µs | 24.6 µs | slow_cold, 20 mA, 10 µs |
-| Model PSRR at 1 kHz against transistors | ≤ 2 dB | − | 1.01 dB | slow_cold |
-| Model undershoot 2 to 20 mA (stretch) | ≤ 80 mV | − | 57.3 mV | slow_hot |
-| Model PSRR at 100 kHz (stretch) | ≥ 30 dB | − | 21.0 dB, missed | slow_hot |
-| Model phase margin, 0 and 20 mA (own row) | ≥ 45° | − | 56.5° | slow_hot, 0 mA |
-| Recovery peak from 1.3 V (own row) | ≤ 1470 mV | 1461.0 mV | 1462.6 mV | fast_hot, 0 mA |
-| Recovery settling from 1.3 V (own row) | ≤ 200 µs | 14.3 µs | 12.5 µs | slow_cold, 20 mA |
-| Release 20 mA to 0, highest (own row) | ≤ 1470 mV | 1466.5 mV | 1467.7 mV | slow_hot, 1.6 V |
-| Release 20 mA to 0, lowest (own row) | ≥ 1385 mV | 1387.9 mV | 1388.6 mV | slow_hot, 1.6 V |
-| Input 1.6 to 1.95 V, highest (own row) | ≤ 1470 mV | 1468.7 mV | 1469.2 mV | slow_hot, 0 mA |
-| Input 1.6 to 1.95 V, lowest (own row) | ≥ 1385 mV | 1387.2 mV | 1387.7 mV | slow_hot, 0 mA |
-| Settling after any step (own rows) | ≤ 200 µs | 3.6 µs | 3.5 µs | slow_hot, 1.95 to 1.6 V |
-| Range over the last 50 µs, any step (own rows) | ≤ 2 mV | 0.001 mV | 0.007 mV | fast_hot, 1.6 to 1.95 V |
-| Load step 0 to 20 mA, lowest (own stretch row) | ≥ 1320 mV | 1063.5 mV, missed | 1063.4 mV, missed | slow_hot, 1.95 V |
-| Input 1.95 to 1.6 V, lowest (own stretch row) | ≥ 1320 mV | 1233.5 mV, missed | 1233.5 mV, missed | slow_hot, 0 mA |
-| Load-step undershoot 2 to 20 mA (own stretch row) | ≤ 80 mV | 61.3 mV | 61.6 mV | fast_hot |
-| PSRR at 100 kHz (own stretch row) | ≥ 30 dB | 21.2 dB, missed | 21.1 dB, missed | slow_hot |
-| Phase margin, 30 seeds, every corner (own row) | ≥ 45° | 37.3°, missed | 52.7° | slow_hot, 0 mA, 1.95 V |
-| All loops, 30 seeds, every corner (own row) | ≥ 45° | 58.1° | 58.3° | slow_hot, 0 mA, 1.95 V |
-| Release highest, 30 seeds, every corner (own row) | ≤ 1470 mV | 1513.3 mV, missed | 1496.2 mV, missed | slow_cold |
-| Release lowest, 30 seeds, every corner (own row) | ≥ 1385 mV | 1380.4 mV, missed | 1381.0 mV, missed | slow_hot |
-| Recovery peak, 30 seeds, every corner (own row) | ≤ 1470 mV | 1472.3 mV, missed | 1481.8 mV, missed | fast_hot |
-| VREFV − VREF, 30 seeds, every corner (own rows) | −45 to +15 mV | −16.2 to +5.7 mV | −12.6 to +5.8 mV | fast_hot, slow_cold |
+| Row | Limit | Figure | Where |
+|-----|-------|--------|-------|
+| Output at 1.6 V, 20 mA | 1385 to 1415 mV | 1399.4 mV | slow_cold |
+| Output, 30 mismatch seeds, slow_cold | 1380 to 1420 mV | 1391.8 mV at worst | slow_cold |
+| Dropout at 20 mA | ≤ 200 mV | 130.0 mV | slow_cold |
+| Line regulation, 1.6 to 1.95 V | ≤ 2 mV | 0.60 mV | slow_cold |
+| PSRR at 1 kHz, 20 mA | ≥ 46 dB | 80.7 dB | fast_hot |
+| Least PSRR from 10 Hz to 1 kHz, 20 mA (own row) | ≥ 46 dB | 78.2 dB | fast_hot |
+| Main-loop phase margin | ≥ 45° | 54.2° | slow_hot, 0 mA, 1.95 V |
+| All loops at the pass gate | ≥ 45° | 60.4° | slow_hot, 0 mA, 1.95 V |
+| Reference-step overshoot | ≤ 5 % | 0 % | every corner |
+| Quiescent current | ≤ 150 µA | 63.5 µA | typical |
+| Output after start-up, typical | 1385 to 1415 mV | 1400.0 mV | typical |
+| Output after start-up, every corner | 1385 to 1415 mV | 1399.4 mV | slow_cold, 20 mA, 10 µs |
+| Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1409.3 mV | fast_hot, 0 mA, 10 µs |
+| Start-up settling | ≤ 200 µs | 130.0 µs | slow_cold, 20 mA, 10 µs |
+| Model PSRR at 1 kHz against transistors | ≤ 2 dB | 1.23 dB | typical |
+| Model undershoot 2 to 20 mA (stretch) | ≤ 80 mV | 57.0 mV | slow_hot |
+| Model PSRR at 100 kHz (stretch) | ≥ 30 dB | 21.0 dB, missed | slow_hot |
+| Model phase margin, 0 and 20 mA (own row) | ≥ 45° | 56.8° | slow_hot |
+| Recovery peak from 1.3 V (own row) | ≤ 1470 mV | 1407.6 mV | fast_hot, 0 mA |
+| Recovery settling from 1.3 V (own row) | ≤ 200 µs | 69.0 µs | slow_cold, 20 mA |
+| Release 20 mA to 0, highest (own row) | ≤ 1470 mV | 1449.3 mV | slow_hot, 1.6 V |
+| Release 20 mA to 0, lowest (own row) | ≥ 1385 mV | 1388.3 mV | fast_hot, 1.6 V |
+| Load step 0 to 20 mA, highest (own row) | ≤ 1470 mV | 1411.1 mV | slow_cold, 1.95 V |
+| Input 1.6 to 1.95 V, highest (own row) | ≤ 1470 mV | 1460.5 mV | slow_hot, 0 mA |
+| Input 1.6 to 1.95 V, lowest (own row) | ≥ 1385 mV | 1389.1 mV | slow_hot, 0 mA |
+| Input 1.95 to 1.6 V, lowest (own row, binding since it is met) | ≥ 1320 mV | 1342.9 mV | fast_hot, 0 mA |
+| Settling after any step (own rows) | ≤ 200 µs | 5.4 µs | slow_hot, release, 1.95 V |
+| Range over the last 50 µs, any step (own rows) | ≤ 2 mV | 0.007 mV | fast_hot, 1.6 to 1.95 V |
+| Load step 0 to 20 mA, lowest (own stretch row) | ≥ 1320 mV | 1267.7 mV, missed | slow_hot, 1.6 V |
+| Load-step undershoot 2 to 20 mA (own stretch row) | ≤ 80 mV | 58.9 mV | slow_hot |
+| PSRR at 100 kHz (own stretch row) | ≥ 30 dB | 21.1 dB, missed | slow_hot |
 
-The mismatch rows of the parts that act at limits are missed in a few seeds
-of 30, because the EA's overshoot excess is off in regulation by only about
-3σ of its own mirrors' spread (the EA's design note, section 5). The phase
-margin row is met with the extracted blocks only because those runs draw
-other seeds; its cause is the same. The runs at the crossings of the
-specification's ranges, on the schematic, are in the design note on the
-crossings.
+The rows over 30 mismatch seeds ran in CI with the three drawn blocks
+extracted, and once more outside CI with every block a schematic (`signoff
+sim signoff/husreg.toml BENCH --corner C --schematic`), which draws other
+seeds. Both draws meet every row; the table gives the worse draw first.
+
+| Row over 30 seeds, every corner | Limit | Worse draw | Other draw |
+|------|-------|------------|------------|
+| Phase margin, no load | ≥ 45° | 53.2° (schematic, slow_hot) | 53.3° (extracted) |
+| All loops at the gate, no load | ≥ 45° | 59.4° (schematic, slow_hot) | 59.6° (extracted) |
+| Release highest | ≤ 1470 mV | 1466.1 mV (schematic, slow_hot) | 1457.8 mV (extracted) |
+| Release lowest | ≥ 1385 mV | 1385.5 mV (extracted, typical) | 1385.8 mV (schematic) |
+| Release, range over the last 50 µs | ≤ 2 mV | 0.001 mV (both) | 0.001 mV |
+| Recovery peak from 1.3 V | ≤ 1470 mV | 1427.4 mV (extracted, slow_cold) | 1423.0 mV (schematic) |
+| VREFV − VREF | −45 to +15 mV | −12.6 to +5.8 mV (extracted) | not run on the schematic |
+
+The parts that act at limits are judged against the architecture's rule of
+6σ of margin by their own testbenches over 30 seeds at every corner: the
+dropout detector (10σ or more, met), the fall dead zone of the transient path
+(7.1σ at worst, met), the CA's window clamp (2.9σ at its top edge, 4.1σ at
+its bottom edge, missed) and the rise dead zone of the transient path (2.3σ,
+missed). The path's gate pull-down on a single 20 mV fall in 100 ns is
+below 0.001 µA against 20 µA (missed). The misses are listed with their
+reasons.
 
 The model (model/husreg.va) takes every parameter at each corner from runs
-of the blocks themselves (benches/model.tcl). Its PSRR at 1 kHz is within
-0.02 dB to 1.01 dB of the transistors', its 2 mA to 20 mA undershoot within
-2.4 mV, and cutting Cm to a tenth fails both the transistors' and the model's
-phase-margin rows. The datasheet is [doc/datasheet.rst](doc/datasheet.rst),
+of the blocks themselves (benches/model.tcl), the transient path's from runs
+of the EA with SENSE driven on its own. In the sign-off run its PSRR at 1 kHz
+is within 0.02 dB to 1.23 dB of the transistors' (within 0.67 dB at 300 Hz
+and 3 kHz), its 2 mA to 20 mA undershoot within 4.2 mV and its 0 to 20 mA
+undershoot within 3.7 mV to 13.5 mV, and cutting Cm to a tenth fails both
+the transistors' and the model's phase-margin rows. The datasheet is [doc/datasheet.rst](doc/datasheet.rst),
 and the model's design note [doc/husreg_model.rst](doc/husreg_model.rst).
 
 Each drawn block has its own configuration with one row on the block alone,
