@@ -26,14 +26,16 @@ and the divider, and the EA only has to be fast. There is no trim.
 
 * 1.400 V output, 0 mA to 20 mA, 100 pF load, no external capacitor
 * 1.6 V to 1.95 V input, dropout 130 mV at 20 mA (worst corner)
-* Output within 1391.5 mV to 1406.1 mV over 30 mismatch seeds at 1.6 V, slow,
+* Output within 1391.8 mV to 1406.7 mV over 30 mismatch seeds at 1.6 V, slow,
   −40 °C, untrimmed
 * PSRR at 1 kHz of 80.7 dB or more at every corner
-* 65.9 µA quiescent current at typical, bias reference included
-* Miller-compensated main loop with the gate as its dominant node, 53.7°
+* 63.5 µA quiescent current at typical, bias reference included
+* Miller-compensated main loop with the gate as its dominant node, 54.2°
   or more of phase margin at 0 mA and 20 mA
-* Window clamp on the EA's reference, an overshoot sink and a dropout
-  detector for load releases, line steps and recovery from dropout
+* Transient path on the edges of the output, class B with a dead zone: a
+  gate pull-down on falls and a sink from the output on rises
+* Window clamp on the EA's reference and a dropout detector for start-up and
+  recovery from dropout
 * Verilog-A model with parameters from block simulations at each corner
 
 3 Block diagram
@@ -105,37 +107,42 @@ parameters from block runs at the same corner.
 Parameter                                  Conditions                                Min      Typ      Max      Unit  Limit        Source
 ========================================== ========================================= ======== ======== ======== ===== ============ ===========
 Output voltage                             1.6 V, 20 mA, every corner                1399.4   1400.0   1400.0   mV    1385 to 1415 transistors
-Output voltage, 30 mismatch seeds          1.6 V, 20 mA, slow_cold                   1391.5   −        1406.1   mV    1380 to 1420 transistors
+Output voltage, 30 mismatch seeds          1.6 V, 20 mA, slow_cold                   1391.8   −        1406.7   mV    1380 to 1420 transistors
 Dropout voltage                            20 mA, output fallen 1 %                  89.3     106.9    130.0    mV    ≤ 200        transistors
 Line regulation                            1.6 V to 1.95 V, 20 mA                    0.003    0.046    0.60     mV    ≤ 2          transistors
-PSRR at 1 kHz                              1.8 V, 20 mA, 100 pF                      80.7     94.6     95.9     dB    ≥ 46         transistors
-PSRR at 100 kHz                            1.8 V, 20 mA, 100 pF                      21.1     22.5     23.9     dB    ≥ 30 (aim)   transistors
-Main-loop phase margin                     0 and 20 mA, 1.6 and 1.95 V               53.7     56.0     86.9     deg   ≥ 45         transistors
-Main-loop phase margin, 30 seeds           0 mA, 1.6 and 1.95 V, every corner        52.7     −        64.7     deg   ≥ 45         transistors
-Phase margin of all loops at the gate      0 and 20 mA, 1.6 and 1.95 V               59.3     62.1     156.2    deg   ≥ 45         transistors
+PSRR at 1 kHz                              1.8 V, 20 mA, 100 pF                      80.7     95.2     95.9     dB    ≥ 46         transistors
+Least PSRR from 10 Hz to 1 kHz             1.8 V, 20 mA, 100 pF                      78.2     86.1     87.0     dB    ≥ 46 (own)   transistors
+PSRR at 100 kHz                            1.8 V, 20 mA, 100 pF                      21.1     22.5     23.8     dB    ≥ 30 (aim)   transistors
+Main-loop phase margin                     0 and 20 mA, 1.6 and 1.95 V               54.2     56.4     87.2     deg   ≥ 45         transistors
+Main-loop phase margin, 30 seeds           0 mA, 1.6 and 1.95 V, every corner        53.2 [1] −        65.0     deg   ≥ 45         transistors
+Phase margin of all loops at the gate      0 and 20 mA, 1.6 and 1.95 V               60.4     63.2     157.5    deg   ≥ 45         transistors
 Reference-step overshoot                   10 mV step, 0 and 20 mA                   0        0        0        %     ≤ 5          transistors
-Quiescent current                          0 mA, bias reference included             −        65.9     −        µA    ≤ 150        transistors
-Start-up peak                              10 µs and 1 ms ramps, 0 and 20 mA         1399.5   1400.3   1401.8   mV    ≤ 1470       transistors
-Start-up settling into ±15 mV              10 µs and 1 ms ramps, 0 and 20 mA         0        16.7     24.6     µs    ≤ 200        transistors
-Recovery peak from 1.3 V                   0 and 20 mA, 10 µs ramp's slew            1399.6   1449.9   1462.6   mV    ≤ 1470       transistors
-Recovery peak from 1.3 V, 30 seeds         0 mA, every corner                        1392.2   −        1481.8   mV    ≤ 1470       transistors
-Release 20 mA to 0, highest output         1.6 and 1.95 V, 1 µs edge                 1446.8   1464.0   1467.7   mV    ≤ 1470       transistors
-Release 20 mA to 0, lowest output          1.6 and 1.95 V, 1 µs edge                 1388.6   1388.7   1394.2   mV    ≥ 1385       transistors
-Release 20 mA to 0, highest, 30 seeds      corner's input, every corner              1428.5   −        1496.2   mV    ≤ 1470       transistors
-Release 20 mA to 0, lowest, 30 seeds       corner's input, every corner              1381.0   −        1400.5   mV    ≥ 1385       transistors
-Load step 0 to 20 mA, lowest output        1.6 and 1.95 V, 1 µs edge                 1063.4   1128.7   1213.7   mV    ≥ 1320 (aim) transistors
-Input step 1.6 to 1.95 V, highest output   0 and 20 mA, 1 µs edge                    1435.1   1467.4   1469.2   mV    ≤ 1470       transistors
-Input step 1.95 to 1.6 V, lowest output    0 and 20 mA, 1 µs edge                    1233.5   1240.3   1364.7   mV    ≥ 1320 (aim) transistors
-Settling after any step into ±15 mV        loads and inputs as above                 0.82     3.4      3.5      µs    ≤ 200        transistors
-Undershoot, 2 to 20 mA step                1.8 V, 1 µs edges                         38.9     49.1     61.6     mV    ≤ 80 (aim)   transistors
-Undershoot, 2 to 20 mA step                1.8 V, 1 µs edges                         37.4     47.6     57.3     mV    ≤ 80 (aim)   model
+Quiescent current                          0 mA, bias reference included             −        63.5     −        µA    ≤ 150        transistors
+Start-up peak                              10 µs and 1 ms ramps, 0 and 20 mA         1399.4   1405.4   1409.3   mV    ≤ 1470       transistors
+Start-up settling into ±15 mV              10 µs and 1 ms ramps, 0 and 20 mA         0        38.6     130.0    µs    ≤ 200        transistors
+Recovery peak from 1.3 V                   0 and 20 mA, 10 µs ramp's slew            1399.4   1402.5   1407.6   mV    ≤ 1470       transistors
+Recovery peak from 1.3 V, 30 seeds         0 mA, every corner                        1392.2   −        1427.4   mV    ≤ 1470       transistors
+Release 20 mA to 0, highest output         1.6 and 1.95 V, 1 µs edge                 1426.9   1439.9   1449.3   mV    ≤ 1470       transistors
+Release 20 mA to 0, lowest output          1.6 and 1.95 V, 1 µs edge                 1388.3   1391.5   1396.0   mV    ≥ 1385       transistors
+Release 20 mA to 0, highest, 30 seeds      corner's input, every corner              1415.0   −        1466.1 [1] mV  ≤ 1470       transistors
+Release 20 mA to 0, lowest, 30 seeds       corner's input, every corner              1385.5   −        1405.0   mV    ≥ 1385       transistors
+Load step 0 to 20 mA, lowest output        1.6 and 1.95 V, 1 µs edge                 1267.7   1287.4   1313.0   mV    ≥ 1320 (aim) transistors
+Input step 1.6 to 1.95 V, highest output   0 and 20 mA, 1 µs edge                    1435.0   1455.9   1460.5   mV    ≤ 1470       transistors
+Input step 1.95 to 1.6 V, lowest output    0 and 20 mA, 1 µs edge                    1342.9   1353.8   1365.0   mV    ≥ 1320 (own) transistors
+Settling after any step into ±15 mV        loads and inputs as above                 0.98     4.6      5.4      µs    ≤ 200        transistors
+Undershoot, 2 to 20 mA step                1.8 V, 1 µs edges                         38.8     48.9     58.9     mV    ≤ 80 (aim)   transistors
+Undershoot, 2 to 20 mA step                1.8 V, 1 µs edges                         37.4     47.5     57.0     mV    ≤ 80 (aim)   model
 PSRR at 100 kHz                            1.8 V, 20 mA                              21.0     22.1     23.3     dB    ≥ 30 (aim)   model
-Model PSRR at 1 kHz against transistors    1.8 V, 20 mA                              0.02     0.58     1.01     dB    ≤ 2          both
-Model phase margin                         0 and 20 mA, 1.8 V                        56.5     60.2     65.6     deg   ≥ 45 (own)   model
+Model PSRR at 1 kHz against transistors    1.8 V, 20 mA                              0.02     1.23     1.23     dB    ≤ 2          both
+Model phase margin                         0 and 20 mA, 1.8 V                        56.8     60.0     65.3     deg   ≥ 45 (own)   model
 ========================================== ========================================= ======== ======== ======== ===== ============ ===========
 
-"Aim" marks a stretch row, which is printed and gates nothing. The figures
-missed are listed with their causes in section 10.
+"Aim" marks a stretch row, which is printed and gates nothing, and "own" a
+row of the project beside the specification's. [1] The rows over 30 seeds
+also ran once outside CI with every block a schematic, which draws other
+seeds; the figure marked is the worse of the two draws, from the schematic
+draw, and the extracted draw gives 53.3° and 1457.8 mV. The figures missed are
+listed with their causes in section 11.
 
 7 Typical characteristics
 -------------------------
@@ -189,8 +196,10 @@ supply current cancels the residual of the main loop.
 model/husreg.va has the ports of husreg and follows the block diagram: a
 limited EA transconductance into the gate with Cm to VOUT, a limited CA
 transconductance into its capacitor with the window clamp, the pass device
-as a fitted I(VSG, VSD), the divider, and the overshoot sink and dropout
-detector as they act at limits. Every parameter is taken at each corner
+as a fitted I(VSG, VSD), the divider, the EA's transient path (the fall
+path's gate pull-down and the rise path's sink from VOUT, each beyond its
+dead zone) and the dropout detector as they act at limits. Every parameter
+is taken at each corner
 from runs of the blocks themselves by benches/model.tcl. The design note on
 the model (doc/husreg_model.rst) lists the runs and the per-corner
 comparison.
@@ -198,16 +207,19 @@ comparison.
 The table compares the model with the transistors at 1.8 V and 20 mA, from
 the model bench of the same sign-off run.
 
-========== ============ ============ ====== ============ ============ ============ ============ ========= =========
-Corner     PSRR 1 kHz   PSRR 1 kHz   Error  PSRR 100 kHz PSRR 100 kHz Undershoot   Undershoot   PM 0 mA   PM 20 mA
-           model (dB)   trans. (dB)  (dB)   model (dB)   trans. (dB)  model (mV)   trans. (mV)  model     model
-========== ============ ============ ====== ============ ============ ============ ============ ========= =========
-typical    93.98        94.56        0.58   22.13        22.47        47.57        49.13        60.24°    88.46°
-slow_cold  94.92        95.92        1.01   23.02        23.37        37.43        39.24        61.18°    88.48°
-slow_hot   90.31        90.33        0.02   20.97        21.13        57.28        59.67        56.54°    88.53°
-fast_cold  89.58        88.80        0.78   23.26        23.85        38.50        39.33        65.57°    88.30°
-fast_hot   80.70        80.68        0.02   21.37        21.51        56.78        58.59        61.54°    88.41°
-========== ============ ============ ====== ============ ============ ============ ============ ========= =========
+========== ============ ============ ====== ============ ============ ============ ============ ============ ============ ========= =========
+Corner     PSRR 1 kHz   PSRR 1 kHz   Error  PSRR 100 kHz PSRR 100 kHz 2→20 mA      2→20 mA      0→20 mA      0→20 mA      PM 0 mA   PM 20 mA
+           model (dB)   trans. (dB)  (dB)   model (dB)   trans. (dB)  model (mV)   trans. (mV)  model (mV)   trans. (mV)  model     model
+========== ============ ============ ====== ============ ============ ============ ============ ============ ============ ========= =========
+typical    94.00        95.23        1.23   22.12        22.45        47.52        48.95        103.46       110.04       60.03°    88.45°
+slow_cold  94.93        95.93        1.01   23.01        23.35        37.42        39.10        87.36        91.10        60.83°    88.47°
+slow_hot   90.33        90.39        0.06   20.96        21.12        57.03        59.46        120.31       130.45       56.78°    88.52°
+fast_cold  89.59        88.81        0.78   23.25        23.84        38.46        39.17        89.28        93.00        65.25°    88.29°
+fast_hot   80.70        80.68        0.02   21.36        21.49        52.01        56.24        111.35       124.87       61.90°    88.41°
+========== ============ ============ ====== ============ ============ ============ ============ ============ ============ ========= =========
+
+The columns 2→20 mA and 0→20 mA are the undershoots of those load steps with
+1 µs edges, each from the level before the step.
 
 9 Layout
 --------
@@ -241,15 +253,15 @@ Three changes are made to the regulator of the cited paper (section 3).
 the specification is met at every corner, and every item that fails is on
 signoff/pending. The open items are:
 
-* Three of the project's own mismatch rows of the parts that act at limits:
-  the highest output after a release (1496.2 mV against 1470 mV), the lowest
-  after a release (1381.0 mV against 1385 mV) and the recovery peak
-  (1481.8 mV against 1470 mV), each in a few seeds of 150. The EA's overshoot
-  excess is off in regulation by about 3σ of its own mirrors' spread rather
-  than 6σ.
+* The 6σ rule for parts that switch, for two parts: the CA's window clamp
+  keeps 2.9σ at its top edge and 4.1σ at its bottom edge over 30 seeds, and
+  the rise dead zone of the EA's transient path 2.3σ. Every seed keeps a
+  positive margin.
+* The transient path's gate pull-down on a single 20 mV fall in 100 ns is
+  below 0.001 µA against 20 µA; a fall of 100 mV gives 106 µA within the edge.
 * Stretch rows missed: PSRR at 100 kHz (21.0 dB model, 21.1 dB transistors,
-  against 30 dB), the lowest output after a 0 to 20 mA step (1063.4 mV) and
-  after a 1.95 V to 1.6 V input step (1233.5 mV), against 1320 mV.
+  against 30 dB) and the lowest output after a 0 to 20 mA step (1267.7 mV
+  against 1320 mV).
 * The planted fault in logic, because husreg has no logic.
 
 Not done: the EA, the pass array and the top level are not drawn, so their

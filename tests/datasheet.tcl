@@ -91,6 +91,8 @@ expect_failure values_gap      {datasheet::read_values [file_with gap.csv "${hea
 expect_failure values_no_rows  {datasheet::read_values [file_with only.csv $header]}
 expect_failure values_row_none {datasheet::row_values [datasheet::read_values $csv] no_such_row mV}
 expect_failure values_unit     {datasheet::row_values [datasheet::read_values $csv] vout_mismatch V}
+expect values_statistic {datasheet::run_corners [datasheet::read_values [file_with statistic.csv \
+    "${header}dropout,typical,107,mV,schematic\npath_fall,\"fast_cold, sigma/mean of 30 samples\",0.14,,schematic\n"]]} {typical fast_cold}
 expect_failure values_typical  {datasheet::run_corners [datasheet::read_values [file_with corner.csv "${header}dropout,slow_hot,1,mV,schematic\n"]]}
 
 # ---------------------------------------------------------------- data files

@@ -61,7 +61,8 @@ proc datasheet::row_values {records row unit} {
 proc datasheet::run_corners {records} {
     set corners {}
     foreach record $records {
-        set corner [lindex [split [lindex $record 1]] 0]
+        # a statistic row's place reads "fast_cold, sigma/mean of 30 samples"
+        regexp {^[^\s,]*} [lindex $record 1] corner
         if {$corner ni $corners} { lappend corners $corner }
     }
     if {"typical" ni $corners} { fail "values.csv has no typical corner" }
