@@ -25,13 +25,14 @@ cascode mirror and is sunk from OUT. When VFB is below VREF, OUT rises.
 Both output devices are cascoded mirror outputs with high-impedance sources,
 so the current division does not cost DC gain.
 
-While the EA's overshoot excess acts, the EA pulls RUN low and MPFZ takes the
-whole tail current to VSS. Both folding nodes then carry only their sink
-currents, the two output branches carry equal currents, and OUT holds its
-charge. Only the mismatch of the output branches moves it, by a fraction of a
-millivolt per microsecond on an estimate from the kit's coefficients (not
-simulated), so the correction loop neither follows the overshoot nor winds up
-behind it. A division by cascodes that
+While the EA's transient path sinks VOUT, the EA pulls RUN low and MPFZ
+takes the whole tail current to VSS. Both folding nodes then carry only their
+sink currents, the two output branches carry equal currents, and OUT should
+hold its charge, moved only by the mismatch of the output branches. In the
+regulator it does not hold fully: after a 20 mA release at slow_hot, VREFV
+falls by 5 mV to 6 mV over a hold of 2 µs to 4 µs with RUN low for most of
+it (steps testbench on the schematic EA, design failure note 32), which sets
+the dip after the release. A division by cascodes that
 dump part of the current to VIN was tried first and gave only 47 dB, because
 the output cascode then sits on a low-impedance folding node.
 
