@@ -195,11 +195,10 @@ phase margin, estimate      55°             above 85°
 At no load the second pole is the output node, where only the divider's
 30 µA sets gm_p, and it is the pole that limits the margin. The crossover was
 set by Cm for about 60° there. At 20 mA the output pole is far out and the
-crossover can rise with the load-dependent bias. The loop bench (schematic,
-`signoff sim signoff/husreg.toml loop --corner typical`) gives 56.0° to 57.8°
-at 332 kHz to 348 kHz at no load, and 84.5° to 86.3° at 0.86 MHz to 1.26 MHz
-at 20 mA. The larger stage-1 loads lowered the no-load margin by about 1.5°
-against the first EA.
+crossover can rise with the load-dependent bias. The loop bench (this cell
+a schematic, `signoff sim signoff/husreg.toml loop --corner typical`, with the
+transient path in place) gives 56.4° to 58.0° at 324 kHz to 339 kHz at no
+load, and 84.9° to 86.3° at 0.85 MHz to 1.25 MHz at 20 mA.
 
 The arrangements that design review finding 1 rejected put the dominant
 capacitance inside the amplifier or fed VOUT back into stage 1, which leaves

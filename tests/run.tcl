@@ -397,37 +397,24 @@ proc case {name deck stand_in params script} {
 }
 
 # loops
-# The stand-ins leave SENSE unused, so the runs with the coupling opened
-# must give the same margins.
-foreach stand_in {loop_two_pole loop_coupled loop_unstable} {
+# Only loop_sense feeds a path from SENSE (its local gm3), so opening the
+# coupling removes that path there and changes nothing in the others.
+foreach stand_in {loop_two_pole loop_coupled loop_unstable loop_sense} {
     case $stand_in loop.spice $stand_in.spice {vdd 1.8 iload 0.02} {
         expect_clean $result
+        set opened $p
+        if {$name eq "loop_sense"} { dict set opened loop_gm3 0 }
         lassign [loop_margin $p main] pm fc
         lassign [loop_margin $p gate] pm_gate
-        expect_near $result pm_deg            $pm      1.0 abs
-        expect_near $result crossover_hz      $fc      0.02
-        expect_near $result pm_gate_deg       $pm_gate 1.0 abs
-        expect_near $result pm_open_deg       $pm      1.0 abs
-        expect_near $result crossover_open_hz $fc      0.02
-        expect_near $result pm_gate_open_deg  $pm_gate 1.0 abs
+        lassign [loop_margin $opened main] pm_open fc_open
+        lassign [loop_margin $opened gate] pm_gate_open
+        expect_near $result pm_deg            $pm           1.0 abs
+        expect_near $result crossover_hz      $fc           0.02
+        expect_near $result pm_gate_deg       $pm_gate      1.0 abs
+        expect_near $result pm_open_deg       $pm_open      1.0 abs
+        expect_near $result crossover_open_hz $fc_open      0.02
+        expect_near $result pm_gate_open_deg  $pm_gate_open 1.0 abs
     }
-}
-
-# local path fed from SENSE: joined it counts, opened it is gone
-case loop_sense loop.spice loop_sense.spice {vdd 1.8 iload 0.02} {
-    expect_clean $result
-    lassign [loop_margin $p main] pm fc
-    lassign [loop_margin $p gate] pm_gate
-    set opened [dict replace $p loop_gm3 0]
-    lassign [loop_margin $opened main] pm_open fc_open
-    lassign [loop_margin $opened gate] pm_gate_open
-    expect_near $result pm_deg            $pm           1.0 abs
-    expect_near $result crossover_hz      $fc           0.02
-    expect_near $result pm_gate_deg       $pm_gate      1.0 abs
-    expect_near $result pm_open_deg       $pm_open      1.0 abs
-    expect_near $result crossover_open_hz $fc_open      0.02
-    expect_near $result pm_gate_open_deg  $pm_gate_open 1.0 abs
-    lappend notes [format "joined %.1f deg at %.3g Hz, opened %.1f deg at %.3g Hz" $pm $fc $pm_open $fc_open]
 }
 
 # integrator below the sweep: near -90 deg at 1 Hz, still negative feedback
