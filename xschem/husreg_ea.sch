@@ -384,7 +384,7 @@ C {devices/lab_pin.sym} 2900 2070 0 1 {name=lp61a lab=tbd}
 C {devices/lab_pin.sym} 2860 2100 0 0 {name=lp61b lab=nx}
 C {devices/lab_pin.sym} 2900 2130 0 1 {name=lp61c lab=tbl}
 C {devices/lab_pin.sym} 2900 2100 0 1 {name=lp61d lab=VSS}
-T {tail boost, about twice MNXR} 2840 2140 0 0 0.15 0.15 {}
+T {tail boost, about ten times MNXR} 2840 2140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2880 2240 0 0 {name=MNTL W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 2210 0 1 {name=lp62a lab=tbl}
 C {devices/lab_pin.sym} 2860 2240 0 0 {name=lp62b lab=NBIAS}
