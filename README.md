@@ -171,7 +171,8 @@ logic has nothing to act on, because husreg has no logic, and stays listed.
 CI (`.ci/run`) builds the netlists, layouts and model, runs `make test`, runs
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending`
 and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last whole run of
-`.ci/run`, on a fresh clone with an empty HOME, took 1325 s on 8 cores. Nearly
+`.ci/run`, on a fresh clone with an empty HOME, took 1318 s on 8 cores, and the
+one before it 1325 s. Nearly
 all of it is the sign-off of the regulator (951 s of rows and 328 s of planted
 faults), with 30 mismatch seeds at every corner for the rows of the parts
 that act at limits and for the margin and path testbenches, the model bench
