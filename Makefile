@@ -2,7 +2,7 @@
 # Makefile    husreg build, simulation and tests
 # ============================================================================
 
-CELLS    := husreg_bias husreg_ea husreg_ca husreg_pass husreg_div
+CELLS    := husreg_bias husreg_ea husreg_ca husreg_pass husreg_div husreg_mode
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 

@@ -17,7 +17,7 @@ rload  vout   0      700
 cload  vout   0      100p
 istep  vout   0      pwl(0 0 20u 0 21u 18m 60u 18m 61u 0)
 
-xdut   vin vout vref ibias 0  husreg
+xdut   vin vout vref ibias 0 vin  husreg
 
 .control
 optran 1 1 1 0 0 0

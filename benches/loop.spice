@@ -18,7 +18,7 @@ cload  vout   0      100p
 * ---------------------------------------------------------------- breaks
 * Each probe is a zero-volt source from the driver side to the forward side
 * and a current source into the forward side. An idle probe joins its pair.
-xdut   vin vout vref ibias 0 vfb vfbea gate gateea sense  husreg_open
+xdut   vin vout vref ibias 0 vin vfb vfbea gate gateea sense  husreg_open
 vzm    vfbea  vfb     dc 0 ac 0
 izm    0      vfbea   dc 0 ac 0
 vzg    gate   gateea  dc 0 ac 0

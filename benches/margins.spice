@@ -16,7 +16,7 @@ rload  vout   0      {1.4/max(iload,1e-12)}
 cload  vout   0      100p
 
 * ---------------------------------------------------------------- regulator
-xdut   vin vout vref ibias 0 vfb vfbea gate gateea vout  husreg_open
+xdut   vin vout vref ibias 0 vin vfb vfbea gate gateea vout  husreg_open
 
 * Both loops close through controlled sources of unity gain. Once the
 * regulating state is known, the pass gate is held there and the EA's (+)

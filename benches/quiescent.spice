@@ -14,7 +14,7 @@ rbias  vin    ibias  10meg
 * ---------------------------------------------------------------- load
 cload  vout   0      100p
 
-xdut   vin vout vref ibias 0  husreg
+xdut   vin vout vref ibias 0 vin  husreg
 
 .control
 optran 1 1 1 0 0 0

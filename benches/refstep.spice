@@ -16,7 +16,7 @@ rbias  vin    ibias  10meg
 rload  vout   0      {1.4/max(iload,1e-12)}
 cload  vout   0      100p
 
-xdut   vin vout vref ibias 0  husreg
+xdut   vin vout vref ibias 0 vin  husreg
 
 .control
 optran 1 1 1 0 0 0

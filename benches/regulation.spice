@@ -17,7 +17,7 @@ cload  vout   0      100p
 
 * ---------------------------------------------------------------- regulator
 * The open top level is used with both pairs joined, so VFB is a top net.
-xdut   vin vout vref ibias 0 vfb vfb gate gate vout  husreg_open
+xdut   vin vout vref ibias 0 vin vfb vfb gate gate vout  husreg_open
 
 .control
 optran 1 1 1 0 0 0

@@ -26,7 +26,7 @@ vstart start  0      {vin_start}
 rload  vout   0      {1.4/max(iload,1e-12)}
 cload  vout   0      100p
 
-xdut   vin vout vref ibias 0  husreg
+xdut   vin vout vref ibias 0 vin  husreg
 
 .control
 optran 1 1 1 0 0 0

@@ -29,7 +29,7 @@ rload  vout   0      {1.4/max(iload,1e-12)}
 cload  vout   0      100p
 istep  vout   0      pwl(0 {max(-istep,0)} {t_event} {max(-istep,0)} {t_event+t_edge} {max(istep,0)})
 
-xdut   vin vout vref ibias 0  husreg
+xdut   vin vout vref ibias 0 vin  husreg
 
 .control
 optran 1 1 1 0 0 0

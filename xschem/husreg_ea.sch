@@ -19,6 +19,7 @@ C {devices/ipin.sym} -400 -240 0 0 {name=p8 lab=PBIAS}
 C {devices/opin.sym} -400 -220 0 0 {name=p9 lab=RUN}
 C {devices/ipin.sym} -400 -200 0 0 {name=p10 lab=NBIAS}
 C {devices/ipin.sym} -400 -180 0 0 {name=p11 lab=SENSE}
+C {devices/ipin.sym} -400 -160 0 0 {name=pHOLD lab=HOLD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MT W=24 L=2 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l9a lab=VIN}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l9b lab=PBIAS}
@@ -415,3 +416,15 @@ C {devices/lab_pin.sym} 3400 2100 0 0 {name=lp66b lab=nf}
 C {devices/lab_pin.sym} 3440 2130 0 1 {name=lp66c lab=VSS}
 C {devices/lab_pin.sym} 3440 2100 0 1 {name=lp66d lab=VSS}
 T {holds the sink off while the pull-down acts} 3380 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 2300 0 0 {name=MNGH W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 2270 0 1 {name=lq901a lab=gr}
+C {devices/lab_pin.sym} 1720 2300 0 0 {name=lq901b lab=HOLD}
+C {devices/lab_pin.sym} 1760 2330 0 1 {name=lq901c lab=vbr}
+C {devices/lab_pin.sym} 1760 2300 0 1 {name=lq901d lab=VSS}
+T {holds the rise detector at rest while husreg wakes} 1700 2340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2300 0 0 {name=MNXH W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2270 0 1 {name=lq902a lab=nx}
+C {devices/lab_pin.sym} 1880 2300 0 0 {name=lq902b lab=HOLD}
+C {devices/lab_pin.sym} 1920 2330 0 1 {name=lq902c lab=VSS}
+C {devices/lab_pin.sym} 1920 2300 0 1 {name=lq902d lab=VSS}
+T {holds the sink off while husreg wakes} 1860 2340 0 0 0.15 0.15 {}

@@ -16,7 +16,7 @@ ibias  vin    ibias  5u
 rbias  vin    ibias  10meg
 rload  vout   0      {1.4/max(iload,1e-12)}
 cload  vout   0      100p
-xdut   vin vout vref ibias 0 vfb vfb gate gate vout  husreg_open
+xdut   vin vout vref ibias 0 vin vfb vfb gate gate vout  husreg_open
 
 .control
 optran 1 1 1 0 0 0
