@@ -14,7 +14,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 SIGNOFF  := signoff
 CONFIG   := signoff/husreg.toml
 
-.PHONY: all layout pictures datasheet sim test signoff symbols clean
+.PHONY: all layout pictures datasheet sim test signoff symbols wakeup-corners clean
 .DELETE_ON_ERROR:
 
 MODEL    := build/model/husreg.osdi
@@ -52,6 +52,15 @@ doc/img/%.png: build/layout/%.gds tools/layout_png.py
 # datasheet curves from the last sign-off run of the regulator; committed
 datasheet:
 	tclsh tools/datasheet.tcl
+
+# Wake-up at all five corners, both loads. The two worst corners, which the
+# wake-up rows over seeds use, are recorded in signoff/wakeup_corners.txt.
+wakeup-corners: all
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) enable --samples 0 --at en_start=0 --at iload=0,0.02 \
+	    --out build/wakeup-corners > build/wakeup-corners.log 2>&1 || true
+	tclsh tools/worst_corners.tcl build/wakeup-corners/spec/values.csv \
+	    signoff/wakeup_corners.txt wakeup_peak:max wakeup_settle:max
 
 # start-up bench at typical, output voltage
 # Rows are judged by signoff run; here a run that printed no figure fails.

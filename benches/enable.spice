@@ -57,16 +57,19 @@ tran 10n $&tstop 0 50n
 * ---------------------------------------------------------------- extremes
 * Judged from the event on; the late window is the last 50 us.
 let tlate = tstop - 50u
+let t200  = t0 + 200u
 meas tran vout_high  max v(vout)  from=$&t0 to=$&tstop
 meas tran late_high  max v(vout)  from=$&tlate to=$&tstop
 meas tran late_low   min v(vout)  from=$&tlate to=$&tstop
 meas tran vout_end   avg v(vout)  from=$&tlate to=$&tstop
+meas tran vout_200us find v(vout) at=$&t200
 meas tran iin_least  min i(vpin)   from=$&t0 to=$&tstop
 meas tran iin_late   avg i(vpin)   from=$&tlate to=$&tstop
 meas tran ibias_late avg i(vibias) from=$&tlate to=$&tstop
 let high_mv       = 1000*vout_high
 let late_range_mv = 1000*(late_high-late_low)
 let end_mv        = 1000*vout_end
+let off_200us_mv  = 1000*vout_200us
 let iin_min_ua    = 1e6*iin_least
 let iin_ua        = 1e6*iin_late
 let ibias_ua      = 1e6*ibias_late
@@ -104,6 +107,7 @@ let settle_us = 1e6*(t_in-t_ref)
 print high_mv
 print late_range_mv
 print end_mv
+print off_200us_mv
 print iin_min_ua
 print iin_ua
 print ibias_ua
