@@ -60,25 +60,25 @@ C {devices/lab_pin.sym} 500 10 0 1 {name=l7a lab=VIN}
 C {devices/lab_pin.sym} 460 40 0 0 {name=l7b lab=enb}
 C {devices/lab_pin.sym} 500 70 0 1 {name=l7c lab=on}
 C {devices/lab_pin.sym} 500 40 0 1 {name=l7d lab=VIN}
-T {on: high while EN is high} 440 80 0 0 0.15 0.15 {}
+T {on: high while EN is high, drives the pfet switches} 440 80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 160 0 0 {name=MNB1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 130 0 1 {name=l8a lab=on}
 C {devices/lab_pin.sym} 460 160 0 0 {name=l8b lab=enb}
 C {devices/lab_pin.sym} 500 190 0 1 {name=l8c lab=VSS}
 C {devices/lab_pin.sym} 500 160 0 1 {name=l8d lab=VSS}
-T {} 440 200 0 0 0.15 0.15 {}
+T {edges of about 1 ns into the switch gates} 440 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 680 40 0 0 {name=MPB2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 10 0 1 {name=l9a lab=VIN}
 C {devices/lab_pin.sym} 660 40 0 0 {name=l9b lab=on}
 C {devices/lab_pin.sym} 700 70 0 1 {name=l9c lab=off}
 C {devices/lab_pin.sym} 700 40 0 1 {name=l9d lab=VIN}
-T {off: high while EN is low} 640 80 0 0 0.15 0.15 {}
+T {off: high while EN is low, drives the nfet switches} 640 80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 160 0 0 {name=MNB2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 130 0 1 {name=l10a lab=off}
 C {devices/lab_pin.sym} 660 160 0 0 {name=l10b lab=on}
 C {devices/lab_pin.sym} 700 190 0 1 {name=l10c lab=VSS}
 C {devices/lab_pin.sym} 700 160 0 1 {name=l10d lab=VSS}
-T {} 640 200 0 0 0.15 0.15 {}
+T {as MNB1} 640 200 0 0 0.15 0.15 {}
 T {power-down switches} 1000 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 40 0 0 {name=MPG W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 10 0 1 {name=l11a lab=VIN}
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 380 750 0 1 {name=l19a lab=HOLD}
 C {devices/lab_pin.sym} 340 780 0 0 {name=l19b lab=dly}
 C {devices/lab_pin.sym} 380 810 0 1 {name=l19c lab=hs}
 C {devices/lab_pin.sym} 380 780 0 1 {name=l19d lab=VSS}
-T {} 320 820 0 0 0.15 0.15 {}
+T {pulls HOLD down through MNS once dly is high} 320 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 920 0 0 {name=MNS W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 890 0 1 {name=l20a lab=hs}
 C {devices/lab_pin.sym} 340 920 0 0 {name=l20b lab=IBIAS}
