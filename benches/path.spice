@@ -49,7 +49,7 @@ vout    vout    0       1.4
 vgate   gate    0       1.2
 vinp    inp     0       0.7
 rrun    vin     run     1g
-xea     vin 0 inp inp gate vout pbias run ibias sense      husreg_ea
+xea     vin 0 inp inp gate vout pbias run ibias sense 0    husreg_ea
 
 * ---------------------------------------------------------------- SENSE
 * One source for every run, its shape chosen by the mode sources. The edges

@@ -36,7 +36,7 @@ while {[gets $handle line] >= 0} {
     if {![dict exists $rows $row]} continue
     if {![string is double -strict $value]} { fail "no number in '$line'" }
     set corner [lindex $where 0]
-    if {[lsearch -exact $where mismatch] >= 0} continue
+    if {[lsearch -exact $where sample] >= 0 || [lsearch -exact $where mismatch] >= 0} continue
     set sense [dict get $rows $row]
     set key [list $row $corner]
     if {![dict exists $table $key]
@@ -62,14 +62,14 @@ foreach {row sense} $rows {
 
 set first [lindex [dict get $ranked [lindex $rows 0]] 0 0]
 set second ""
-foreach {row list} [concat [lrange $ranked 2 end] [lrange $ranked 0 1]] {
-    foreach entry $list {
-        if {[lindex $entry 0] ne $first} {
-            set second [lindex $entry 0]
-            break
-        }
+foreach {row list} [lrange $ranked 2 end] {
+    if {[lindex $list 0 0] ne $first} {
+        set second [lindex $list 0 0]
+        break
     }
-    if {$second ne ""} break
+}
+if {$second eq ""} {
+    set second [lindex [dict get $ranked [lindex $rows 0]] 1 0]
 }
 
 # ---------------------------------------------------------------- record
