@@ -16,7 +16,7 @@
 .param loop_cd  = 10n
 .param loop_cc  = 1
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
+.subckt husreg_open VIN VOUT VREF IBIAS VSS EN VFB VFBEA GATE GATEEA SENSE
 * amplifier, input coupled through cc and rc
 rin   VFBEA  VSS     {loop_rin}
 cc    VFBEA  vc      {loop_cc}
@@ -40,6 +40,6 @@ cd    VFB    VSS     {loop_cd}
 rib   IBIAS  VSS     100k
 .ends husreg_open
 
-.subckt husreg VIN VOUT VREF IBIAS VSS
+.subckt husreg VIN VOUT VREF IBIAS VSS EN
 xcore VIN VOUT VREF IBIAS VSS vfb vfb gate gate VOUT husreg_open
 .ends husreg

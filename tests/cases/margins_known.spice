@@ -15,7 +15,7 @@
 .param mg_high    = 13m
 .param mg_low     = 40m
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
+.subckt husreg_open VIN VOUT VREF IBIAS VSS EN VFB VFBEA GATE GATEEA SENSE
 * pass device and divider
 bpass   VIN   VOUT  I = {mg_gp}*(V(VIN) - V(GATE) - {mg_vt})
 rtop    VOUT  VFB   10k
@@ -36,6 +36,6 @@ bdet    vrefv VSS   I = {mg_i0}*exp(({mg_v0} - V(GATEEA))/{mg_slope})
 bclamp  vrefv VSS   I = {mg_gc}*(max(V(vrefv) - V(VREF) - {mg_high}, 0) - max(V(VREF) - {mg_low} - V(vrefv), 0))
 .ends husreg_open
 
-.subckt husreg VIN VOUT VREF IBIAS VSS
+.subckt husreg VIN VOUT VREF IBIAS VSS EN
 xcore VIN VOUT VREF IBIAS VSS vfb vfb gate gate VOUT husreg_open
 .ends husreg

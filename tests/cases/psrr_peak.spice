@@ -7,7 +7,7 @@
 
 * The input's current into a parallel RLC of 1 ohm gives a band-pass of unit
 * peak. psrr_f0 lies midway between two points of the 200 a decade sweep.
-.subckt husreg VIN VOUT VREF IBIAS VSS
+.subckt husreg VIN VOUT VREF IBIAS VSS EN
 gdrive  VSS   tank VIN VSS 1
 rtank   tank  VSS  1
 ltank   tank  VSS  {1/(2*3.141592653589793*psrr_f0*psrr_q)}
@@ -16,5 +16,5 @@ bout    VOUT  VSS  v = 1.4 + psrr_gain*v(tank,VSS)
 rib     IBIAS VSS  100k
 .ends husreg
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
+.subckt husreg_open VIN VOUT VREF IBIAS VSS EN VFB VFBEA GATE GATEEA SENSE
 .ends husreg_open

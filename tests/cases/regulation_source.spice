@@ -6,7 +6,7 @@
 .param reg_rhalf  = 10k
 .param reg_vrefv  = -1.7m
 
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
+.subckt husreg_open VIN VOUT VREF IBIAS VSS EN VFB VFBEA GATE GATEEA SENSE
 esrc    src   VSS   VREF VSS 2
 voff    set   src   {reg_offset}
 rout    set   VOUT  {reg_rout}
@@ -16,6 +16,6 @@ rib     IBIAS VSS   100k
 vvrefv  vrefv VREF  {reg_vrefv}
 .ends husreg_open
 
-.subckt husreg VIN VOUT VREF IBIAS VSS
+.subckt husreg VIN VOUT VREF IBIAS VSS EN
 xcore VIN VOUT VREF IBIAS VSS vfb vfb gate gate VOUT husreg_open
 .ends husreg

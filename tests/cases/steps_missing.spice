@@ -1,5 +1,5 @@
 * ============================================================================
 * steps_missing.spice    no regulator subcircuit at all
 * ============================================================================
-.subckt husreg_open VIN VOUT VREF IBIAS VSS VFB VFBEA GATE GATEEA SENSE
+.subckt husreg_open VIN VOUT VREF IBIAS VSS EN VFB VFBEA GATE GATEEA SENSE
 .ends husreg_open
