@@ -27,12 +27,14 @@ proc stand_in_params {file} {
     return $params
 }
 
-# times and values of the first PWL source of a stand-in
-proc stand_in_pwl {file} {
+# times and values of the first PWL source of a stand-in, or of the one named
+proc stand_in_pwl {file {source ""}} {
     set handle [open $file]
     set text [read $handle]
     close $handle
-    if {![regexp {pwl\(([^)]*)\)} $text -> body]} { error "no pwl in $file" }
+    set pattern {pwl\(([^)]*)\)}
+    if {$source ne ""} { set pattern "(?n)^$source\\s.*?$pattern" }
+    if {![regexp $pattern $text -> body]} { error "no pwl $source in $file" }
     set points {}
     foreach word $body { lappend points [spice_number $word] }
     return $points
@@ -338,6 +340,76 @@ proc expect_steps {result points} {
     expect_near $result low_mv        [expr {1000 * $low}]    0.05 abs
     expect_near $result settle_us     [expr {1e6 * $settle}]  0.01 abs
     expect_near $result late_range_mv [expr {1000 * $late}]   0.05 abs
+}
+
+# ---------------------------------------------------------------- reference enable
+proc pwl_extremes {points from to} {
+    set values {}
+    foreach {t v} [pwl_window $points $from $to] { lappend values $v }
+    list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
+}
+
+proc pwl_mean {points from to} {
+    set window [pwl_window $points $from $to]
+    set area 0.0
+    foreach {t1 v1} [lrange $window 0 end-2] {t2 v2} [lrange $window 2 end] {
+        set area [expr {$area + ($v1 + $v2) * ($t2 - $t1) / 2}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# last exit from 1.400 V +- 15 mV after from, or "" if never outside
+proc pwl_last_exit {points from to} {
+    set window [pwl_window $points $from $to]
+    set last_out ""
+    if {abs([lindex $window 1] - 1.4) > 0.015} { set last_out $from }
+    foreach {t1 v1} [lrange $window 0 end-2] {t2 v2} [lrange $window 2 end] {
+        if {abs($v2 - 1.4) > 0.015} {
+            set last_out $t2
+        } elseif {abs($v1 - 1.4) > 0.015} {
+            set edge [expr {$v1 > 1.4 ? 1.415 : 1.385}]
+            set last_out [expr {$t1 + ($edge - $v1) * ($t2 - $t1) / ($v2 - $v1)}]
+        }
+    }
+    return $last_out
+}
+
+# Figures of the enable deck for the stand-in's VOUT and VIN pin paths. The
+# event is at 10 us, the run ends at 220 us, and settling counts from EN's
+# return when it comes back.
+proc enable_expected {vout current params} {
+    set t_event 10e-6
+    set t_stop  220e-6
+    set t_late  [expr {$t_stop - 50e-6}]
+    set t_ref   $t_event
+    if {[dict get $params en_low_us] > 0} {
+        set t_ref [expr {$t_event + 1e-6 * [dict get $params en_low_us]}]
+    }
+    lassign [pwl_extremes $vout $t_event $t_stop] low high
+    lassign [pwl_extremes $vout $t_late $t_stop] late_low late_high
+    lassign [pwl_extremes $current $t_event $t_stop] least
+    set last_out [pwl_last_exit $vout $t_event $t_stop]
+    if {$last_out eq ""} { set last_out $t_event }
+    return [dict create \
+        high_mv       [expr {1000 * $high}] \
+        late_range_mv [expr {1000 * ($late_high - $late_low)}] \
+        end_mv        [expr {1000 * [pwl_mean $vout $t_late $t_stop]}] \
+        off_200us_mv  [expr {1000 * [pwl_value $vout [expr {$t_event + 200e-6}]]}] \
+        iin_min_ua    [expr {1e6 * $least}] \
+        iin_ua        [expr {1e6 * [pwl_mean $current $t_late $t_stop]}] \
+        settle_us     [expr {1e6 * ($last_out - $t_ref)}]]
+}
+
+# Current into IBIAS from the deck's 5 uA and 10 Mohm, with the stand-in's
+# short across the pin while EN ends low.
+proc enable_ibias {p params} {
+    set vdd  [dict get $params vdd]
+    set load [dict get $p en_rbias]
+    if {[dict get $params en_start] == 1 && [dict get $params en_low_us] == 0} {
+        set load [expr {$load * [dict get $p en_ron] / ($load + [dict get $p en_ron])}]
+    }
+    set vpin [expr {(5e-6 + $vdd / 10e6) / (1 / 10e6 + 1.0 / $load)}]
+    return [expr {1e6 * $vpin / $load}]
 }
 
 # ---------------------------------------------------------------- reference step response
@@ -832,6 +904,62 @@ case path_reversed path.spice path_reversed.spice {vdd 1.8} {
 case path_no_sense path.spice path_no_sense.spice {vdd 1.8} {
     foreach key $path_figures { expect_absent $result $key }
     expect_message $result "Too many parameters for subcircuit"
+}
+
+# ---------------------------------------------------------------- EN
+set enable_figures {high_mv late_range_mv end_mv off_200us_mv iin_min_ua iin_ua ibias_ua settle_us}
+
+# wake-up, a 30 us pulse, a fall with reverse pin current, and an output
+# that leaves the band again before the end
+foreach {stand_in params} {
+    enable_wakeup {vdd 1.8  iload 0.02 en_start 0 en_low_us 0}
+    enable_pulse  {vdd 1.6  iload 0.02 en_start 1 en_low_us 30}
+    enable_fall   {vdd 1.95 iload 0    en_start 1 en_low_us 0}
+    enable_drift  {vdd 1.8  iload 0    en_start 0 en_low_us 0}
+} {
+    case $stand_in enable.spice $stand_in.spice $params {
+        expect_clean $result
+        set expected [enable_expected [stand_in_pwl $file vpath] [stand_in_pwl $file ipin] $params]
+        foreach key {high_mv late_range_mv end_mv off_200us_mv} {
+            expect_near $result $key [dict get $expected $key] 0.01 abs
+        }
+        expect_near $result iin_min_ua [dict get $expected iin_min_ua] 5e-4 abs
+        expect_near $result iin_ua     [dict get $expected iin_ua]     5e-4 abs
+        expect_near $result settle_us  [dict get $expected settle_us]  0.01 abs
+        expect_near $result ibias_ua   [enable_ibias $p $params]       1e-4
+    }
+}
+
+# Nothing drives VOUT: the output reads as never settled.
+case enable_open_vout enable.spice enable_open_vout.spice {vdd 1.8 iload 0 en_start 0 en_low_us 0} {
+    expect_clean $result
+    expect_near $result high_mv   0.0   0.01 abs
+    expect_near $result end_mv    0.0   0.01 abs
+    expect_near $result settle_us 210.0 0.01 abs
+    expect_near $result iin_ua    20.0  5e-4 abs
+}
+
+case enable_no_vout enable.spice enable_no_vout.spice {vdd 1.8 iload 0 en_start 0 en_low_us 0} {
+    foreach key $enable_figures { expect_absent $result $key }
+    expect_message $result "Too many parameters for subcircuit"
+}
+
+# thresholds in order and swapped
+foreach stand_in {en_input_schmitt en_input_swapped} {
+    case $stand_in en_input.spice $stand_in.spice {vdd 1.8} {
+        expect_clean $result
+        set rise [dict get $p en_rise]
+        set fall [dict get $p en_fall]
+        expect_near $result rise_v        $rise                        1e-3 abs
+        expect_near $result fall_v        $fall                        1e-3 abs
+        expect_near $result hysteresis_mv [expr {1000 * ($rise - $fall)}] 2.0 abs
+    }
+}
+
+case en_input_stuck en_input.spice en_input_stuck.spice {vdd 1.8} {
+    foreach key {rise_v fall_v hysteresis_mv} { expect_absent $result $key }
+    expect_message $result "meas tran t_rise when*rise=1 failed"
+    expect_message $result "meas tran t_fall when*fall=1 failed"
 }
 
 # ---------------------------------------------------------------- runner
