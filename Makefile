@@ -74,6 +74,7 @@ test: all
 	tclsh tests/run.tcl
 	tclsh tests/model.tcl
 	tclsh tests/datasheet.tcl
+	tclsh tests/corners.tcl
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

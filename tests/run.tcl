@@ -33,8 +33,12 @@ proc stand_in_pwl {file {source ""}} {
     set text [read $handle]
     close $handle
     set pattern {pwl\(([^)]*)\)}
-    if {$source ne ""} { set pattern "(?n)^$source\\s.*?$pattern" }
-    if {![regexp $pattern $text -> body]} { error "no pwl $source in $file" }
+    set what pwl
+    if {$source ne ""} {
+        set pattern "(?n)^$source\\s.*?$pattern"
+        set what "pwl $source"
+    }
+    if {![regexp $pattern $text -> body]} { error "no $what in $file" }
     set points {}
     foreach word $body { lappend points [spice_number $word] }
     return $points
@@ -930,7 +934,8 @@ foreach {stand_in params} {
     }
 }
 
-# Nothing drives VOUT: the output reads as never settled.
+# With nothing on VOUT the output never settles, so settling counts the
+# whole run.
 case enable_open_vout enable.spice enable_open_vout.spice {vdd 1.8 iload 0 en_start 0 en_low_us 0} {
     expect_clean $result
     expect_near $result high_mv   0.0   0.01 abs

@@ -202,7 +202,7 @@ at every corner, and the planted faults.
 | benches/model.tcl | the model's command bench: block runs, parameters, model and transistors side by side |
 | benches/margins.spice | margins of the dropout detector and of the CA's window clamp in regulation, for the rows over 30 seeds |
 | benches/path.spice | the EA's transient path with VOUT and the gate held: dead zones, edge currents and idle current |
-| tests/ | measurement tests of the benches (`run.tcl`), of the model's fitting (`model.tcl`) and of the datasheet's readers (`datasheet.tcl`), the stand-ins, and planted faults (`faults/`) |
+| tests/ | measurement tests of the benches (`run.tcl`), of the model's fitting (`model.tcl`) and of the datasheet's readers (`datasheet.tcl`), of the wake-up corner ranking (`corners.tcl`), the stand-ins, and planted faults (`faults/`) |
 | tools/blocksim.tcl | one block bench at one corner in plain ngspice |
 | layout/ | Magic scripts of the drawn blocks (husreg_bias, husreg_ca, husreg_div) |
 | tools/model_lib.tcl | fitting, parameter files and loop margins for the model bench |
