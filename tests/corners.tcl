@@ -11,9 +11,7 @@ set scratch  [file join $tmp_base husreg-corners-[pid]]
 set corners  {typical slow_cold slow_hot fast_cold fast_hot}
 
 # Listed misses are reported and do not fail the run; one that passes does.
-# corners_same: the script's header gives the first row's runner-up when
-# both rows point at the same corner, and the script takes the second row's.
-set misses {corners_same}
+set misses {}
 
 # ---------------------------------------------------------------- running
 proc rank {name table rows} {
