@@ -5,7 +5,7 @@ husreg EN input testbench
 .include spice/husreg.spice
 
 * ---------------------------------------------------------------- timing
-* EN ramps from VSS to VIN and back at 45 mV/us or less, slow against the
+* EN ramps from VSS to VIN and back at 50 mV/us or less, slow against the
 * input stage's few nanoseconds.
 .param t_ramp = 40u
 .param t_top  = 10u
