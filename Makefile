@@ -49,9 +49,11 @@ doc/img/%.png: build/layout/%.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@ \
 	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-# datasheet curves from the last sign-off run of the regulator; committed
+# datasheet curves from the last sign-off run of the regulator; committed.
+# FIGURES=wakeup draws only the figures named, for which a sim of their own
+# benches is enough.
 datasheet:
-	tclsh tools/datasheet.tcl
+	tclsh tools/datasheet.tcl $(FIGURES)
 
 # Wake-up at all five corners, both loads. The two worst corners, which the
 # wake-up rows over seeds use, are recorded in signoff/wakeup_corners.txt.

@@ -19,7 +19,9 @@ technique" (Dahideh, Aminzadeh and Ghasemi, section 3) to SKY130. A fast
 error amplifier (EA) drives a pfet_01v8 pass array, and a slow, well-matched
 correction amplifier (CA) compares the divider node with the 0.7 V reference
 and trims the EA's reference input. The DC error is therefore set by the CA
-and the divider, and the EA only has to be fast. There is no trim.
+and the divider, and the EA only has to be fast. There is no trim. An
+enable input (EN) powers the regulator down, discharges the output and holds
+the loops for the first microseconds of a wake-up.
 
 2 Features
 ----------
@@ -36,6 +38,9 @@ and the divider, and the EA only has to be fast. There is no trim.
   gate pull-down on falls and a sink from the output on rises
 * Window clamp on the EA's reference and a dropout detector for start-up and
   recovery from dropout
+* EN input with 137 mV or more of hysteresis, 2.4 nA from VIN with EN low at
+  typical and 0.18 µA at worst
+* Wake-up from EN into ±15 mV within 5.8 µs, peak 1423.8 mV at worst
 * Verilog-A model with parameters from block simulations at each corner
 
 3 Block diagram
@@ -43,7 +48,9 @@ and the divider, and the EA only has to be fast. There is no trim.
 
 The main loop runs from VFB through the EA and the pass device back through
 the divider, with Cm (8 pF) from the gate to VOUT. The correction loop runs
-from VFB through the CA into the EA's inverting input.
+from VFB through the CA into the EA's inverting input. The mode block
+husreg_mode, not drawn below, takes EN and acts on the pass gate, the bias
+lines, VOUT, VREFV and the hold inputs of the EA and the CA (section 8).
 
 ::
 
@@ -60,7 +67,8 @@ from VFB through the CA into the EA's inverting input.
 4 Ports
 -------
 
-The top cell husreg has five ports, all referred to VSS.
+The top cell husreg has six ports, all referred to VSS, in the order
+``VIN VOUT VREF IBIAS VSS EN``.
 
 ===== ========= ======================= ==================================================
 Port  Direction Range                   Function
@@ -70,6 +78,7 @@ VOUT  output    1.400 V, 0 to 20 mA     regulated output
 VREF  input     0.700 V, 10 kΩ source   reference, drives only gates
 IBIAS input     5.0 µA into the pin     bias reference, sunk by an nfet diode
 VSS   ground    0 V                     ground and substrate
+EN    input     0 V to VIN              high to regulate, low to power down, drives only gates
 ===== ========= ======================= ==================================================
 
 5 Operating conditions
@@ -103,46 +112,46 @@ layouts (capacitance only) and husreg_ea and husreg_pass as schematics with
 estimated wire loads. Model figures come from the Verilog-A model with its
 parameters from block runs at the same corner.
 
-========================================== ========================================= ======== ======== ======== ===== ============ ===========
-Parameter                                  Conditions                                Min      Typ      Max      Unit  Limit        Source
-========================================== ========================================= ======== ======== ======== ===== ============ ===========
-Output voltage                             1.6 V, 20 mA, every corner                1399.4   1400.0   1400.0   mV    1385 to 1415 transistors
-Output voltage, 30 mismatch seeds          1.6 V, 20 mA, slow_cold                   1391.8   −        1406.7   mV    1380 to 1420 transistors
-Dropout voltage                            20 mA, output fallen 1 %                  89.3     106.9    130.0    mV    ≤ 200        transistors
-Line regulation                            1.6 V to 1.95 V, 20 mA                    0.003    0.046    0.60     mV    ≤ 2          transistors
-PSRR at 1 kHz                              1.8 V, 20 mA, 100 pF                      80.7     95.2     95.9     dB    ≥ 46         transistors
-Least PSRR from 10 Hz to 1 kHz             1.8 V, 20 mA, 100 pF                      78.2     86.1     87.0     dB    ≥ 46 (own)   transistors
-PSRR at 100 kHz                            1.8 V, 20 mA, 100 pF                      21.1     22.5     23.8     dB    ≥ 30 (aim)   transistors
-Main-loop phase margin                     0 and 20 mA, 1.6 and 1.95 V               54.2     56.4     87.2     deg   ≥ 45         transistors
-Main-loop phase margin, 30 seeds           0 mA, 1.6 and 1.95 V, every corner        53.2 [1] −        65.0     deg   ≥ 45         transistors
-Phase margin of all loops at the gate      0 and 20 mA, 1.6 and 1.95 V               60.4     63.2     157.5    deg   ≥ 45         transistors
-Reference-step overshoot                   10 mV step, 0 and 20 mA                   0        0        0        %     ≤ 5          transistors
-Quiescent current                          0 mA, bias reference included             −        63.5     −        µA    ≤ 150        transistors
-Start-up peak                              10 µs and 1 ms ramps, 0 and 20 mA         1399.4   1405.4   1409.3   mV    ≤ 1470       transistors
-Start-up settling into ±15 mV              10 µs and 1 ms ramps, 0 and 20 mA         0        38.6     130.0    µs    ≤ 200        transistors
-Recovery peak from 1.3 V                   0 and 20 mA, 10 µs ramp's slew            1399.4   1402.5   1407.6   mV    ≤ 1470       transistors
-Recovery peak from 1.3 V, 30 seeds         0 mA, every corner                        1392.2   −        1427.4   mV    ≤ 1470       transistors
-Release 20 mA to 0, highest output         1.6 and 1.95 V, 1 µs edge                 1426.9   1439.9   1449.3   mV    ≤ 1470       transistors
-Release 20 mA to 0, lowest output          1.6 and 1.95 V, 1 µs edge                 1388.3   1391.5   1396.0   mV    ≥ 1385       transistors
-Release 20 mA to 0, highest, 30 seeds      corner's input, every corner              1415.0   −        1466.1 [1] mV  ≤ 1470       transistors
-Release 20 mA to 0, lowest, 30 seeds       corner's input, every corner              1385.5   −        1405.0   mV    ≥ 1385       transistors
-Load step 0 to 20 mA, lowest output        1.6 and 1.95 V, 1 µs edge                 1267.7   1287.4   1313.0   mV    ≥ 1320 (aim) transistors
-Input step 1.6 to 1.95 V, highest output   0 and 20 mA, 1 µs edge                    1435.0   1455.9   1460.5   mV    ≤ 1470       transistors
-Input step 1.95 to 1.6 V, lowest output    0 and 20 mA, 1 µs edge                    1342.9   1353.8   1365.0   mV    ≥ 1320 (own) transistors
-Settling after any step into ±15 mV        loads and inputs as above                 0.98     4.6      5.4      µs    ≤ 200        transistors
-Undershoot, 2 to 20 mA step                1.8 V, 1 µs edges                         38.8     48.9     58.9     mV    ≤ 80 (aim)   transistors
-Undershoot, 2 to 20 mA step                1.8 V, 1 µs edges                         37.4     47.5     57.0     mV    ≤ 80 (aim)   model
-PSRR at 100 kHz                            1.8 V, 20 mA                              21.0     22.1     23.3     dB    ≥ 30 (aim)   model
-Model PSRR at 1 kHz against transistors    1.8 V, 20 mA                              0.02     1.23     1.23     dB    ≤ 2          both
-Model phase margin                         0 and 20 mA, 1.8 V                        56.8     60.0     65.3     deg   ≥ 45 (own)   model
-========================================== ========================================= ======== ======== ======== ===== ============ ===========
+========================================== ========================================= ======== ======== ========== ===== ============ ===========
+Parameter                                  Conditions                                Min      Typ      Max        Unit  Limit        Source
+========================================== ========================================= ======== ======== ========== ===== ============ ===========
+Output voltage                             1.6 V, 20 mA, every corner                1399.4   1400.0   1400.0     mV    1385 to 1415 transistors
+Output voltage, 30 mismatch seeds          1.6 V, 20 mA, slow_cold                   1391.8   −        1406.7     mV    1380 to 1420 transistors
+Dropout voltage                            20 mA, output fallen 1 %                  89.3     106.9    130.0      mV    ≤ 200        transistors
+Line regulation                            1.6 V to 1.95 V, 20 mA                    0.003    0.046    0.60       mV    ≤ 2          transistors
+PSRR at 1 kHz                              1.8 V, 20 mA, 100 pF                      80.7     95.2     95.9       dB    ≥ 46         transistors
+Least PSRR from 10 Hz to 1 kHz             1.8 V, 20 mA, 100 pF                      78.2     86.1     87.0       dB    ≥ 46 (own)   transistors
+PSRR at 100 kHz                            1.8 V, 20 mA, 100 pF                      21.1     22.5     23.8       dB    ≥ 30 (aim)   transistors
+Main-loop phase margin                     0 and 20 mA, 1.6 and 1.95 V               54.2     56.4     87.2       deg   ≥ 45         transistors
+Main-loop phase margin, 30 seeds           0 mA, 1.6 and 1.95 V, every corner        53.2 [1] −        65.0       deg   ≥ 45         transistors
+Phase margin of all loops at the gate      0 and 20 mA, 1.6 and 1.95 V               60.4     63.2     157.5      deg   ≥ 45         transistors
+Reference-step overshoot                   10 mV step, 0 and 20 mA                   0        0        0          %     ≤ 5          transistors
+Quiescent current                          0 mA, bias reference included             −        63.5     −          µA    ≤ 150        transistors
+Start-up peak                              10 µs and 1 ms ramps, 0 and 20 mA         1399.4   1405.4   1409.3     mV    ≤ 1470       transistors
+Start-up settling into ±15 mV              10 µs and 1 ms ramps, 0 and 20 mA         0        38.6     130.0      µs    ≤ 200        transistors
+Recovery peak from 1.3 V                   0 and 20 mA, 10 µs ramp's slew            1399.4   1402.5   1407.6     mV    ≤ 1470       transistors
+Recovery peak from 1.3 V, 30 seeds         0 mA, every corner                        1392.2   −        1427.4     mV    ≤ 1470       transistors
+Release 20 mA to 0, highest output         1.6 and 1.95 V, 1 µs edge                 1426.9   1439.9   1449.3     mV    ≤ 1470       transistors
+Release 20 mA to 0, lowest output          1.6 and 1.95 V, 1 µs edge                 1388.3   1391.5   1396.0     mV    ≥ 1385       transistors
+Release 20 mA to 0, highest, 30 seeds      corner's input, every corner              1415.0   −        1466.1 [1] mV    ≤ 1470       transistors
+Release 20 mA to 0, lowest, 30 seeds       corner's input, every corner              1385.5   −        1405.0     mV    ≥ 1385       transistors
+Load step 0 to 20 mA, lowest output        1.6 and 1.95 V, 1 µs edge                 1267.7   1287.4   1313.0     mV    ≥ 1320 (aim) transistors
+Input step 1.6 to 1.95 V, highest output   0 and 20 mA, 1 µs edge                    1435.0   1455.9   1460.5     mV    ≤ 1470       transistors
+Input step 1.95 to 1.6 V, lowest output    0 and 20 mA, 1 µs edge                    1342.9   1353.8   1365.0     mV    ≥ 1320 (own) transistors
+Settling after any step into ±15 mV        loads and inputs as above                 0.98     4.6      5.4        µs    ≤ 200        transistors
+Undershoot, 2 to 20 mA step                1.8 V, 1 µs edges                         38.8     48.9     58.9       mV    ≤ 80 (aim)   transistors
+Undershoot, 2 to 20 mA step                1.8 V, 1 µs edges                         37.4     47.5     57.0       mV    ≤ 80 (aim)   model
+PSRR at 100 kHz                            1.8 V, 20 mA                              21.0     22.1     23.3       dB    ≥ 30 (aim)   model
+Model PSRR at 1 kHz against transistors    1.8 V, 20 mA                              0.02     1.23     1.23       dB    ≤ 2          both
+Model phase margin                         0 and 20 mA, 1.8 V                        56.8     60.0     65.3       deg   ≥ 45 (own)   model
+========================================== ========================================= ======== ======== ========== ===== ============ ===========
 
 "Aim" marks a stretch row, which is printed and gates nothing, and "own" a
 row of the project beside the specification's. [1] The rows over 30 seeds
 also ran once outside CI with every block a schematic, which draws other
 seeds; the figure marked is the worse of the two draws, from the schematic
 draw, and the extracted draw gives 53.3° and 1457.8 mV. The figures missed are
-listed with their causes in section 11.
+listed with their causes in section 12.
 
 7 Typical characteristics
 -------------------------
@@ -190,7 +199,71 @@ supply current cancels the residual of the main loop.
 
 .. image:: img/ds_histogram.png
 
-8 Behavioural model
+8 Power-down and wake-up
+------------------------
+
+husreg regulates while EN is high. EN drives an input stage with hysteresis
+in husreg_mode, whose outputs act at once on four switches. With EN low the
+pass gate is held at VIN, PBIAS is pulled to VIN, IBIAS is shorted to VSS so
+that every mirror is off, and an nfet discharges VOUT. The reference current
+into IBIAS then flows to VSS inside husreg and is not part of the current
+into VIN.
+
+When EN rises the switches open, and a hold signal (HOLD) stays high for
+about 10 µs and then falls over 10 µs to 15 µs. While HOLD is high, VREFV is
+held at VREF, the CA is frozen, a sink of 0.3 mA to 0.6 mA loads VOUT, and
+the sink of the EA's rise path is held off so that it does not fight the
+rise. The release of the hold is the slow step between 15 µs and 30 µs in the
+curve below.
+
+The table gives the least and the greatest figure over the five corners, and
+Typ the worst figure at typical over the row's conditions. The figures come
+from ``signoff sim signoff/husreg.toml enable en_input --corner
+typical,slow_cold,slow_hot,fast_cold,fast_hot``, a run of the two
+testbenches alone, with husreg_bias, husreg_ca and husreg_div extracted and
+husreg_ea, husreg_pass and husreg_mode as schematics ("sim, schematic" in the
+Source column). Every limit is a row of the project's own, named in the Row
+column, so that the figures can be refreshed from spec/values.csv of a whole
+sign-off run. EN edges take 10 ns, and EN falls or rises 10 µs into a run of
+220 µs.
+
+================================== ================================== ====== ====== ====== ==== =========== ========================= ==============
+Parameter                          Conditions                         Min    Typ    Max    Unit Limit       Row                       Source
+================================== ================================== ====== ====== ====== ==== =========== ========================= ==============
+EN rising threshold                EN ramp from 0 V to VIN in 40 µs   0.841  0.897  0.949  V    0.4 to 1.2  en_rise_high, en_rise_low sim, schematic
+EN falling threshold               EN ramp from VIN to 0 V in 40 µs   0.521  0.686  0.764  V    0.4 to 1.2  en_fall_high, en_fall_low sim, schematic
+EN hysteresis                      rising minus falling threshold     137.1  211.5  361.6  mV   ≥ 50        en_hysteresis             sim, schematic
+Current into VIN, EN low           0 mA, 160 to 210 µs after EN falls 0.0015 0.0024 0.181  µA   ≤ 1 typical powerdown_current_typical sim, schematic
+                                                                                                ≤ 10        powerdown_current
+Current into IBIAS, EN low         as above, 5 µA source              5.158  5.179  5.194  µA   −           printed, no row           sim, schematic
+Output 200 µs after EN falls       0 mA                               0.0007 0.0011 0.100  mV   ≤ 50        powerdown_discharge [1]   sim, schematic
+Wake-up settling into ±15 mV       0 mA                               1.80   2.98   5.82   µs   ≤ 50        wakeup_settle             sim, schematic
+Wake-up settling into ±15 mV       20 mA                              1.36   2.33   4.52   µs   ≤ 50        wakeup_settle             sim, schematic
+Wake-up peak                       0 mA                               1410.6 1413.6 1423.8 mV   ≤ 1470      wakeup_peak               sim, schematic
+Wake-up peak                       20 mA                              1412.2 1413.0 1423.7 mV   ≤ 1470      wakeup_peak               sim, schematic
+EN low for 1 µs, highest output    0 and 20 mA                        1410.1 1412.8 1421.8 mV   ≤ 1470      en_pulse_peak             sim, schematic
+EN low for 1 µs, least VIN current 0 and 20 mA                        −0.121 0.0099 3.18   µA   ≥ −1        en_pulse_backflow         sim, schematic
+EN falling, highest output         0 and 20 mA                        1398.0 1400.1 1400.1 mV   ≤ 1470      en_fall_peak              sim, schematic
+EN falling, least VIN current      0 and 20 mA                        0.0012 0.0021 0.181  µA   ≥ −1        en_fall_backflow          sim, schematic
+Range over the last 50 µs          any EN event, 0 and 20 mA          0      0.012  0.013  mV   ≤ 2         \*_late_range [1]         sim, schematic
+================================== ================================== ====== ====== ====== ==== =========== ========================= ==============
+
+The greatest current into VIN with EN low is at fast_hot, and most of it is
+the leakage of the pass array, about 0.1 nA per µm of width at L = 0.18 µm.
+The wake-up peak and settling are greatest at slow_cold for both loads. A
+negative current into VIN means that charge flows back out of the pin. [1]
+The rows powerdown_discharge, en_fall_late_range, en_pulse_late_range and
+wakeup_late_range were printed by the testbench but not judged by the
+sign-off, which takes a figure this far below a limit in mV for one that
+lacks its unit's prefix unless the testbench declares it as printed.
+
+8.1 Wake-up from EN at every corner, 0 mA and 20 mA. The curve comes from the
+same run of the enable testbench, replayed by ``make datasheet
+FIGURES=wakeup``. Time runs from EN crossing half of VIN.
+
+.. image:: img/ds_wakeup.png
+
+9 Behavioural model
 -------------------
 
 model/husreg.va has the ports of husreg and follows the block diagram: a
@@ -221,8 +294,8 @@ fast_hot   80.70        80.68        0.02   21.36        21.49        52.01     
 The columns 2→20 mA and 0→20 mA are the undershoots of those load steps with
 1 µs edges, each from the level before the step.
 
-9 Layout
---------
+10 Layout
+---------
 
 The correction amplifier (32,275 µm²) and the divider (8,871 µm²) are drawn
 in common centroid with dummies, and the bias block (782 µm²) beside them.
@@ -233,7 +306,7 @@ error amplifier, the pass array and the top level are not drawn.
 
 .. image:: img/husreg_div.png
 
-10 Changes from the published design
+11 Changes from the published design
 ------------------------------------
 
 Three changes are made to the regulator of the cited paper (section 3).
@@ -246,7 +319,7 @@ Three changes are made to the regulator of the cited paper (section 3).
   n-well stays at the input. The correction loop, which is the technique
   that the design carries, does not depend on it.
 
-11 Verification status
+12 Verification status
 ----------------------
 
 ``signoff run signoff/husreg.toml`` ends SIGNOFF OPEN: every binding row of
@@ -266,3 +339,6 @@ signoff/pending. The open items are:
 
 Not done: the EA, the pass array and the top level are not drawn, so their
 wire loads are estimates; extraction is capacitance only; noise is not run.
+The rows of EN (section 8) have run in ``signoff sim`` of their two
+testbenches at the five corners, but not yet in a whole sign-off run, and
+four of them were printed without being judged.

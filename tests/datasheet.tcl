@@ -1,5 +1,5 @@
 # ============================================================================
-# datasheet.tcl    tests of the datasheet readers and histogram bins
+# datasheet.tcl    tests of the datasheet readers, bins and wake-up
 # ============================================================================
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -142,6 +142,74 @@ expect_failure same_sign    {datasheet::same_figures {offset_mv 3.5} {offset_mv 
 expect_failure same_missing {datasheet::same_figures $original {vout_mv 1399.95} replay}
 expect_failure same_garbled {datasheet::same_figures $original {vout_mv 1399.95 settle_us 4.2x} replay}
 expect_failure same_nan     {datasheet::same_figures $original {vout_mv nan settle_us 4.2} replay}
+
+# ---------------------------------------------------------------- wake-up
+# EN at columns 3 and 4, rising through 0.9 V at 15 us; VOUT rises earlier
+set en_rows {{0 0 0 0} {1e-5 0.2 1e-5 0} {2e-5 1.4 2e-5 1.8} {3e-5 1.4 3e-5 1.8}}
+set en_pairs [lmap row $en_rows {lrange $row 2 3}]
+expect rise_known    {expr {abs([datasheet::rise_time $en_pairs 0.9] - 1.5e-5) < 1e-12}} 1
+expect rise_quarter  {expr {abs([datasheet::rise_time $en_pairs 0.45] - 1.25e-5) < 1e-12}} 1
+expect rise_second   {datasheet::rise_time {{0 1} {1 0} {2 0} {3 2}} 1} 2.5
+expect rise_vout     {expr {abs([datasheet::rise_time [lmap row $en_rows {lrange $row 0 1}] 0.9] - 1.5833333e-5) < 1e-11}} 1
+expect_failure rise_falling {datasheet::rise_time {{0 1.8} {1 0} {2 0}} 0.9}
+expect_failure rise_short   {datasheet::rise_time {{0 0} {1 0.8}} 0.9}
+expect_failure rise_empty   {datasheet::rise_time {} 0.9}
+expect_failure rise_level   {datasheet::rise_time $en_pairs 0.9x}
+expect_failure rise_garbled {datasheet::rise_time {{0 0} {1 1.x8}} 0.9}
+
+set datasheet::corners {typical slow_cold}
+set wakeups {}
+foreach {figure name folder vectors} [datasheet::replays] {
+    if {$figure eq "wakeup"} { lappend wakeups $name $folder $vectors }
+}
+expect replays_wakeup {set wakeups} {wakeup_typical_0ma enable/typical_en_start_0_iload_0.0 {v(vout) v(en)}\
+    wakeup_typical_20ma enable/typical_en_start_0_iload_0.02 {v(vout) v(en)}\
+    wakeup_slow_cold_0ma enable/slow_cold_en_start_0_iload_0.0 {v(vout) v(en)}\
+    wakeup_slow_cold_20ma enable/slow_cold_en_start_0_iload_0.02 {v(vout) v(en)}}
+
+# a run folder of the enable bench as the sign-off leaves it
+set datasheet::run  [file join $scratch run]
+set datasheet::work [file join $scratch work]
+set folder [file join $datasheet::run spec enable typical_en_start_0_iload_0.0]
+file mkdir $folder [file join $datasheet::work plot]
+file_with run/spec/enable/typical_en_start_0_iload_0.0/run.sp "enable\n.param vdd=1.8\n.control\nsave v(vout) i(vpin)\ntran 10n 1u\n.endc\n.end\n"
+file_with run/spec/enable/typical_en_start_0_iload_0.0/cells.spice "* husreg_mode\n.subckt husreg_mode EN\n.ends\n"
+file_with run/spec/enable/typical_en_start_0_iload_0.0/run.log "high_mv = 1413.6\n"
+set here [pwd]
+cd $datasheet::work
+expect replay_deck {
+    datasheet::replay_prepare wakeup_typical_0ma enable/typical_en_start_0_iload_0.0 {v(vout) v(en)}
+    lrange [split [datasheet::read_text wakeup_typical_0ma/run.sp] \n] 3 5
+} {{save v(vout) i(vpin) v(en)} {tran 10n 1u} {wrdata replay.dat v(vout) v(en)}}
+expect replay_log {file exists wakeup_typical_0ma/run.log} 0
+expect_failure replay_missing {
+    datasheet::replay_prepare wakeup_typical_20ma enable/typical_en_start_0_iload_0.02 {v(vout) v(en)}
+}
+
+# the picture: time from EN at half of each run's VIN, folders of both loads
+set datasheet::corners typical
+expect_failure wakeup_no_20ma {datasheet::draw_wakeup schematic}
+file mkdir wakeup_typical_20ma
+fileutil::writeFile wakeup_typical_0ma/replay.dat [join [lmap row $en_rows {join $row}] \n]\n
+file copy wakeup_typical_0ma/replay.dat wakeup_typical_0ma/run.sp wakeup_typical_20ma
+expect wakeup_sim {string match "*. Replayed decks of signoff sim signoff/husreg.toml." \
+    [datasheet::draw_wakeup schematic]} 1
+set starts [regexp -all -inline {\(\$1-(\S+?)\)\*1e6} [datasheet::read_text plot/wakeup.gp]]
+expect wakeup_start {lmap {- start} $starts {expr {abs($start - 1.5e-5) < 1e-12}}} {1 1}
+fileutil::writeFile wakeup_typical_20ma/run.sp ".param vdd=0.9\n"
+datasheet::draw_wakeup schematic
+set starts [regexp -all -inline {\(\$1-(\S+?)\)\*1e6} [datasheet::read_text plot/wakeup.gp]]
+expect wakeup_half_vin {lmap {- start} $starts {expr {abs($start - 1.5e-5) < 1e-12 ? "15" : abs($start - 1.25e-5) < 1e-12 ? "12.5" : $start}}} {15 12.5}
+file_with run/report.json "{}"
+expect wakeup_run {string match "*signoff run signoff/husreg.toml." [datasheet::draw_wakeup schematic]} 1
+fileutil::writeFile wakeup_typical_20ma/run.sp ".param iload=0.02\n"
+expect_failure wakeup_no_vdd {datasheet::draw_wakeup schematic}
+fileutil::writeFile wakeup_typical_20ma/replay.dat "0 0\n1 1\n"
+expect_failure wakeup_columns {datasheet::draw_wakeup schematic}
+cd $here
+
+expect_failure figure_unknown {datasheet::main {wakeup nosuch}}
+expect_failure figure_no_run  {datasheet::main wakeup}
 
 file delete -force $scratch
 puts "tests: $passed passed, $failed failed"

@@ -14,7 +14,7 @@ namespace eval datasheet {
     variable run     [file join $root build signoff husreg]
     variable work    [file join $root build datasheet]
     variable jobs    3
-    variable short_names {husreg_bias bias  husreg_ca CA  husreg_div divider  husreg_ea EA  husreg_pass pass}
+    variable short_names {husreg_bias bias  husreg_ca CA  husreg_div divider  husreg_ea EA  husreg_pass pass  husreg_mode mode}
     variable colours     {typical #1f4e9c  slow_cold #2a9d3a  slow_hot #e07b00  fast_cold #8e44ad  fast_hot #c0392b}
 }
 
@@ -184,12 +184,37 @@ proc datasheet::same_figures {original replayed where} {
     }
 }
 
+# Time at which the second column first rises through a level, interpolated between rows
+proc datasheet::rise_time {rows level} {
+    if {![is_number $level]} { fail "level \"$level\" is not a number" }
+    set previous {}
+    foreach row $rows {
+        lassign $row time value
+        if {![is_number $time] || ![is_number $value]} { fail "\"$time $value\" is not a point" }
+        if {[llength $previous]} {
+            lassign $previous time_before value_before
+            if {$value_before < $level && $value >= $level} {
+                return [expr {$time_before + double($level - $value_before) * ($time - $time_before) / ($value - $value_before)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    fail "no rise through $level"
+}
+
 # ---------------------------------------------------------------- replays
 # Figure, replay, sign-off run folder and written vectors. The dropout sweeps
 # take minutes and the 1 ms start-ups come next, so they are listed first.
+# The wake-ups take seconds and run at every corner.
 proc datasheet::replays {} {
     variable corners
     set table [concat {*}[lmap corner $corners {list dropout dropout_$corner dropout/$corner {v(vin) v(vout)}}]]
+    set wakeups {}
+    foreach corner $corners {
+        foreach {load current} {0ma 0.0 20ma 0.02} {
+            lappend wakeups wakeup wakeup_${corner}_$load enable/${corner}_en_start_0_iload_$current {v(vout) v(en)}
+        }
+    }
     return [concat $table {
         startup   startup_1ms_20ma  startup/typical_iload_0.02_ramp_us_1000             {v(vout) v(vin)}
         startup   startup_1ms_0ma   startup/typical_iload_0.0_ramp_us_1000              {v(vout) v(vin)}
@@ -203,7 +228,7 @@ proc datasheet::replays {} {
         linesteps line_up_20ma      steps/typical_iload_0.02_vdd_1.6_vstep_0.35         v(vout)
         linesteps line_down_0ma     steps/typical_iload_0.0_vdd_1.95_vstep_-0.35        v(vout)
         linesteps line_down_20ma    steps/typical_iload_0.02_vdd_1.95_vstep_-0.35       v(vout)
-    }]
+    } $wakeups]
 }
 
 # Copies a run folder of the sign-off and writes the vectors before .endc.
@@ -226,6 +251,12 @@ proc datasheet::replay_prepare {name folder vectors} {
         }
     }
     fileutil::writeFile $name/run.sp [join [linsert $lines $end "wrdata replay.dat $vectors"] \n]
+}
+
+# A whole run leaves report.json, and "signoff sim" of single benches does not.
+proc datasheet::run_kind {} {
+    variable run
+    return [expr {[file isfile [file join $run report.json]] ? "run" : "sim"}]
 }
 
 # ---------------------------------------------------------------- pictures
@@ -256,7 +287,7 @@ proc datasheet::model_file {corner file {columns 0}} {
 proc datasheet::render {figure caption source axes settings {plots {}}} {
     variable work
     variable config
-    set caption "$caption. $source of signoff run $config."
+    set caption "$caption. $source of signoff [run_kind] $config."
     set png [file join $work plot ds_$figure.png]
     set script "set terminal pngcairo size 640,400 noenhanced font 'sans,9' background rgb 'white'
 set output [gp_string $png]
@@ -446,31 +477,78 @@ set arrow 1 from $low, graph 0 to $low, graph 1 nohead lw 2 dt 2 lc rgb '#000000
 set arrow 2 from $high, graph 0 to $high, graph 1 nohead lw 2 dt 2 lc rgb '#000000' front" $plots
 }
 
+# Time runs from EN crossing half of VIN. Only the top of the rise is drawn,
+# because a second panel with the whole rise takes the picture over 60000 bytes.
+proc datasheet::draw_wakeup {kind} {
+    variable corners
+    set plots {}
+    set keys {}
+    foreach corner [concat [lrange $corners 1 end] typical] {
+        set width [expr {$corner eq "typical" ? 2.5 : 1.2}]
+        foreach {load dash} {0ma 1 20ma 2} {
+            set name wakeup_${corner}_$load
+            set rows [read_data $name/replay.dat 4]
+            set start [rise_time [lmap row $rows {lrange $row 2 3}] [expr {[deck_param $name/run.sp vdd] / 2.0}]]
+            lappend plots "[gp_string $name/replay.dat] using ((\$1-$start)*1e6):(\$2*1e3) with lines\
+                lw $width dt $dash lc rgb '[colour $corner]' notitle"
+        }
+        lappend keys "keyentry with lines lw $width lc rgb '[colour $corner]' title [gp_string $corner]"
+    }
+    lappend keys "keyentry with lines lw 1.2 dt 1 lc rgb '#000000' title '0 mA'" \
+        "keyentry with lines lw 1.2 dt 2 lc rgb '#000000' title '20 mA'"
+    set caption "Transistors ($kind), EN rising in 10 ns from an operating point with EN low, every corner,\
+        0 and 20 mA, 100 pF, band of \u00b115 mV dotted"
+    set axes [list Wake-up "Time from EN crossing half of VIN (\u00b5s)" {VOUT (mV)}]
+    render wakeup $caption "Replayed decks" $axes "set xrange \[-1:40\]
+set yrange \[1340:1440\]
+set key bottom right
+set arrow 1 from graph 0, first 1385 to graph 1, first 1385 nohead lw 1 dt 3 lc rgb '#666666' back
+set arrow 2 from graph 0, first 1415 to graph 1, first 1415 nohead lw 1 dt 3 lc rgb '#666666' back" [concat $plots $keys]
+}
+
 # ---------------------------------------------------------------- main
-proc datasheet::main {} {
+# Draws the figures named, or every figure. Either way the run's values.csv
+# and .spiceinit must be there, and the replays of the figures named.
+proc datasheet::main {{figures {}}} {
     variable root
     variable run
     variable work
     variable jobs
     variable corners
+    set all {psrr loop loadsteps linesteps startup recovery dropout histogram wakeup}
+    if {![llength $figures]} { set figures $all }
+    foreach figure $figures {
+        if {$figure ni $all} { fail "no figure $figure, only [join $all {, }]" }
+    }
+    set figures [lmap figure $all { if {$figure ni $figures} continue; set figure }]
+
     read_text [file join $run spice .spiceinit]
     set records [read_values [file join $run spec values.csv]]
     set corners [run_corners $records]
     file delete -force $work
     file mkdir [file join $work plot]
-    set captions [dict create psrr [draw_psrr] loadsteps [draw_loadsteps] histogram [draw_histogram $records]]
+    set captions {}
+    foreach figure {psrr loadsteps} {
+        if {$figure in $figures} { dict set captions $figure [draw_$figure] }
+    }
+    if {"histogram" in $figures} { dict set captions histogram [draw_histogram $records] }
 
     # Replays run in build/datasheet, and their folders are named from there on.
     # Each ngspice takes the one thread that the run's .spiceinit sets.
     cd $work
-    foreach {figure name folder vectors} [replays] { replay_prepare $name $folder $vectors }
-    fileutil::writeFile replays.txt [join [lmap {figure name folder vectors} [replays] {set name}] \n]\n
+    set replays {}
+    foreach {figure name folder vectors} [replays] {
+        if {$figure in $figures} { lappend replays $figure $name $folder $vectors }
+    }
+    foreach {figure name folder vectors} $replays { replay_prepare $name $folder $vectors }
+    fileutil::writeFile replays.txt [join [lmap {figure name folder vectors} $replays {set name}] \n]\n
     set ::env(SPICE_USERINIT_DIR) [file join $run spice]
-    if {[catch {exec xargs -P $jobs -I % sh -c {cd % && ngspice -b run.sp </dev/null >run.log 2>&1\
+    if {[llength $replays] && [catch {exec xargs -P $jobs -I % sh -c {cd % && ngspice -b run.sp </dev/null >run.log 2>&1\
             || { echo "replay % failed" >&2; exit 1; }} < replays.txt} message]} { fail $message }
 
     # A replay must leave a log without errors, its data and the sign-off's figures.
-    foreach {figure name folder vectors} [replays] {
+    set decks {}
+    foreach {figure name folder vectors} $replays {
         set log [read_text $name/run.log]
         if {[regexp -line {^Error.*$} $log line]} { fail "replay of spec/$folder: $line" }
         read_data $name/replay.dat [expr {2 * [llength $vectors]}]
@@ -481,7 +559,8 @@ proc datasheet::main {} {
     dict for {figure files} $decks { dict set captions $figure [draw_$figure [netlist_kind $files]] }
 
     # pictures and captions, installed together once all are drawn
-    foreach figure {psrr loop loadsteps linesteps startup recovery dropout histogram} {
+    set text ""
+    foreach figure $figures {
         file copy -force [file join $work plot ds_$figure.png] [file join $root doc img]
         append text "ds_$figure.png [dict get $captions $figure]\n"
     }
@@ -489,7 +568,7 @@ proc datasheet::main {} {
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
-    if {[catch {datasheet::main} message]} {
+    if {[catch {datasheet::main $argv} message]} {
         puts stderr "datasheet: $message"
         exit 1
     }

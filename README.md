@@ -27,7 +27,11 @@ published body drive is dropped and the pass device's n-well stays at VIN.
 The main loop runs from VFB through the EA and the pass device, compensated by
 Cm (8 pF) from the pass gate to VOUT, and crosses over near 0.35 MHz at no load
 and near 1 MHz at 20 mA. The correction loop crosses over at 20 kHz to 26 kHz.
-The regulator has no logic.
+The regulator has no logic. A mode block, husreg_mode, powers husreg down
+while EN is low and holds the loops for the first microseconds after EN rises.
+
+The ports are listed below in the order of the subcircuit, `husreg VIN VOUT
+VREF IBIAS VSS EN`.
 
 | Port  | Direction | Range                  | Function |
 |-------|-----------|------------------------|----------|
@@ -36,6 +40,7 @@ The regulator has no logic.
 | VREF  | input     | 0.700 V, 10 kΩ source  | reference, drives only gates |
 | IBIAS | input     | 5.0 µA into the pin    | bias reference |
 | VSS   | ground    | 0 V                    | ground and substrate |
+| EN    | input     | 0 V to VIN             | high to regulate, low to power down, drives only gates |
 
 ## 2 Results
 
@@ -47,7 +52,13 @@ the schematic". The table gives the worst figure over the five corners
 (typical, slow_cold, slow_hot, fast_cold, fast_hot) of `signoff run
 signoff/husreg.toml` with the three drawn blocks extracted, after the EA's
 stage-1 excess gave way to the transient path (the EA's design note, section
-6). The model rows come from the model bench of the same run.
+6). The model rows come from the model bench of the same run. The rows of
+EN, at the end of the table, are the project's own and come instead from
+`signoff sim signoff/husreg.toml enable en_input --corner
+typical,slow_cold,slow_hot,fast_cold,fast_hot`, with husreg_ea, husreg_pass
+and husreg_mode as schematics and the three drawn blocks extracted. They
+have not yet run in a whole sign-off run, and four of them were printed but
+not judged (the datasheet, section 8).
 
 | Row | Limit | Figure | Where |
 |-----|-------|--------|-------|
@@ -82,6 +93,19 @@ stage-1 excess gave way to the transient path (the EA's design note, section
 | Load step 0 to 20 mA, lowest (own stretch row) | ≥ 1320 mV | 1267.7 mV, missed | slow_hot, 1.6 V |
 | Load-step undershoot 2 to 20 mA (own stretch row) | ≤ 80 mV | 58.9 mV | slow_hot |
 | PSRR at 100 kHz (own stretch row) | ≥ 30 dB | 21.1 dB, missed | slow_hot |
+| EN rising threshold (own rows) | 0.4 to 1.2 V | 0.841 to 0.949 V | slow_hot, fast_cold |
+| EN falling threshold (own rows) | 0.4 to 1.2 V | 0.521 to 0.764 V | slow_cold, fast_hot |
+| EN hysteresis (own row) | ≥ 50 mV | 137.1 mV | fast_hot |
+| Current into VIN with EN low, typical (own row) | ≤ 1 µA | 0.0024 µA | typical, 0 mA |
+| Current into VIN with EN low (own row) | ≤ 10 µA | 0.181 µA, IBIAS taking 5.19 µA | fast_hot, 0 mA |
+| Output 200 µs after EN falls (own row) | ≤ 50 mV | 0.100 mV, not judged | fast_hot, 0 mA |
+| Highest output after EN falls (own row) | ≤ 1470 mV | 1400.1 mV | typical, 0 mA |
+| Least current into VIN after EN falls (own row) | ≥ −1 µA | 0.0012 µA | slow_cold, 20 mA |
+| Highest output after a 1 µs EN low pulse (own row) | ≤ 1470 mV | 1421.8 mV | slow_cold, 0 mA |
+| Least current into VIN after a 1 µs EN low pulse (own row) | ≥ −1 µA | −0.121 µA | fast_cold, 20 mA |
+| Wake-up peak (own row) | ≤ 1470 mV | 1423.8 mV | slow_cold, 0 mA |
+| Wake-up settling into ±15 mV (own row) | ≤ 50 µs | 5.82 µs | slow_cold, 0 mA |
+| Range over the last 50 µs after any EN event (own rows) | ≤ 2 mV | 0.013 mV, not judged | slow_cold, 1 µs pulse |
 
 The rows over 30 mismatch seeds ran in CI with the three drawn blocks
 extracted, and once more outside CI with every block a schematic (`signoff
@@ -147,7 +171,9 @@ build/, `make signoff` runs the sign-off of the regulator, `make pictures`
 redraws the layout pictures in doc/img from the built layouts, and `make
 datasheet` redraws the datasheet's curves in doc/img from the last sign-off
 run of the regulator. Its replayed decks run three at a time under `xargs`
-(about five minutes on three cores, most of it the dropout sweeps).
+(about five minutes on three cores, most of it the dropout sweeps). `make
+datasheet FIGURES=wakeup` redraws the named curves alone, for which a
+`signoff sim` of their own testbenches into build/signoff/husreg is enough.
 
 ## 4 Sign-off
 
