@@ -172,7 +172,8 @@ set supply_bias [printed $log supply_a]
 
 # ---------------------------------------------------------------- error amplifier
 # INP swept against INN at VREF, the gate held at the pass device's no-load,
-# 2 mA and 20 mA voltages. The gate node's conductance at each, and its
+# 2 mA and 20 mA voltages. HOLD is tied low in every run of husreg_ea, as it
+# is once the regulator has woken. The gate node's conductance at each, and its
 # current from VIN at 20 mA, are taken where the output current is zero,
 # as it is in regulation. SENSE sits on VOUT, as in the regulator.
 set sweeps ""
@@ -196,7 +197,7 @@ vinn  inn 0 $vref
 vout  vout 0 $vout
 vg    out 0 $vg0
 rrun  run 0 1g
-xea   vin 0 inp inn out vout pbias run ibias vout husreg_ea
+xea   vin 0 inp inn out vout pbias run ibias vout 0 husreg_ea
 .control
 optran 1 1 1 0 0 0
 set num_threads=1
@@ -346,7 +347,7 @@ vout   vout  0 $vout
 vg     out   0 $vg0
 rrun   run   0 1g
 vsense sense 0 $sense
-xea    vin 0 inp inn out vout pbias run ibias sense husreg_ea
+xea    vin 0 inp inn out vout pbias run ibias sense 0 husreg_ea
 .control
 optran 1 1 1 0 0 0
 set num_threads=1
@@ -608,6 +609,127 @@ set high [model::crossing [model::column $clamp_points 0] $currents [expr {-0.1 
 lassign [model::fit [list clamp_residuals $clamp_points 20e-9] [list $low $high 40e-6 $top 5e-3]] fitted clamp_rms
 foreach name {clamp_low clamp_high clamp_gm clamp_max clamp_vs} value $fitted { dict set p $name $value }
 
+# ---------------------------------------------------------------- power-down and wake-up
+# The pass array's off current with its gate at VIN and VOUT at VSS
+set log [spice pass_off [blocks_deck "husreg_pass off current" "
+vin   vin 0 $vin
+vout  vout 0 0
+vg    gate 0 $vin
+xpass vin gate vout husreg_pass
+.control
+optran 1 1 1 0 0 0
+set num_threads=1
+op
+let ioff = i(vout)
+print ioff
+.endc"]]
+dict set p p_ioff [printed $log ioff]
+if {[dict get $p p_ioff] <= 0} { puts stderr "model: the pass array's off current is not positive"; exit 1 }
+
+# husreg_mode with husreg_bias, its pins held where the regulator holds
+# them. With EN low: the supply current, IBIAS's voltage and the switches'
+# conductances at their held nodes. Then EN's thresholds both ways, and a
+# wake-up with EN rising at 1 us, VOUT at 1.4 V and the gate at its no-load
+# voltage.
+set mode_lines "$bias_lines
+vref   vref  0 $vref
+vvrefv vrefv 0 $vref
+vout   vout  0 0
+vg     gate  0 $vin
+ven    en    0 0
+rrun   run   0 1g
+xmode  vin 0 en vout gate ibias pbias vref vrefv run hold husreg_mode"
+set switch_runs ""
+foreach source {vout vg vvrefv} {
+    append switch_runs "
+alter $source ac=1
+ac lin 1 10 10
+let g_$source = real(-i($source))
+print g_$source
+alter $source ac=0"
+}
+set log [spice mode_off [blocks_deck "husreg_mode powered down" "$mode_lines
+.control
+optran 1 1 1 0 0 0
+set num_threads=1
+op
+let supply_a = -i(vin) - i(vib)
+let ibias_v = v(ibias)
+let ibias_a = i(vib)
+print supply_a ibias_v ibias_a
+$switch_runs
+dc ven 0 $vin 0.002
+let on_up = v(xmode.on)
+wrdata mode_en_up.dat on_up
+dc ven $vin 0 -0.002
+let on_down = v(xmode.on)
+wrdata mode_en_down.dat on_down
+.endc"]]
+dict set p i_off [printed $log supply_a]
+dict set p r_ibias_off [expr {[printed $log ibias_v] / [printed $log ibias_a]}]
+foreach {name source} {r_discharge vout r_gate_off vg r_vrefv_hold vvrefv} {
+    set conductance [printed $log g_$source]
+    if {$conductance <= 0} { puts stderr "model: the switch at $source does not conduct with EN low"; exit 1 }
+    dict set p $name [expr {1 / $conductance}]
+}
+if {[dict get $p i_off] < 0 || [dict get $p r_ibias_off] <= 0} {
+    puts stderr "model: husreg_mode's power-down currents have the wrong sense"
+    exit 1
+}
+
+# EN's threshold midway between the rising and the falling one
+set thresholds {}
+foreach way {up down} {
+    set rows [data mode_en_$way.dat]
+    if {[catch {model::crossing [model::column $rows 0] [model::column $rows 1] [expr {$vin / 2}]} threshold]} {
+        puts stderr "model: the EN input never switches going $way"
+        exit 1
+    }
+    lappend thresholds $threshold
+}
+dict set p en_ratio [expr {([lindex $thresholds 0] + [lindex $thresholds 1]) / (2 * $vin)}]
+
+set mode_wake [regsub {vout   vout  0 0} $mode_lines "vout   vout  0 $vout"]
+set mode_wake [regsub {vg     gate  0 \S+} $mode_wake "vg     gate  0 $vg0"]
+set mode_wake [regsub {ven    en    0 0} $mode_wake "ven    en    0 pwl(0 0 1u 0 1.01u $vin)"]
+spice mode_wake [blocks_deck "husreg_mode wake-up" "$mode_wake
+.control
+optran 1 1 1 0 0 0
+set num_threads=1
+tran 10n 45u 0 20n
+let sink = -i(vout)
+wrdata mode_wake.dat v(en) v(hold) sink
+.endc"]
+set rows [data mode_wake.dat]
+set times [model::column $rows 0]
+set holds [model::column $rows 2]
+set sinks [model::column $rows 3]
+if {[catch {model::hold_timing $times [model::column $rows 1] $holds $vin} timing]} {
+    puts stderr "model: husreg_mode wake-up: $timing"
+    exit 1
+}
+lassign $timing hold_delay hold_taper
+dict set p hold_delay $hold_delay
+dict set p hold_taper $hold_taper
+
+# MNK's sink at HOLD = VIN, over the first half of the delay, and its
+# threshold from the square law along HOLD's fall
+set held {}
+foreach t $times sink $sinks {
+    if {$t > 2e-6 && $t < 1e-6 + $hold_delay / 2} { lappend held $sink }
+}
+if {[llength $held] < 3} { puts stderr "model: no sink before HOLD falls"; exit 1 }
+set hold_sink [expr {[tcl::mathop::+ {*}$held] / [llength $held]}]
+set law_points {}
+foreach t $times hold $holds sink $sinks {
+    if {$t > 1e-6 + $hold_delay / 2 && $sink > 0.1 * $hold_sink && $sink < 0.8 * $hold_sink} {
+        lappend law_points [list $hold $sink]
+    }
+}
+if {[catch {model::square_law $law_points} law]} { puts stderr "model: hold sink: $law"; exit 1 }
+dict set p hold_sink $hold_sink
+dict set p hold_vt [lindex $law 1]
+
 # ---------------------------------------------------------------- wire loads
 # The top level's estimated wire capacitances, added to the nodes they load
 set handle [open $top_level]
@@ -654,7 +776,7 @@ proc bench_deck {bench dut values data vectors} {
     set params ""
     foreach {name value} $values { append params ".param $name=$value\n" }
     if {$dut eq "model"} {
-        set top_text "[model_card $p]\n.subckt husreg VIN VOUT VREF IBIAS VSS\nndut VIN VOUT VREF IBIAS VSS husreg_model\n.ends husreg"
+        set top_text "[model_card $p]\n.subckt husreg VIN VOUT VREF IBIAS VSS EN\nndut VIN VOUT VREF IBIAS VSS EN husreg_model\n.ends husreg"
         set body [regsub {\.control} $body ".control\npre_osdi $osdi"]
     } else {
         set top_text ".include $header\n.include $netlist\n.include $top_level"
@@ -705,6 +827,22 @@ set log [spice steps_transistors_20_0 [bench_deck steps transistors [list vdd $v
 set transistor_release_high [printed $log high_mv]
 set transistor_release_low  [printed $log low_mv]
 
+# ---------------------------------------------------------------- power-down and wake-up
+# Wake-up at no load from the operating point with EN low, on the model and
+# on the transistors
+foreach dut {model transistors} {
+    set log [spice wakeup_$dut [bench_deck enable $dut [list vdd $vin iload 0 en_start 0] wakeup_$dut.dat v(vout)]]
+    set wakeup_settle($dut) [printed $log settle_us]
+    set wakeup_high($dut)   [printed $log high_mv]
+}
+
+# power-down: EN falls at 10 us, the current is read over the last 50 us
+foreach dut {model transistors} {
+    set log [spice powerdown_$dut [bench_deck enable $dut [list vdd $vin iload 0 en_start 1] powerdown_$dut.dat v(vout)]]
+    set powerdown($dut) [printed $log iin_ua]
+    set discharge($dut) [printed $log off_200us_mv]
+}
+
 # ---------------------------------------------------------------- model loop
 # Return ratio of the error amplifier's transconductance from the output
 # impedance at full and half gm (Blackman). Below about 10 kHz the dropout
@@ -725,7 +863,7 @@ rbias_$copy  vin_$copy    ibias_$copy  10meg
 rload_$copy  vout_$copy   0            [expr {1.4 / max($load, 1e-12)}]
 cload_$copy  vout_$copy   0            100p
 iprobe_$copy 0            vout_$copy   dc 0 ac 1
-ndut_$copy   vin_$copy vout_$copy vref_$copy ibias_$copy 0 [expr {$copy eq "full" ? "husreg_model" : "husreg_half"}]"
+ndut_$copy   vin_$copy vout_$copy vref_$copy ibias_$copy 0 vin_$copy [expr {$copy eq "full" ? "husreg_model" : "husreg_half"}]"
     }
     append text "
 .control
@@ -790,6 +928,17 @@ puts [format "undershoot_0_20_mv = %.2f" [expr {$before(0_20) - [lindex [dict ge
 puts [format "undershoot_0_20_transistors_mv = %.2f" [expr {$transistor_before - $transistor_low}]]
 puts [format "step_20_0_high_transistors_mv = %.2f" $transistor_release_high]
 puts [format "step_20_0_low_transistors_mv = %.2f" $transistor_release_low]
+
+puts [format "wakeup_settle_model_us = %.2f" $wakeup_settle(model)]
+puts [format "wakeup_settle_transistors_us = %.2f" $wakeup_settle(transistors)]
+puts [format "wakeup_high_model_mv = %.2f" $wakeup_high(model)]
+puts [format "wakeup_high_transistors_mv = %.2f" $wakeup_high(transistors)]
+puts [format "powerdown_model_ua = %.4g" $powerdown(model)]
+puts [format "powerdown_transistors_ua = %.4g" $powerdown(transistors)]
+puts [format "discharge_200us_model_mv = %.4g" $discharge(model)]
+puts [format "discharge_200us_transistors_mv = %.4g" $discharge(transistors)]
+puts [format "hold_delay_us = %.2f" [expr {1e6 * [dict get $p hold_delay]}]]
+puts [format "hold_taper_us = %.2f" [expr {1e6 * [dict get $p hold_taper]}]]
 
 puts [format "pass_fit_rms_pct = %.2f" [expr {100 * $pass_rms}]]
 puts [format "fall_fit_rms = %.4f" $fall_rms]

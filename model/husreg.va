@@ -7,10 +7,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module husreg(VIN, VOUT, VREF, IBIAS, VSS);
-    inout VIN, VOUT, VREF, IBIAS, VSS;
-    electrical VIN, VOUT, VREF, IBIAS, VSS;
-    electrical gate, vrefv, vfb, vinlow, detector, sf, nf, lf, gr, nx;
+module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
+    inout VIN, VOUT, VREF, IBIAS, VSS, EN;
+    electrical VIN, VOUT, VREF, IBIAS, VSS, EN;
+    electrical gate, vrefv, vfb, vinlow, detector, sf, nf, lf, gr, nx, wake;
 
     // ------------------------------------------------------------ divider
     parameter real r_top    = 23e3    from (0:inf);
@@ -32,6 +32,8 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS);
     parameter real c_gs     = 1e-12   from [0:inf);
     parameter real c_gd     = 0.2e-12 from [0:inf);
     parameter real c_ds     = 1e-12;
+    // off current with the gate at VIN, added while EN is low
+    parameter real p_ioff   = 1e-9    from [0:inf);
 
     // ------------------------------------------------------------ error amplifier
     // gm and current limits at no load and at 20 mA; the replica tail moves
@@ -127,10 +129,26 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS);
     parameter real c_vin_ref  = 20e-15;
     parameter real c_vin_fb   = 7e-15;
 
+    // ------------------------------------------------------------ power-down and wake-up
+    // EN threshold as a share of VIN; switches of husreg_mode as resistors
+    parameter real en_ratio     = 0.5    from (0:1);
+    parameter real r_discharge  = 5e3    from (0:inf);
+    parameter real r_gate_off   = 2e3    from (0:inf);
+    parameter real r_vrefv_hold = 20e3   from (0:inf);
+    parameter real r_ibias_off  = 5e3    from (0:inf);
+    parameter real i_off        = 1e-9   from [0:inf);
+    // HOLD: delay from EN rising to VIN/2, its 90 % to 10 % fall, the sink
+    // MNK at HOLD = VIN and the threshold of the switches it drives
+    parameter real hold_delay   = 10e-6  from (0:inf);
+    parameter real hold_taper   = 12e-6  from (0:inf);
+    parameter real hold_sink    = 0.4e-3 from [0:inf);
+    parameter real hold_vt      = 0.6    from (0:inf);
+
     real vsg, vsd, vt, forward, vdsat, i_pass;
     real boost, gm, up, down, held, x, i_ea;
     real i_det, run, i_ca, over, under, i_clamp;
     real i_fall, drive_fall, i_pull, ratio_rise, drive_rise, i_sink;
+    real on, off, ramp_start, ramp_end, hold_v, switch_vs, overdrive, holding;
 
     // ln(1 + exp(u)) without overflow
     analog function real softplus;
@@ -163,6 +181,28 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS);
     endfunction
 
     analog begin
+        // EN input, without its hysteresis
+        on  = 0.5 * (1 + tanh((V(EN, VSS) - en_ratio * V(VIN, VSS)) / 0.01));
+        off = 1 - on;
+
+        // Wake-up timer. wake counts microseconds since EN rose, as CD's
+        // charge does, and is reset within 50 ns while EN is low. It stops
+        // 5 us after HOLD has fallen, and its 1 ms leak only gives it an
+        // operating point with EN high.
+        ramp_end   = 1e6 * hold_delay + 0.625e6 * hold_taper;
+        ramp_start = 1e6 * hold_delay - 0.625e6 * hold_taper;
+        I(wake, VSS) <+ 1e-12 * ddt(V(wake, VSS)) + 1e-9 * V(wake, VSS) + off * 20e-6 * V(wake, VSS)
+                        - on * 0.5e-6 * (1 - tanh((V(wake, VSS) - ramp_end - 5) / 0.5));
+
+        // HOLD falls linearly, as the starved inverter discharges CH, over
+        // 1.25 times its 90 % to 10 % time, with the corners rounded over
+        // about 0.2 us. The switches on HOLD turn off at hold_vt.
+        hold_v = V(VIN, VSS) * (1 - (softplus(5 * (V(wake, VSS) - ramp_start))
+                                     - softplus(5 * (V(wake, VSS) - ramp_end))) / (5 * (ramp_end - ramp_start)));
+        switch_vs = 1.4 * p_ut;
+        overdrive = switch_vs * softplus((hold_v - hold_vt) / switch_vs) / max(V(VIN, VSS) - hold_vt, 0.1);
+        holding = 1 / (1 + exp(-(hold_v - hold_vt) / switch_vs));
+
         // divider
         I(VOUT, vfb) <+ V(VOUT, vfb) / r_top;
         I(vfb, VSS)  <+ V(vfb, VSS) / r_bottom;
@@ -175,7 +215,8 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS);
         forward = softplus((vsg - vt) / (2 * p_n * p_ut));
         vdsat = 2 * p_ut + p_vsat * 2 * p_n * p_ut * forward;
         i_pass = p_is * pow(forward, p_power) * tanh(vsd / vdsat) * (1 + p_lambda * abs(vsd));
-        I(VIN, VOUT)  <+ i_pass;
+        I(VIN, VOUT)  <+ on * i_pass + off * p_ioff * tanh(vsd / (4 * p_ut));
+        I(gate, VIN)  <+ off * V(gate, VIN) / r_gate_off;
         I(gate, VIN)  <+ c_gs * ddt(V(gate, VIN));
         I(gate, VOUT) <+ (c_gd + c_m) * ddt(V(gate, VOUT));
         I(VOUT, VIN)  <+ c_ds * ddt(V(VOUT, VIN));
@@ -196,20 +237,23 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS);
         I(nf, VSS)  <+ fall_zone * tanh(V(nf, VSS) / 0.1) + fall_spec * ekv(drive_fall) - i_fall;
         I(nf, VSS)  <+ fall_cnf * ddt(V(nf, VSS));
         i_pull = fall_gain * fall_spec * ekv(drive_fall - V(lf, VSS) / p_ut) * tanh(max(V(gate, VSS), 0) / 0.1);
-        I(gate, lf) <+ i_pull;
+        I(gate, lf) <+ on * i_pull;
         I(lf, VSS)  <+ fall_clf * ddt(V(lf, VSS)) + fall_bleed * tanh(V(lf, VSS) / (4 * p_ut));
 
         // transient path, rise; nx's currents are scaled to 1 uA per idle
         // current so that the solver sees ordinary magnitudes
         I(VOUT, gr) <+ rise_ccr * ddt(V(VOUT, gr));
         I(gr, VSS)  <+ V(gr, VSS) / rise_rbr + rise_cgr * ddt(V(gr, VSS));
+        // MNGH holds gr at rest and MNXH holds nx low while HOLD is high
+        I(gr, VSS)  <+ holding * V(gr, VSS) / 10e3;
         ratio_rise = bounded_exp(V(gr, VSS) / (rise_n * p_ut));
         drive_rise = (V(nx, VSS) - rise_vt) / (1.4 * p_ut);
         I(nx, VSS)  <+ 1e-6 * (rise_zone * tanh(V(nx, VSS) / 0.1) + rise_spec * ekv(drive_rise) - ratio_rise);
         I(nx, VSS)  <+ 1e-6 * rise_tnx * ddt(V(nx, VSS));
+        I(nx, VSS)  <+ 1e-6 * holding * V(nx, VSS) / 0.01;
         i_sink = rise_sspec * ekv((V(nx, VSS) - rise_svt) / (rise_sn * p_ut)) * tanh(max(V(VOUT, VSS), 0) / 0.1);
         I(VOUT, VSS) <+ i_sink;
-        run = 1 / (1 + pow(i_sink / run_sink, 2));
+        run = on * (1 - holding) / (1 + pow(i_sink / run_sink, 2));
 
         // error amplifier, pull-up positive; the load and the sink's copy
         // both add to its tail
@@ -225,19 +269,19 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS);
             i_ea = up * tanh(gm * x / up) - held;
         else
             i_ea = down * tanh(gm * x / down) - held;
-        I(VIN, gate) <+ i_ea;
+        I(VIN, gate) <+ on * i_ea;
 
         // dropout detector, through the pole of its mirror node
-        i_det = det_max / (1 + exp((V(gate, VSS) - det_vg) / det_vs)) + det_floor
-                + det_gvin * (V(VIN, VSS) - vin_q);
+        i_det = on * (det_max / (1 + exp((V(gate, VSS) - det_vg) / det_vs)) + det_floor
+                      + det_gvin * (V(VIN, VSS) - vin_q));
         I(detector, VSS) <+ V(detector, VSS) - i_det / det_max + det_tau * ddt(V(detector, VSS));
         I(vrefv, VSS) <+ det_max * V(detector, VSS);
         I(vrefv, VSS) <+ c_det * ddt(V(gate, VSS)) + c_det_vin * ddt(V(VIN, VSS));
 
         // correction amplifier into its capacitor
         i_ca = run * ca_max * tanh(ca_gm * (V(VREF, vfb) - ca_offset) / ca_max)
-               - ca_gout * V(vrefv, VREF) + ca_gvin * (V(VIN, VSS) - vin_q)
-               + (ca_gvin_hi - ca_gvin) * V(VIN, vinlow);
+               + on * (- ca_gout * V(vrefv, VREF) + ca_gvin * (V(VIN, VSS) - vin_q)
+                       + (ca_gvin_hi - ca_gvin) * V(VIN, vinlow));
         I(VSS, vrefv) <+ i_ca;
         I(VSS, vrefv) <+ ca_cvin * ddt(V(VIN, VSS));
         I(vrefv, VSS) <+ c_ca * ddt(V(vrefv, VSS));
@@ -249,14 +293,19 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS);
         over  = clamp_vs * softplus((V(vrefv, VREF) - clamp_high) / clamp_vs);
         under = clamp_vs * softplus((clamp_low - V(vrefv, VREF)) / clamp_vs);
         i_clamp = clamp_max * (tanh(clamp_gm * under / clamp_max) - tanh(clamp_gm * over / clamp_max));
-        I(VSS, vrefv) <+ i_clamp;
+        I(VSS, vrefv) <+ on * i_clamp;
+
+        // MNV, MNO and MNK; MNV and MNK are measured at HOLD = VIN
+        I(vrefv, VREF) <+ overdrive * V(vrefv, VREF) / r_vrefv_hold;
+        I(VOUT, VSS)   <+ off * V(VOUT, VSS) / r_discharge;
+        I(VOUT, VSS)   <+ hold_sink * overdrive * overdrive * tanh(max(V(VOUT, VSS), 0) / 0.1);
 
         // bias pin, reference pin and the blocks' own supply current
-        I(IBIAS, VSS) <+ V(IBIAS, VSS) / r_ibias;
+        I(IBIAS, VSS) <+ V(IBIAS, VSS) * (on / r_ibias + off / r_ibias_off);
         I(VREF, VSS)  <+ c_ref * ddt(V(VREF, VSS));
         I(VIN, VREF)  <+ c_vin_ref * ddt(V(VIN, VREF));
         I(VIN, vfb)   <+ c_vin_fb * ddt(V(VIN, vfb));
         I(VOUT, VSS)  <+ c_out * ddt(V(VOUT, VSS));
-        I(VIN, VSS)   <+ i_q;
+        I(VIN, VSS)   <+ on * i_q + off * i_off;
     end
 endmodule

@@ -522,6 +522,57 @@ check tail_fit_known {
     fails { model::tail_residuals $points {-1e-6 1e-3} } "out of range"
 }
 
+# ---------------------------------------------------------------- wake-up hold
+# EN rises through 0.9 V at 1 us; HOLD stays at 1.8 V, then falls linearly
+# from 10 us to 30 us, so it passes 0.9 V at 20 us, 1.62 V at 12 us and
+# 0.18 V at 28 us.
+proc wake_run {} {
+    set times {}; set en {}; set hold {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 0.1e-6}]
+        lappend times $t
+        lappend en [expr {$t < 0.95e-6 ? 0.0 : ($t > 1.05e-6 ? 1.8 : 1.8 * ($t - 0.95e-6) / 0.1e-6)}]
+        lappend hold [expr {$t < 10e-6 ? 1.8 : ($t > 30e-6 ? 0.0 : 1.8 * (30e-6 - $t) / 20e-6)}]
+    }
+    list $times $en $hold
+}
+
+check hold_timing_known {
+    lassign [wake_run] times en hold
+    lassign [model::hold_timing $times $en $hold 1.8] delay taper
+    near $delay 19e-6 1e-6 delay
+    near $taper 16e-6 1e-6 taper
+}
+
+# HOLD low when EN rises, never falling, or EN never rising all fail
+check hold_timing_bad_input {
+    lassign [wake_run] times en hold
+    fails { model::hold_timing $times $en [lmap v $hold {expr {1.8 - $v}}] 1.8 } "not high"
+    fails { model::hold_timing $times $en [lrepeat [llength $times] 1.8] 1.8 } "never falls"
+    fails { model::hold_timing $times [lrepeat [llength $times] 0.0] $hold 1.8 } "never crosses"
+    fails { model::hold_timing $times [lrange $en 1 end] $hold 1.8 } unequal
+    fails { model::hold_timing $times [lreplace $en 3 3 nan] $hold 1.8 } "not a number"
+}
+
+# 0.3 mA/V² above 0.5 V, given with HOLD falling and rising
+check square_law_known {
+    set points {}
+    foreach gate {0.8 1.0 1.2 1.4} { lappend points [list $gate [expr {0.3e-3 * ($gate - 0.5) ** 2}]] }
+    foreach order [list $points [lreverse $points]] {
+        lassign [model::square_law $order] scale threshold
+        near $scale 0.3e-3 1e-9 scale
+        near $threshold 0.5 1e-9 threshold
+    }
+}
+
+check square_law_bad_input {
+    fails { model::square_law {{1.0 1e-4} {1.2 2e-4}} } "too few"
+    fails { model::square_law {{1.0 1e-4} {1.2 -2e-4} {1.4 3e-4}} } negative
+    fails { model::square_law {{1.0 3e-4} {1.2 2e-4} {1.4 1e-4}} } "does not rise"
+    fails { model::square_law {{1.0 1e-4} {1.0 2e-4} {1.0 3e-4}} } "one gate voltage"
+    fails { model::square_law {{1.0 1e-4} {1.2 nan} {1.4 3e-4}} } "not a number"
+}
+
 # ---------------------------------------------------------------- numbers
 check spice_numbers {
     near [model::spice_number 150f] 150e-15 1e-12 femto

@@ -19,6 +19,8 @@ namespace eval model {
         ca_gm ca_max ca_offset ca_gout ca_gvin ca_gvin_hi ca_tvin ca_cvin c_ca
         clamp_low clamp_high clamp_gm clamp_max clamp_vs
         i_q r_ibias c_ref c_out c_vin_ref c_vin_fb
+        p_ioff en_ratio r_discharge r_gate_off r_vrefv_hold r_ibias_off i_off
+        hold_delay hold_taper hold_sink hold_vt
     }
 }
 
@@ -669,6 +671,60 @@ proc model::tail_residuals {points p} {
         lappend r [expr {($limit * $sink / ($sink + $knee) - $added) / (abs($added) + 0.2e-6)}]
     }
     return $r
+}
+
+# ---------------------------------------------------------------- wake-up hold
+# HOLD's timing from a wake-up run of husreg_mode: the delay from EN rising
+# through VIN/2 to HOLD falling through VIN/2, and HOLD's fall from 90 % to
+# 10 % of VIN. HOLD must be high when EN rises.
+proc model::hold_timing {times en hold vin} {
+    set count [llength $times]
+    if {$count < 2 || [llength $en] != $count || [llength $hold] != $count} {
+        error "wake-up lists of unequal or too short length"
+    }
+    foreach value [concat $times $en $hold [list $vin]] {
+        if {![model::is_number $value]} { error "not a number in the wake-up run: $value" }
+    }
+    if {$vin <= 0} { error "VIN of $vin V" }
+    if {[catch {model::crossing $times $en [expr {$vin / 2}]} rise]} { error "EN never crosses VIN/2" }
+    if {[lindex $en 0] >= $vin / 2} { error "EN starts high" }
+    set k [lsearch -real -sorted -increasing -bisect $times $rise]
+    set after_times [lrange $times $k end]
+    set after_hold  [lrange $hold $k end]
+    if {[lindex $after_hold 0] < 0.9 * $vin} { error "HOLD is not high when EN rises" }
+    set levels {}
+    foreach share {0.5 0.9 0.1} {
+        if {[catch {model::crossing $after_times $after_hold [expr {$share * $vin}]} time]} {
+            error "HOLD never falls through [expr {$share * 100}] % of VIN"
+        }
+        lappend levels $time
+    }
+    lassign $levels half high low
+    list [expr {$half - $rise}] [expr {$low - $high}]
+}
+
+# Square law of a switch from points {gate current}: sqrt(current) is
+# fitted as a line in the gate voltage. Returns the current's scale per
+# volt squared and the threshold.
+proc model::square_law {points} {
+    if {[llength $points] < 3} { error "too few points for the square law" }
+    set n 0
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach point $points {
+        lassign $point x current
+        if {![model::is_number $x] || ![model::is_number $current]} { error "not a number in the square law: $point" }
+        if {$current < 0} { error "negative current $current in the square law" }
+        set y [expr {sqrt($current)}]
+        incr n
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    set det [expr {$n * $sxx - $sx * $sx}]
+    if {$det <= 0} { error "the square law's points share one gate voltage" }
+    set slope [expr {($n * $sxy - $sx * $sy) / $det}]
+    if {$slope <= 0} { error "the current does not rise with the gate" }
+    set offset [expr {($sy - $slope * $sx) / $n}]
+    list [expr {$slope * $slope}] [expr {-$offset / $slope}]
 }
 
 # ---------------------------------------------------------------- parameter files
