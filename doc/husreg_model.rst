@@ -9,11 +9,12 @@ husreg behavioural model
 --------
 
 model/husreg.va is one Verilog-A module with the ports of husreg (VIN, VOUT,
-VREF, IBIAS, VSS), compiled by OpenVAF into build/model/husreg.osdi. It is
-continuous in time throughout. Its internal nodes are the pass gate, VREFV,
-VFB, the dropout detector's mirror node, a low-passed copy of VIN and the
-nodes of the error amplifier's transient path (sf, nf and lf for falls, gr
-and nx for rises). The equations follow the block diagram:
+VREF, IBIAS, VSS, EN), compiled by OpenVAF into build/model/husreg.osdi. It
+is continuous in time throughout. Its internal nodes are the pass gate,
+VREFV, VFB, the dropout detector's mirror node, a low-passed copy of VIN,
+the nodes of the error amplifier's transient path (sf, nf and lf for falls,
+gr and nx for rises) and the wake-up timer. The equations follow the block
+diagram, and section 4 adds EN:
 
 * Divider. Two resistors, r_top and r_bottom, from VOUT through VFB to VSS.
 * Pass device. I(VSG, VSD) = p_is · F^p_power · tanh(VSD / V_dsat) ·
@@ -163,33 +164,127 @@ because below about 10 kHz the detector closes a loop through the gate with
 the output shorted. model.pm_deg is the smaller margin at 0 and 20 mA (own
 row, at least 45°).
 
-4 Results
+4 Power-down and wake-up
+------------------------
+
+EN acts through one smooth state, on = ½·(1 + tanh((V_EN − en_ratio·V_IN)/10 mV)),
+and off = 1 − on. The input's hysteresis is left out. With EN low the pass
+current is replaced by the array's off current p_ioff·tanh(VSD/(4·U_T)), a
+conductance 1/r_gate_off pulls the gate to VIN, 1/r_discharge pulls VOUT to
+VSS, IBIAS sees r_ibias_off instead of r_ibias, and VIN draws i_off instead
+of i_q. The error amplifier's output current, the fall path's pull, the
+dropout detector, the correction amplifier's own currents and its clamp are
+all scaled by on.
+
+The wake-up timer is an internal node whose voltage counts microseconds
+since EN rose, as CD's charge does in husreg_mode. It is reset within 50 ns
+while EN is low. HOLD then falls linearly from V_IN to VSS, as the starved
+inverter discharges CH, crossing V_IN/2 at hold_delay after EN rises. The
+ramp lasts 1.25·hold_taper, so that its 90 % to 10 % time is hold_taper,
+and its corners are rounded over about 0.2 µs. The switches on HOLD are
+nfets with the threshold hold_vt, written with the overdrive
+d = max(V_HOLD − hold_vt, 0)/(V_IN − hold_vt) and the state
+h = 1/(1 + exp(−(V_HOLD − hold_vt)/(1.4·U_T))), both rounded over 1.4·U_T:
+
+* MNV conducts d/r_vrefv_hold between VREFV and VREF, so VREFV relaxes to
+  VREF while EN is low and stays there while held.
+* MNR freezes the correction amplifier: its transconductance is scaled by
+  on·(1 − h) besides the rise path's run factor.
+* MNGH holds gr at rest and MNXH holds nx low, both as conductances scaled
+  by h, so the rise path's sink stays off.
+* MNK sinks hold_sink·d²·tanh(V_OUT/0.1 V) from VOUT.
+
+The power-down current at the VIN pin is therefore p_ioff + i_off. The
+amplifiers' leakage with their bias off is not included.
+
+The table lists the runs that give these parameters, at 1.8 V input with
+IBIAS fed as in the other runs.
+
+=================== ======================================================= ===========================================
+Parameters          Block run                                               How taken
+=================== ======================================================= ===========================================
+p_ioff              husreg_pass, gate at VIN, VOUT at VSS                   current into VOUT
+i_off, r_ibias_off  husreg_mode with husreg_bias, EN low, GATE at VIN, VOUT supply current, IBIAS's voltage over its
+                    at VSS, VREFV at VREF                                   current
+r_discharge,        same, AC at 10 Hz on VOUT, GATE and VREFV               inverse of each conductance
+r_gate_off,
+r_vrefv_hold
+en_ratio            same, EN swept up and then down                         midpoint of the crossings of `on` through
+                                                                            VIN/2, over VIN
+hold_delay,         same, EN rising at 1 µs in 10 ns, VOUT at 1.4 V, GATE   EN through VIN/2 to HOLD through VIN/2;
+hold_taper          at the no-load gate voltage                             HOLD from 90 % to 10 % of VIN
+hold_sink, hold_vt  same                                                    mean VOUT current from 1 µs after EN rises
+                                                                            to half the delay; square law of the
+                                                                            current against HOLD from 10 % to 80 % of
+                                                                            it
+=================== ======================================================= ===========================================
+
+benches/model.tcl runs the enable testbench on the model and on the
+transistors at the bench's corner, once as a wake-up at no load from the
+operating point with EN low and once with EN falling at no load, and prints
+the settling into 1.400 V ± 15 mV after EN rises, the highest output, and
+the current into the VIN pin over the last 50 µs of the power-down run. The
+table gives the results of the run of section 5, 1.8 V input.
+
+========== ======= ======= ======== ======== ======== ======== ========== ==========
+Corner     HOLD    HOLD    Settling Settling Highest  Highest  Power-down Power-down
+           delay   taper   model    trans.   model    trans.   model      trans.
+           (µs)    (µs)    (µs)     (µs)     (mV)     (mV)     (nA)       (nA)
+========== ======= ======= ======== ======== ======== ======== ========== ==========
+typical    20.5    17.5    3.25     2.98     1413.0   1413.6   0.71       2.35
+slow_cold  22.0    22.4    3.91     4.00     1409.5   1410.2   0.09       1.57
+slow_hot   30.6    24.6    3.66     2.88     1413.2   1413.6   8.07       10.8
+fast_cold  12.9    12.0    2.94     2.78     1412.1   1412.2   0.38       1.59
+fast_hot   19.2    14.1    22.55    1.82     1416.2   1414.3   145        151
+========== ======= ======= ======== ======== ======== ======== ========== ==========
+
+The model's output while held lies a few millivolts above the transistors',
+and rises by about 7 mV as the hold sink fades, where the transistors' rises
+by about 2 mV. At fast_hot this takes the model's peak at the hold's release
+to 1416.2 mV, just outside the ±15 mV band, so its settling time counts from
+that release. The transistors' output returns to 1.400 V within about 4 µs
+of the release and the model's within about 20 µs. The power-down current
+agrees within 6 nA at fast_hot, where the pass array's leakage dominates,
+and is 1 nA to 3 nA lower elsewhere. The amplifiers, whose leakage with
+their bias off is left out, are the likely source, which has not been
+checked.
+
+5 Results
 ---------
 
 The tables compare the model with the transistors at 1.8 V input, from
 ``signoff sim signoff/husreg.toml model --corner
 typical,slow_cold,slow_hot,fast_cold,fast_hot`` (bias, CA and divider
-extracted, EA and pass schematic), 3 min 24 s for the five corners on three
-cores. The first table holds the model's rows: PSRR at 20 mA, the undershoot
-of the load-step testbench (2 mA to 20 mA) and the margins.
+extracted, EA, pass array and husreg_mode schematic), 5 min 36 s for the
+five corners on two cores. The first table holds the model's rows: PSRR at
+20 mA, the undershoot of the load-step testbench (2 mA to 20 mA) and the
+margins.
 
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
 Corner     PSRR 1 kHz   PSRR 1 kHz   Error  PSRR 100 kHz PSRR 100 kHz Undershoot   Undershoot   PM 0 mA   PM 20 mA
            model (dB)   trans. (dB)  (dB)   model (dB)   trans. (dB)  model (mV)   trans. (mV)  model     model
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
-typical    94.00        95.23        1.23   22.12        22.45        47.52        48.95        60.03°    88.45°
-slow_cold  94.93        95.93        1.01   23.01        23.35        37.42        39.10        60.83°    88.47°
-slow_hot   90.33        90.39        0.06   20.96        21.12        57.03        59.46        56.78°    88.52°
-fast_cold  89.59        88.81        0.78   23.25        23.84        38.46        39.17        65.25°    88.29°
-fast_hot   80.70        80.68        0.02   21.36        21.49        52.01        56.24        61.90°    88.41°
+typical    92.98        94.18        1.20   23.28        23.59        41.52        43.78        57.06°    88.53°
+slow_cold  86.76        83.63        3.13   23.72        24.10        34.22        36.83        59.16°    88.50°
+slow_hot   88.50        89.21        0.71   21.64        21.86        52.16        55.24        55.25°    88.59°
+fast_cold  92.20        93.75        1.54   25.17        25.62        31.42        33.10        60.49°    88.40°
+fast_hot   80.75        80.31        0.44   23.18        23.22        47.09        48.87        55.80°    88.55°
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
+
+model_psrr_agreement fails at slow_cold. In the previous run, before
+husreg_mode, the EA's hold switches and the pass array at L = 0.18 µm, the
+transistors gave 95.9 dB there and the model 94.9 dB. The model's deck of
+this run with the same parameters, but the module without its EN terms,
+gives 86.76 dB as well, so the EN terms do not cause the difference. At 300 Hz the two differ by 2.6 dB at
+slow_cold and by less than 0.8 dB elsewhere, and at 3 kHz by less than
+0.5 dB at every corner.
 
 The second table holds the steps testbench's 0 to 20 mA step and its
 release from 20 mA to 0, which the transient path shapes, with the path
 fits' rms residuals (weighted, relative to each run's peak) and the bench's
-wall time at each corner. The model's 0 to 20 mA dip lies 4 mV to 14 mV
-above the transistors', and its release peak within 2 mV of theirs. Its dip
-after the release is 2 mV to 10 mV shallower.
+wall time at each corner. The model's 0 to 20 mA dip lies 5 mV to 14 mV
+above the transistors', and its release peak within 3 mV of theirs. Its dip
+after the release is 2 mV to 8 mV shallower.
 
 ========== ========= ========= ========= ========= ========= ========= ====== ====== ========
 Corner     0→20 mA   0→20 mA   release   release   release   release   fit    fit    run time
@@ -197,18 +292,18 @@ Corner     0→20 mA   0→20 mA   release   release   release   release   fit  
            model     trans.    model     trans.    model     trans.
            (mV)      (mV)      (mV)      (mV)      (mV)      (mV)
 ========== ========= ========= ========= ========= ========= ========= ====== ====== ========
-typical    1296.5    1290.0    1438.4    1437.8    1397.7    1391.7    0.033  0.004  89 s
-slow_cold  1312.6    1308.9    1435.2    1434.3    1398.0    1396.0    0.033  0.005  105 s
-slow_hot   1279.7    1269.5    1445.6    1446.7    1397.3    1391.9    0.033  0.003  103 s
-fast_cold  1310.7    1307.0    1430.8    1429.0    1397.7    1392.1    0.029  0.007  112 s
-fast_hot   1288.6    1275.1    1440.3    1440.5    1399.0    1389.4    0.032  0.004  94 s
+typical    1295.3    1287.3    1436.9    1437.3    1397.3    1391.8    0.032  0.004  98 s
+slow_cold  1311.5    1306.4    1433.3    1433.7    1397.8    1395.9    0.033  0.005  121 s
+slow_hot   1279.7    1269.7    1445.2    1445.9    1397.0    1392.3    0.033  0.003  115 s
+fast_cold  1307.7    1301.7    1430.9    1428.6    1397.2    1392.2    0.029  0.007  143 s
+fast_hot   1287.0    1273.5    1439.2    1439.2    1397.3    1389.4    0.032  0.004  120 s
 ========== ========= ========= ========= ========= ========= ========= ====== ====== ========
 
-With Cm cut to a tenth (tests/faults/cm_tenth.patch on a copy, husreg_ea
-netlisted and the model rebuilt), the same command gives the model 24.6° to
-31.9° over the five corners, so model_phase_margin fails.
+With Cm cut to a tenth (tests/faults/cm_tenth.patch applied, husreg_ea
+netlisted and the model rebuilt), the same command at typical gives the
+model 24.0°, so model_phase_margin fails.
 
-5 Limits
+6 Limits
 --------
 
 The pass device's capacitances are constant at their 20 mA values, and the
@@ -219,4 +314,6 @@ mutual hold-off is left out, and the input's coupling into sf (CCV) is
 taken from a small-signal run only. Mismatch is not modelled: the model
 describes each corner's nominal devices. The window clamp and the detector
 are fitted on their static curves, so recovery from dropout in the model
-follows the transistors only roughly. Noise is not modelled.
+follows the transistors only roughly. Noise is not modelled. EN's
+hysteresis and the bias block's start-up after EN rises are left out, and
+every switch on HOLD turns off at MNK's threshold.
