@@ -46,7 +46,7 @@ rpcas  PCAS  VSS   100k
 * Each path drives a capacitor into a resistor. Beyond its dead zone the
 * resistor's current, times a gain, pulls OUT down (fall) or sinks from VOUT
 * (rise). cx and gx couple SENSE into OUT at rest.
-.subckt husreg_ea VIN VSS INP INN OUT VOUT PBIAS RUN NBIAS SENSE
+.subckt husreg_ea VIN VSS INP INN OUT VOUT PBIAS RUN NBIAS SENSE HOLD
 iout   OUT   VSS   {path_out_rest}
 ivout  VOUT  VSS   {path_vout_rest}
 

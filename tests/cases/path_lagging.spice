@@ -45,7 +45,7 @@ rpcas  PCAS  VSS   100k
 
 * The fall path's current passes a low-pass of path_tlp before its dead
 * zone, so that the pull-down still rises after a 100 ns edge.
-.subckt husreg_ea VIN VSS INP INN OUT VOUT PBIAS RUN NBIAS SENSE
+.subckt husreg_ea VIN VSS INP INN OUT VOUT PBIAS RUN NBIAS SENSE HOLD
 iout   OUT   VSS   {path_out_rest}
 ivout  VOUT  VSS   {path_vout_rest}
 

@@ -43,7 +43,7 @@ rpcas  PCAS  VSS   100k
 
 * The known stand-in with its two outputs exchanged: a rising SENSE pulls
 * OUT down and a falling one sinks from VOUT.
-.subckt husreg_ea VIN VSS INP INN OUT VOUT PBIAS RUN NBIAS SENSE
+.subckt husreg_ea VIN VSS INP INN OUT VOUT PBIAS RUN NBIAS SENSE HOLD
 iout   OUT   VSS   {path_out_rest}
 ivout  VOUT  VSS   {path_vout_rest}
 
