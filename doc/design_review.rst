@@ -13,8 +13,8 @@ through it by hand. A second review of the plan added cases 11 and 12, and a
 review of the parts added while building added cases 13 to 19, whose failing
 cases were run on the netlists of that time. Drawing the layouts added cases
 20 to 22, and the model case 23. The review of the transient path and the
-two modes added cases 24 to 31, of which 25 to 28 concern the modes and wait
-for them. The table keeps each finding with the case that fails, its severity, the fix in
+two modes added cases 24 to 31, of which 25 to 27 concern the light-load
+range and wait for it. The table keeps each finding with the case that fails, its severity, the fix in
 the design, and the test or run that covers it. Figures come from the
 schematic sign-off run ``signoff run signoff/husreg.toml`` at five corners
 unless the row says otherwise.
@@ -268,7 +268,10 @@ unless the row says otherwise.
      - Loop bench with the path in and with its coupling opened
        (pm_deg against pm_open_deg, crossover_hz against crossover_open_hz),
        rows phase_margin and phase_margin_mismatch; refstep at 0 mA
-       (ref_step_overshoot). Wake-up waits for the power-down pin.
+       (ref_step_overshoot). Wake-up at 0 mA and 20 mA, rows wakeup_peak
+       and wakeup_settle at five corners and over 30 seeds at two: the sink
+       did fight the wake-up until the rise path was held while husreg
+       wakes (design failure note 36).
    * - 25
      - Light-load range at no load: the output pole at 60 kHz to 120 kHz
        against a crossover near 140 kHz gives 18° to 35°.
@@ -292,9 +295,13 @@ unless the row says otherwise.
      - Mode rows over 30 seeds at five corners would take CI past 40
        minutes.
      - serious
-     - Waits for the modes (seeds at each event's two worst corners, found
-       by a recorded make target).
-     - CI wall time in the README.
+     - Wake-up runs start from an operating point with EN low and take
+       about 5 core-seconds. The rows over 30 seeds run at the two worst
+       corners, which ``make wakeup-corners`` finds from all five and
+       records in signoff/wakeup_corners.txt (slow_cold and slow_hot). The
+       EN events (pulse and fall) run at five corners without seeds.
+     - CI wall time in the README; rows wakeup_peak_mismatch and
+       wakeup_settle_mismatch.
    * - 29
      - A 0 to 20 mA step from no load dipped to 1063 mV at slow_hot, set in
        the first 100 ns while the load is still a fraction of a milliampere.

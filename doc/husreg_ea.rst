@@ -51,7 +51,10 @@ zone it acts in two ways.
   pulls RUN low against MPRN's 0.5 µA once the sink passes a few tens of
   microamperes, which freezes the correction amplifier. MNTB, MPTD and MPTB
   add up to about 30 µA to the tail (MNTL caps it), which speeds the gate
-  without pulling it in either direction.
+  without pulling it in either direction. While husreg wakes, HOLD ties gr
+  to vbr (MNGH) and holds nx low (MNXH), because the intended rise of VOUT
+  would otherwise hold the sink on for tens of microseconds against the
+  amplifier (the power-down note, section 4.1).
 
 MNIF and MNIR let each path hold the other off while it acts, so the fall of
 VOUT that the sink causes cannot start a pull-down, and the rise that a
@@ -90,6 +93,8 @@ PBIAS    input     gate line of the unit pfet source (4/2 µm, 1 µA)
 RUN      output    low while the rise path sinks; freezes husreg_ca
 NBIAS    input     IBIAS line, gate of the unit nfet sink (2/2 µm, 1 µA)
 SENSE    input     the transient path's tap of VOUT, capacitors only
+HOLD     input     from husreg_mode, high while husreg wakes; holds the
+                   rise path at rest
 ======== ========= ===================================================
 
 3 Sizes
@@ -141,6 +146,8 @@ MPTD    pfet_01v8      2     0.5  1    diode of the boost
 MPTB    pfet_01v8      60    0.5  6    thirty times into the tail
 MNIF    nfet_01v8      2     0.15 1    holds the pull-down off while sinking
 MNIR    nfet_01v8      2     0.15 1    holds the sink off while pulling down
+MNGH    nfet_01v8      0.42  0.5  1    ties gr to vbr while HOLD is high
+MNXH    nfet_01v8      0.42  0.5  1    holds nx low while HOLD is high
 MFT     pfet_01v8      4     2    1    detector tail, one unit
 MFA     pfet_01v8      8     1    4    gate side, four times MFB
 MFB     pfet_01v8      2     1    1    reference side, gate at VSS

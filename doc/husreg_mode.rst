@@ -1,0 +1,214 @@
+.. ============================================================================
+.. husreg_mode.rst    power-down and wake-up design note
+.. ============================================================================
+
+husreg power-down and wake-up
+=============================
+
+1 Design
+--------
+
+husreg_mode holds the regulator's power-down pin EN and every switch that
+acts on it. EN is a static CMOS level on VIN from the chip's control logic,
+high for on. While EN is high every switch in the block is open and it draws
+no current, so the regulator works as without it. While EN is low the pass
+gate is held at VIN, the bias is off, VOUT is discharged and VREFV is held at
+VREF, so that a wake-up always starts from the same state. The block has no
+clock and no logic beyond the EN input's inverters.
+
+On wake-up the power-down switches open within a few nanoseconds, the bias
+lines come up within about 0.5 µs, and the main loop brings VOUT into
+1.400 V ± 15 mV within 6 µs at every corner. A hold signal, HOLD, stays high
+for about 10 µs more and then falls slowly. While HOLD is high the correction
+amplifier is frozen with VREFV at VREF, the transient path's rise detector is
+held at rest, and a sink from VOUT takes up the pass device's excess current.
+The correction amplifier therefore starts to integrate only once the main
+loop regulates (the architecture's rule for parts that switch, section 4.5).
+
+The table lists the block's ports.
+
+======= ========= =====================================================
+Port    Direction Function
+======= ========= =====================================================
+VIN     supply    input, n-wells of every pfet
+VSS     ground    ground and substrate
+EN      input     power-down pin, high = on
+VOUT    inout     discharged while EN is low, hold sink while HOLD is high
+GATE    output    pass gate, held at VIN while EN is low
+IBIAS   inout     bias reference node, shorted to VSS while EN is low
+PBIAS   inout     pfet bias line, pulled to VIN while EN is low
+VREF    input     reference, the hold level of VREFV
+VREFV   inout     correction amplifier's output, held at VREF while HOLD is high
+RUN     inout     correction amplifier's freeze, held low while HOLD is high
+HOLD    output    to the error amplifier, holds its rise path at rest
+======= ========= =====================================================
+
+2 EN input
+----------
+
+EN drives a CMOS input with hysteresis (MPE1, MPE2, MNE2, MNE1, with the
+feedback devices MPF and MNF) and two inverters, which give ``on`` (high
+while EN is high) for the pfet switches and ``off`` for the nfet switches.
+The input devices are 0.42/0.35 µm, so that the gate charge that a 10 ns EN
+edge moves through the VIN pin stays below 1 µA. The feedback devices are
+long (0.42/3 µm) to keep the hysteresis between about 140 mV and 360 mV. EN
+drives only gates, so its DC input current is zero.
+
+The table gives the thresholds from the en_input bench, in which EN ramps
+from VSS to VIN and back over 40 µs each way (``signoff sim
+signoff/husreg.toml enable en_input`` at five corners, EA, pass array and
+this block as schematics, bias, CA and divider extracted).
+
+========= ====== ============= ============== ==========
+Corner    VIN    rising        falling        hysteresis
+========= ====== ============= ============== ==========
+typical   1.8 V  0.897 V       0.686 V        211.5 mV
+slow_cold 1.6 V  0.883 V       0.521 V        362.1 mV
+slow_hot  1.6 V  0.841 V       0.643 V        197.6 mV
+fast_cold 1.95 V 0.949 V       0.698 V        250.3 mV
+fast_hot  1.95 V 0.901 V       0.764 V        137.1 mV
+========= ====== ============= ============== ==========
+
+Both thresholds stay between 0.4 V and 1.2 V with at least 121 mV to spare.
+
+3 Power-down
+------------
+
+The table lists the switches that act while EN is low, with the reason for
+each size.
+
+====== ========== ========= ===================================================
+Device Type      W/L (µm)  Reason
+====== ========== ========= ===================================================
+MPG    pfet       2/0.15    holds the pass gate at VIN against the EA's and the
+                            fall path's pull-down as the bias collapses
+MPP    pfet       0.42/0.5  pulls PBIAS to VIN, so every pfet mirror is off
+MNI    nfet       1/0.5     shorts IBIAS to VSS and takes the 5 µA reference
+                            current, so every nfet mirror is off
+MNO    nfet       2/0.5     discharges VOUT and holds it within a few
+                            millivolts of VSS against the pass array's leakage
+MND    nfet       0.42/0.5  resets the wake-up delay
+====== ========== ========= ===================================================
+
+The reference upstream keeps its current while husreg is off, so IBIAS
+still takes about 5.2 µA. The current into the VIN pin alone is the leakage
+of the pass array, whose gate is at VIN, plus that of the off mirrors and
+the EN input. The table gives it 200 µs after EN falls at no load, with the
+IBIAS current beside it (same run as section 2).
+
+========= ================ ============ ===================
+Corner    into VIN         into IBIAS   VOUT after 200 µs
+========= ================ ============ ===================
+typical   0.0024 µA        5.18 µA      0.001 mV
+slow_cold 0.0015 µA        5.16 µA      0.001 mV
+slow_hot  0.0104 µA        5.16 µA      0.009 mV
+fast_cold 0.0022 µA        5.19 µA      0.001 mV
+fast_hot  0.206 µA         5.19 µA      0.119 mV
+========= ================ ============ ===================
+
+The pass array dominates at fast_hot. At L = 0.15 µm the kit's pfet_01v8
+leaks about 27 nA per µm of width there with 1.9 V across it, which gave
+43 µA for the 1.6 mm array against the 10 µA limit. The array is therefore
+drawn at L = 0.18 µm, where the same model leaks about 0.1 nA/µm, and widened
+to 1.92 mm to keep its on-resistance (design failure note 37). MNO holds
+VOUT at 0.12 mV at fast_hot.
+
+4 Wake-up
+---------
+
+4.1 Order of release
+~~~~~~~~~~~~~~~~~~~~
+
+When EN rises the switches of section 3 open at once. IBIAS charges the
+nfet mirrors' gates from VSS in about 0.2 µs, and the error amplifier pulls
+the pass gate down from VIN. VOUT rises at about 1 V/µs and the main loop
+brings it into the band while VREFV is still held at VREF.
+
+The delay is set by MPD, a 0.42/4 µm copy of the PBIAS mirror of about
+0.2 µA, which charges CD (about 2 pF) from VSS. When the delay node crosses
+the switching point of MPH and MNH, HOLD falls, but only through MNS, a
+0.42/8 µm copy of the IBIAS diode of about 0.1 µA, into CH (about 0.8 pF).
+HOLD therefore falls over 10 µs to 15 µs, and its loads release in the order
+of their thresholds:
+
+1. MNV (1/0.5 µm) stops holding VREFV at VREF once HOLD falls below about
+   VREF plus one threshold, near 1.2 V.
+2. MNK (2/1 µm), the hold sink of 0.3 mA to 0.6 mA from VOUT, tapers off as
+   HOLD falls. It takes up the pass device's excess current while the rise
+   path is held, which would otherwise overshoot by up to 75 mV at the end of
+   a fast input ramp with EN tied to VIN (design failure note 38). A fast
+   release of the sink was itself a load release of 0.5 mA and raised the
+   wake-up peak to 1490 mV, hence the starved fall of HOLD.
+3. MNR (0.42/0.5 µm) releases RUN last, below about 0.5 V, and the
+   correction amplifier starts to trim the error amplifier's offset.
+
+In the error amplifier, HOLD drives MNGH, which ties the rise detector's gate
+gr to its rest level vbr, and MNXH, which holds the sink's gate nx low.
+Without them the detector reads the intended rise of VOUT as an overshoot
+and the sink fights the error amplifier for 30 µs to 150 µs with up to
+120 mA (design failure note 36). Because gr rests at vbr rather than at VSS,
+the detector is armed as soon as HOLD falls.
+
+The table gives the times from EN crossing half of VIN, at no load, from the
+enable bench (same run as section 2). At 20 mA the output enters the band
+0.5 µs to 1.3 µs earlier and the hold times are the same.
+
+========= ======= ========== ========== =========== ========= ==========
+Corner    in band peak       delay node VREFV       RUN       HOLD below
+                             at VIN/2   released    released  0.1 V
+========= ======= ========== ========== =========== ========= ==========
+typical   3.1 µs  1413.3 mV  10.8 µs    17.5 µs     24.0 µs   30.9 µs
+slow_cold 5.9 µs  1423.2 mV  9.5 µs     14.1 µs     21.3 µs   31.4 µs
+slow_hot  4.5 µs  1419.5 mV  13.9 µs    19.7 µs     28.8 µs   38.8 µs
+fast_cold 2.8 µs  1410.5 mV  7.6 µs     13.1 µs     17.6 µs   22.3 µs
+fast_hot  1.9 µs  1412.2 mV  11.2 µs    19.8 µs     25.8 µs   30.6 µs
+========= ======= ========== ========== =========== ========= ==========
+
+VREFV is released at least 8 µs after the output has entered the band at
+every corner. The input current peaks at 0.34 mA to 0.62 mA at no load
+during the rise.
+
+4.2 Over seeds
+~~~~~~~~~~~~~~
+
+`make wakeup-corners` runs the wake-up at all five corners and both loads and
+records the two worst in signoff/wakeup_corners.txt, slow_cold (highest peak
+and longest settling) and slow_hot (next highest peak). Over 30 seeds at
+those two corners and both loads the peak is at most 1443.0 mV (slow_cold,
+no load) and the settling at most 30.7 µs (slow_hot, no load), against 1470
+mV and 50 µs (``signoff sim signoff/husreg.toml enable --corner
+slow_cold,slow_hot``, same netlists as section 2). The settling over seeds is
+longer than at the nominal corner because the output is held at twice VREF
+plus the error amplifier's offset until RUN is released, and the correction
+amplifier removes that error only after about 20 µs to 29 µs.
+
+5 EN events while running
+-------------------------
+
+A 1 µs low pulse of EN while running discharges VOUT through MNO and the
+load and then wakes husreg as above. EN falling under load holds the gate at
+VIN and lets the load and MNO discharge VOUT. The table gives the worst over
+five corners at 0 mA and 20 mA (same run as section 2).
+
+=================================== ============ ===========================
+Figure                              worst        corner
+=================================== ============ ===========================
+highest output, 1 µs pulse          1422.9 mV    slow_cold, 20 mA
+least current into VIN, 1 µs pulse  −0.121 µA    fast_cold, 20 mA
+range over the last 50 µs, pulse    0.013 mV     every corner
+highest output, EN falling          1400.1 mV    typical, no load
+least current into VIN, EN falling  0.0012 µA    slow_cold, 20 mA
+=================================== ============ ===========================
+
+The least current into VIN is set by the gate charge of the EN input on the
+pulse's rising edge. The bench integrates with Gear's method, because the
+trapezoidal rule rings on the switch drivers' nanosecond edges and shows
+±15 µA at the pin that no charge carries (design failure note 39).
+
+6 Not covered
+-------------
+
+The wake-up over seeds at three input levels and at other EN edge rates is
+not run (a recorded make target in the architecture's run budget, not a CI
+row). EN is not simulated with a slow edge or a level between the
+thresholds for long, and the block is not drawn.
