@@ -14,7 +14,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 SIGNOFF  := signoff
 CONFIG   := signoff/husreg.toml
 
-.PHONY: all layout pictures datasheet sim test signoff symbols wakeup-corners clean
+.PHONY: all layout pictures datasheet sim test signoff symbols wakeup-corners wakeup-seeds clean
 .DELETE_ON_ERROR:
 
 MODEL    := build/model/husreg.osdi
@@ -63,6 +63,23 @@ wakeup-corners: all
 	    --out build/wakeup-corners > build/wakeup-corners.log 2>&1 || true
 	tclsh tools/worst_corners.tcl build/wakeup-corners/spec/values.csv \
 	    signoff/wakeup_corners.txt wakeup_peak:max wakeup_settle:max
+
+# Wake-up over 30 seeds at the two recorded corners, at the three input
+# levels and at EN edges of 1 us and 10 us. Too long for CI; the tables are
+# recorded in doc/records/, misses too.
+wakeup-seeds: all
+	@mkdir -p build doc/records
+	$(SIGNOFF) sim $(CONFIG) enable --corner slow_cold,slow_hot --samples 30 \
+	    --at en_start=0 --at iload=0,0.02 --at vdd=1.6,1.8,1.95 \
+	    --out build/wakeup-levels > build/wakeup-levels.log 2>&1 || true
+	$(SIGNOFF) sim $(CONFIG) enable --corner slow_cold,slow_hot --samples 30 \
+	    --at en_start=0 --at iload=0,0.02 --at t_edge=1e-6,1e-5 \
+	    --out build/wakeup-edges > build/wakeup-edges.log 2>&1 || true
+	@for run in levels edges; do \
+	    test -s build/wakeup-$$run/spec/table.md || { tail -20 build/wakeup-$$run.log; exit 1; }; \
+	    { echo "Wake-up $$run over 30 seeds, written by make wakeup-seeds from signoff sim."; \
+	      echo; cat build/wakeup-$$run/spec/table.md; } > doc/records/wakeup_$$run.md; \
+	done
 
 # start-up bench at typical, output voltage
 # Rows are judged by signoff run; here a run that printed no figure fails.

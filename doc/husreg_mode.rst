@@ -23,7 +23,7 @@ for about 10 µs more and then falls slowly. While HOLD is high the correction
 amplifier is frozen with VREFV at VREF, the transient path's rise detector is
 held at rest, and a sink from VOUT takes up the pass device's excess current.
 The correction amplifier therefore starts to integrate only once the main
-loop regulates (the architecture's rule for parts that switch, section 4.5).
+loop regulates (husreg architecture, section 4.5, parts that switch).
 
 The table lists the block's ports.
 
