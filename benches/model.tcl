@@ -508,11 +508,14 @@ dict set p tail_max  [expr {$tail_up / $span}]
 dict set p tail_knee $tail_knee
 
 # ---------------------------------------------------------------- correction amplifier
+# RUN sits on VIN, as MPRN holds it in the regulator, for every run but
+# the last, which sweeps INN again with RUN at VSS
 set log [spice ca [blocks_deck "husreg_ca characteristics" "$bias_lines
 vref  inp 0 $vref
 vfb   inn 0 $vref
 vo    out 0 $vref
-xca   vin 0 inp inn out pbias ibias ncas pcas vin husreg_ca
+vrun  run vin 0
+xca   vin 0 inp inn out pbias ibias ncas pcas run husreg_ca
 .control
 optran 1 1 1 0 0 0
 set num_threads=1
@@ -544,6 +547,11 @@ ac dec 10 1 100k
 let yr = real(i(vo))
 let yc = imag(i(vo))/(2*pi*real(frequency))
 wrdata ca_supply.dat yr yc
+alter vin ac=0
+alter vrun dc=-$vin
+dc vfb [expr {$vref - 0.05}] [expr {$vref + 0.05}] 0.001
+let ica = i(vo)
+wrdata ca_held.dat ica
 .endc"]]
 set supply_ca [printed $log supply_a]
 dict set p c_vin_ref [printed $log c_ref_vin]
@@ -572,17 +580,18 @@ set start [list $low $high [expr {1 / (2 * acos(-1) * [model::crossing $freqs $r
 lassign [model::fit [list model::admittance_residuals supply_form $supply_points] $start] fitted supply_rms
 foreach name {ca_gvin ca_gvin_hi ca_tvin ca_cvin} value $fitted { dict set p $name $value }
 
-set rows [data ca_input.dat]
-set inputs {}
-foreach value [model::column $rows 0] { lappend inputs [expr {$value - $vref}] }
-set currents [model::column $rows 1]
-set zero_ca [model::crossing $inputs $currents 0.0]
-dict set p ca_offset [expr {-$zero_ca}]
-dict set p ca_gm  [expr {-[model::slope_at $inputs $currents $zero_ca]}]
-dict set p ca_max [expr {([lindex $currents 0] - [lindex $currents end]) / 2}]
-if {[dict get $p ca_gm] <= 0 || [dict get $p ca_max] <= 0} {
-    puts stderr "model: the correction amplifier sweep has the wrong sense"
-    exit 1
+# input sweeps, running and held
+foreach {file suffix} {ca_input.dat "" ca_held.dat _held} {
+    set rows [data $file]
+    set inputs [lmap value [model::column $rows 0] {expr {$value - $vref}}]
+    if {[catch {model::falling_sweep $inputs [model::column $rows 1]} sweep]} {
+        puts stderr "model: correction amplifier, $file: $sweep"
+        exit 1
+    }
+    lassign $sweep zero_ca gm_ca max_ca
+    dict set p ca_offset$suffix [expr {-$zero_ca}]
+    dict set p ca_gm$suffix  $gm_ca
+    dict set p ca_max$suffix $max_ca
 }
 
 # window clamp, fitted on the output sweep with the inputs balanced
@@ -629,8 +638,8 @@ if {[dict get $p p_ioff] <= 0} { puts stderr "model: the pass array's off curren
 # husreg_mode with husreg_bias, its pins held where the regulator holds
 # them. With EN low: the supply current, IBIAS's voltage and the switches'
 # conductances at their held nodes. Then EN's thresholds both ways, and a
-# wake-up with EN rising at 1 us, VOUT at 1.4 V and the gate at its no-load
-# voltage.
+# wake-up with EN rising at 1 us, VOUT at 1.4 V, the gate at its no-load
+# voltage and VREFV 5 mV below VREF, so that MNV carries a current.
 set mode_lines "$bias_lines
 vref   vref  0 $vref
 vvrefv vrefv 0 $vref
@@ -692,18 +701,22 @@ dict set p en_ratio [expr {([lindex $thresholds 0] + [lindex $thresholds 1]) / (
 set mode_wake [regsub {vout   vout  0 0} $mode_lines "vout   vout  0 $vout"]
 set mode_wake [regsub {vg     gate  0 \S+} $mode_wake "vg     gate  0 $vg0"]
 set mode_wake [regsub {ven    en    0 0} $mode_wake "ven    en    0 pwl(0 0 1u 0 1.01u $vin)"]
+set mnv_drop 5e-3
+set mode_wake [regsub {vvrefv vrefv 0 \S+} $mode_wake "vvrefv vrefv 0 [expr {$vref - $mnv_drop}]"]
 spice mode_wake [blocks_deck "husreg_mode wake-up" "$mode_wake
 .control
 optran 1 1 1 0 0 0
 set num_threads=1
 tran 10n 45u 0 20n
 let sink = -i(vout)
-wrdata mode_wake.dat v(en) v(hold) sink
+let mnv = i(vvrefv)
+wrdata mode_wake.dat v(en) v(hold) sink mnv
 .endc"]
 set rows [data mode_wake.dat]
 set times [model::column $rows 0]
 set holds [model::column $rows 2]
 set sinks [model::column $rows 3]
+set conductances [lmap current [model::column $rows 4] {expr {$current / $mnv_drop}}]
 if {[catch {model::hold_timing $times [model::column $rows 1] $holds $vin} timing]} {
     puts stderr "model: husreg_mode wake-up: $timing"
     exit 1
@@ -729,6 +742,23 @@ foreach t $times hold $holds sink $sinks {
 if {[catch {model::square_law $law_points} law]} { puts stderr "model: hold sink: $law"; exit 1 }
 dict set p hold_sink $hold_sink
 dict set p hold_vt [lindex $law 1]
+
+# MNV, its source at VREF, turns off well above MNK's threshold. Its
+# conductance falls in triode along HOLD's fall, from 80 % to 10 % of the
+# held value, and its zero gives the HOLD at which it opens.
+set held {}
+foreach t $times conductance $conductances {
+    if {$t > 2e-6 && $t < 1e-6 + $hold_delay / 2} { lappend held $conductance }
+}
+set held_conductance [expr {[tcl::mathop::+ {*}$held] / [llength $held]}]
+set triode_points {}
+foreach t $times hold $holds conductance $conductances {
+    if {$t > 1e-6 + $hold_delay / 2 && $conductance > 0.1 * $held_conductance && $conductance < 0.8 * $held_conductance} {
+        lappend triode_points [list $hold $conductance]
+    }
+}
+if {[catch {model::triode_law $triode_points} law]} { puts stderr "model: MNV: $law"; exit 1 }
+dict set p hold_vt_vrefv [lindex $law 1]
 
 # ---------------------------------------------------------------- wire loads
 # The top level's estimated wire capacitances, added to the nodes they load

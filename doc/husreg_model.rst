@@ -52,11 +52,14 @@ diagram, and section 4 adds EN:
   plus a conductance to VIN, passes through the pole of its mirror node and
   sinks from VREFV. Capacitive terms from the gate and from VIN act on VREFV
   directly.
-* Correction amplifier. A tanh-limited transconductance of VREF − VFB,
-  scaled by run, into its capacitor, with its output conductance, its
-  window clamp (edges, slope, limit and knee) and its current from VIN.
-  That current is a conductance that steps up through a pole near 100 Hz,
-  plus a capacitance.
+* Correction amplifier. A tanh-limited transconductance of VREF − VFB
+  into its capacitor, with its output conductance, its window clamp (edges,
+  slope, limit and knee) and its current from VIN. That current is a
+  conductance that steps up through a pole near 100 Hz, plus a capacitance.
+  The transconductance is scaled by run, and a weaker held form
+  (ca_gm_held, ca_max_held, ca_offset_held) takes the share on − run,
+  because MPFZ leaves the input pair part of the tail current while RUN is
+  low.
 * Pins. IBIAS is a resistor as the bias diode presents it, VIN carries the
   blocks' quiescent current, and VIN reaches VREF and VFB through the input
   pairs' capacitances.
@@ -105,6 +108,7 @@ run_sink            path run, rise 1                                        sink
 tail_max, tail_knee path runs, rises 1 to 4, as the sink decays             added pull-up limit over ea_up20 − ea_up0
 ca_gm, ca_max,      husreg_ca (with husreg_bias), INN swept, OUT held       slope at zero output current, sweep ends
 ca_offset
+ca_*_held           same, RUN at VSS                                        slope at zero output current, sweep ends
 clamp_*             same, OUT swept ±250 mV around VREF                     least squares, relative with a 20 nA floor
 c_ca, ca_gout       same, AC on OUT, 1 MHz and 10 Hz                        plus VREFV's wire load
 ca_gvin*, ca_tvin,  same, AC on VIN, 1 Hz to 10 kHz                         complex fit of conductance, pole and
@@ -114,7 +118,8 @@ i_q, r_ibias        husreg_bias alone and with each amplifier               supp
 =================== ======================================================= ===========================================
 
 The small-signal runs of both amplifiers are made at the input where their
-output current is zero, as it is in regulation. The PSRR at 1 kHz lies near a
+output current is zero, as it is in regulation. RUN sits on VIN in the runs
+of husreg_ca, as MPRN holds it in the regulator, except in the held sweep. The PSRR at 1 kHz lies near a
 notch where the correction amplifier's supply current and the current that
 moves VREFV cancel, so a 1 % error in the error amplifier's supply
 admittance moves it by about 2 dB (design review case 23).
@@ -176,26 +181,38 @@ of i_q. The error amplifier's output current, the fall path's pull, the
 dropout detector, the correction amplifier's own currents and its clamp are
 all scaled by on.
 
+The power-down current at the VIN pin is therefore p_ioff + i_off. The
+amplifiers' leakage with their bias off is not included.
+
 The wake-up timer is an internal node whose voltage counts microseconds
 since EN rose, as CD's charge does in husreg_mode. It is reset within 50 ns
 while EN is low. HOLD then falls linearly from V_IN to VSS, as the starved
 inverter discharges CH, crossing V_IN/2 at hold_delay after EN rises. The
 ramp lasts 1.25·hold_taper, so that its 90 % to 10 % time is hold_taper,
 and its corners are rounded over about 0.2 µs. The switches on HOLD are
-nfets with the threshold hold_vt, written with the overdrive
-d = max(V_HOLD − hold_vt, 0)/(V_IN − hold_vt) and the state
-h = 1/(1 + exp(−(V_HOLD − hold_vt)/(1.4·U_T))), both rounded over 1.4·U_T:
+nfets. MNK, MNR, MNGH and MNXH share MNK's threshold hold_vt, written with
+the overdrive d = max(V_HOLD − hold_vt, 0)/(V_IN − hold_vt) and the state
+h = 1/(1 + exp(−(V_HOLD − hold_vt)/(1.4·U_T))), both rounded over 1.4·U_T.
+MNV's source sits at VREF, so it turns off at a HOLD of about 1.4 V to
+1.5 V, 8 µs to 12 µs before the others. It has its own threshold hold_vt_vrefv
+and overdrive d_V of the same form:
 
-* MNV conducts d/r_vrefv_hold between VREFV and VREF, so VREFV relaxes to
+* MNV conducts d_V/r_vrefv_hold between VREFV and VREF, so VREFV relaxes to
   VREF while EN is low and stays there while held.
-* MNR freezes the correction amplifier: its transconductance is scaled by
-  on·(1 − h) besides the rise path's run factor.
+* MNR holds the correction amplifier: its running form is scaled by
+  on·(1 − h) besides the rise path's run factor, and its held form takes
+  the rest.
 * MNGH holds gr at rest and MNXH holds nx low, both as conductances scaled
   by h, so the rise path's sink stays off.
 * MNK sinks hold_sink·d²·tanh(V_OUT/0.1 V) from VOUT.
 
-The power-down current at the VIN pin is therefore p_ioff + i_off. The
-amplifiers' leakage with their bias off is not included.
+While MNV conducts, it carries the held amplifier's current. Once MNV has
+opened, the held amplifier moves VREFV toward the value at which VFB meets
+VREF, so most of the output's offset from the hold is corrected before RUN
+rises. Without the held form and MNV's own threshold, the model's VREFV
+stayed at VREF until RUN rose, and its output, which climbs by about 7 mV
+as the hold sink fades, returned to 1.400 V only through the running
+amplifier's time constant, c_ca/ca_gm (about 8 µs at fast_hot).
 
 The table lists the runs that give these parameters, at 1.8 V input with
 IBIAS fed as in the other runs.
@@ -212,79 +229,109 @@ r_vrefv_hold
 en_ratio            same, EN swept up and then down                         midpoint of the crossings of `on` through
                                                                             VIN/2, over VIN
 hold_delay,         same, EN rising at 1 µs in 10 ns, VOUT at 1.4 V, GATE   EN through VIN/2 to HOLD through VIN/2;
-hold_taper          at the no-load gate voltage                             HOLD from 90 % to 10 % of VIN
+hold_taper          at the no-load gate voltage, VREFV 5 mV below VREF      HOLD from 90 % to 10 % of VIN
 hold_sink, hold_vt  same                                                    mean VOUT current from 1 µs after EN rises
                                                                             to half the delay; square law of the
                                                                             current against HOLD from 10 % to 80 % of
                                                                             it
+hold_vt_vrefv       same                                                    zero of a line through MNV's conductance
+                                                                            against HOLD, from 10 % to 80 % of its
+                                                                            value before HOLD falls
+ca_*_held           husreg_ca, RUN at VSS (section 2)                       slope at zero output current, sweep ends
 =================== ======================================================= ===========================================
+
+The next table gives the thresholds and the correction amplifier's held
+transconductance from the run of section 5. With RUN low, MPFZ's n-well at
+VIN leaves the tail above the inputs (by 0.27 V at fast_hot), so the
+low-threshold pair keeps a share of the current, largest at the fast
+corners.
+
+========== ======== ============= ======== ==========
+Corner     hold_vt  hold_vt_vrefv ca_gm    ca_gm_held
+           (V)      (V)           (µS)     (µS)
+========== ======== ============= ======== ==========
+typical    0.490    1.457         4.03     2.46
+slow_cold  0.564    1.503         4.70     0.61
+slow_hot   0.460    1.438         3.79     1.70
+fast_cold  0.521    1.482         4.57     3.42
+fast_hot   0.421    1.401         3.63     3.29
+========== ======== ============= ======== ==========
 
 benches/model.tcl runs the enable testbench on the model and on the
 transistors at the bench's corner, once as a wake-up at no load from the
 operating point with EN low and once with EN falling at no load, and prints
 the settling into 1.400 V ± 15 mV after EN rises, the highest output, and
 the current into the VIN pin over the last 50 µs of the power-down run. The
-table gives the results of the run of section 5, 1.8 V input.
+table gives the results of the run of section 5, 1.8 V input. slow_hot has
+no figures, because the bench stops before these runs (section 5).
 
 ========== ======= ======= ======== ======== ======== ======== ========== ==========
 Corner     HOLD    HOLD    Settling Settling Highest  Highest  Power-down Power-down
            delay   taper   model    trans.   model    trans.   model      trans.
            (µs)    (µs)    (µs)     (µs)     (mV)     (mV)     (nA)       (nA)
 ========== ======= ======= ======== ======== ======== ======== ========== ==========
-typical    20.5    17.5    3.25     2.98     1413.0   1413.6   0.71       2.35
-slow_cold  22.0    22.4    3.91     4.00     1409.5   1410.2   0.09       1.57
-slow_hot   30.6    24.6    3.66     2.88     1413.2   1413.6   8.07       10.8
-fast_cold  12.9    12.0    2.94     2.78     1412.1   1412.2   0.38       1.59
-fast_hot   19.2    14.1    22.55    1.82     1416.2   1414.3   145        151
+typical    20.5    17.5    3.36     3.08     1409.9   1413.3   0.78       2.42
+slow_cold  22.0    22.4    4.07     4.11     1408.4   1409.7   0.10       1.58
+slow_hot   30.6    24.6    −        −        −        −        −          −
+fast_cold  12.9    12.0    3.06     2.88     1408.9   1412.1   0.44       1.65
+fast_hot   19.2    14.1    2.63     1.91     1412.8   1413.8   166        172
 ========== ======= ======= ======== ======== ======== ======== ========== ==========
 
-The model's output while held lies a few millivolts above the transistors',
-and rises by about 7 mV as the hold sink fades, where the transistors' rises
-by about 2 mV. At fast_hot this takes the model's peak at the hold's release
-to 1416.2 mV, just outside the ±15 mV band, so its settling time counts from
-that release. The transistors' output returns to 1.400 V within about 4 µs
-of the release and the model's within about 20 µs. The power-down current
-agrees within 6 nA at fast_hot, where the pass array's leakage dominates,
-and is 1 nA to 3 nA lower elsewhere. The amplifiers, whose leakage with
-their bias off is left out, are the likely source, which has not been
-checked.
+From 20 µs on, the model's output follows the transistors' within 2.6 mV
+at every corner with figures. Both lie within 1 mV of 1.400 V by 1 µs after
+RUN rises, except at slow_cold, where the held amplifier is weakest and the
+model takes 11 µs against 6 µs. At fast_hot the model's highest
+output during the hold's fade is 1412.8 mV against 1411.8 mV, where it was
+1416.8 mV before. The settling times come from the rise after EN, which the
+model completes 0.2 µs to 0.7 µs later. The transistors' highest output is
+an overshoot of the start-up at 13 µs to 15 µs that the model does not show,
+so at typical and fast_cold the model's highest output, reached during the
+fade, lies about 3 mV below it. Before, the model's climb during the fade
+happened to reach the same height there. The power-down current agrees
+within 6 nA at fast_hot, where the pass array's leakage dominates, and is
+1 nA to 2 nA lower elsewhere. The amplifiers, whose leakage with their bias
+off is left out, are the likely source, which has not been checked.
 
 5 Results
 ---------
 
 The tables compare the model with the transistors at 1.8 V input, from
 ``signoff sim signoff/husreg.toml model --corner
-typical,slow_cold,slow_hot,fast_cold,fast_hot`` (bias, CA and divider
-extracted, EA, pass array and husreg_mode schematic), 5 min 36 s for the
-five corners on two cores. The first table holds the model's rows: PSRR at
-20 mA, the undershoot of the load-step testbench (2 mA to 20 mA) and the
-margins.
+typical,slow_cold,slow_hot,fast_cold,fast_hot -j 2`` (bias, CA and divider
+extracted, EA, pass array and husreg_mode schematic), 6 min 9 s for the
+five corners on two cores while the machine carried other work. The first
+table holds the model's rows: PSRR at 20 mA, the undershoot of the
+load-step testbench (2 mA to 20 mA) and the margins.
 
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
 Corner     PSRR 1 kHz   PSRR 1 kHz   Error  PSRR 100 kHz PSRR 100 kHz Undershoot   Undershoot   PM 0 mA   PM 20 mA
            model (dB)   trans. (dB)  (dB)   model (dB)   trans. (dB)  model (mV)   trans. (mV)  model     model
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
-typical    92.98        94.18        1.20   23.28        23.59        41.52        43.78        57.06°    88.53°
-slow_cold  86.76        83.63        3.13   23.72        24.10        34.22        36.83        59.16°    88.50°
-slow_hot   88.50        89.21        0.71   21.64        21.86        52.16        55.24        55.25°    88.59°
-fast_cold  92.20        93.75        1.54   25.17        25.62        31.42        33.10        60.49°    88.40°
-fast_hot   80.75        80.31        0.44   23.18        23.22        47.09        48.87        55.80°    88.55°
+typical    91.24        91.78        0.55   23.05        23.46        42.32        44.06        56.91°    88.50°
+slow_cold  94.85        94.34        0.50   23.47        23.94        34.70        36.81        58.95°    88.48°
+slow_hot   −            −            −      −            −            −            −            −         −
+fast_cold  92.53        93.87        1.35   24.87        25.43        32.27        33.46        60.35°    88.39°
+fast_hot   80.57        80.05        0.51   22.99        23.12        47.96        49.38        55.82°    88.52°
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
 
-model_psrr_agreement fails at slow_cold. In the previous run, before
-husreg_mode, the EA's hold switches and the pass array at L = 0.18 µm, the
-transistors gave 95.9 dB there and the model 94.9 dB. The model's deck of
-this run with the same parameters, but the module without its EN terms,
-gives 86.76 dB as well, so the EN terms do not cause the difference. At 300 Hz the two differ by 2.6 dB at
-slow_cold and by less than 0.8 dB elsewhere, and at 3 kHz by less than
-0.5 dB at every corner.
+At 300 Hz the two differ by less than 1.0 dB, and at 3 kHz by less than
+0.7 dB, at every corner with figures.
+
+slow_hot has no rows. The bench stops at the load-step testbench on the
+model, whose operating point fails for every load below 20 mA. The bench
+of the previous revision stops at the same point at slow_hot, so the held amplifier and MNV's threshold do not cause it. In a
+scratch copy of that deck with det_max near zero the operating point is
+found, so the dropout detector's sink on VREFV is involved. The cause has not been found.
 
 The second table holds the steps testbench's 0 to 20 mA step and its
 release from 20 mA to 0, which the transient path shapes, with the path
 fits' rms residuals (weighted, relative to each run's peak) and the bench's
-wall time at each corner. The model's 0 to 20 mA dip lies 5 mV to 14 mV
-above the transistors', and its release peak within 3 mV of theirs. Its dip
-after the release is 2 mV to 8 mV shallower.
+wall time at each corner. The model's 0 to 20 mA dip lies 5 mV to 13 mV
+above the transistors', and its release peak within 2 mV of theirs. Its dip
+after the release lies within about 1 mV of theirs, because the held
+correction amplifier keeps acting while the rise path holds RUN low. In the
+previous run it was 2 mV to 8 mV shallower. The held sweep adds about 0.1 s
+to the bench, so the longer wall times come from the machine's load.
 
 ========== ========= ========= ========= ========= ========= ========= ====== ====== ========
 Corner     0→20 mA   0→20 mA   release   release   release   release   fit    fit    run time
@@ -292,16 +339,17 @@ Corner     0→20 mA   0→20 mA   release   release   release   release   fit  
            model     trans.    model     trans.    model     trans.
            (mV)      (mV)      (mV)      (mV)      (mV)      (mV)
 ========== ========= ========= ========= ========= ========= ========= ====== ====== ========
-typical    1295.3    1287.3    1436.9    1437.3    1397.3    1391.8    0.032  0.004  98 s
-slow_cold  1311.5    1306.4    1433.3    1433.7    1397.8    1395.9    0.033  0.005  121 s
-slow_hot   1279.7    1269.7    1445.2    1445.9    1397.0    1392.3    0.033  0.003  115 s
-fast_cold  1307.7    1301.7    1430.9    1428.6    1397.2    1392.2    0.029  0.007  143 s
-fast_hot   1287.0    1273.5    1439.2    1439.2    1397.3    1389.4    0.032  0.004  120 s
+typical    1294.0    1286.5    1438.5    1438.0    1392.3    1391.3    0.032  0.004  143 s
+slow_cold  1310.4    1305.6    1434.9    1435.3    1396.7    1395.6    0.033  0.005  172 s
+slow_hot   −         −         −         −         −         −         −      −      −
+fast_cold  1306.3    1300.7    1431.8    1429.9    1392.6    1391.7    0.029  0.007  139 s
+fast_hot   1285.9    1273.0    1439.5    1439.3    1389.4    1388.8    0.032  0.004  115 s
 ========== ========= ========= ========= ========= ========= ========= ====== ====== ========
 
 With Cm cut to a tenth (tests/faults/cm_tenth.patch applied, husreg_ea
-netlisted and the model rebuilt), the same command at typical gives the
-model 24.0°, so model_phase_margin fails.
+netlisted and the model rebuilt), the same command at typical gave the
+model 24.0° in the run of the previous revision of this note, so
+model_phase_margin fails. It was not repeated with this run.
 
 6 Limits
 --------
@@ -316,4 +364,6 @@ describes each corner's nominal devices. The window clamp and the detector
 are fitted on their static curves, so recovery from dropout in the model
 follows the transistors only roughly. Noise is not modelled. EN's
 hysteresis and the bias block's start-up after EN rises are left out, and
-every switch on HOLD turns off at MNK's threshold.
+the model does not show the transistors' overshoot at start-up. MNR, MNGH and MNXH turn off at MNK's
+threshold, whereas RUN rises in the transistors at a HOLD about 0.15 V
+higher (fast_hot).

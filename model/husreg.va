@@ -113,6 +113,11 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
     parameter real ca_tvin    = 1e-3   from (0:inf);
     parameter real ca_cvin    = 0;
     parameter real c_ca       = 30e-12 from (0:inf);
+    // With RUN low, MPFZ takes most of the tail, but the pair keeps a share
+    // of it, so the amplifier is held to a weaker form, not stopped.
+    parameter real ca_gm_held     = 1e-6   from [0:inf);
+    parameter real ca_max_held    = 0.1e-6 from (0:inf);
+    parameter real ca_offset_held = 0;
     // window clamp, edges relative to VREF
     parameter real clamp_low  = -50e-3;
     parameter real clamp_high = 20e-3;
@@ -138,17 +143,19 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
     parameter real r_ibias_off  = 5e3    from (0:inf);
     parameter real i_off        = 1e-9   from [0:inf);
     // HOLD: delay from EN rising to VIN/2, its 90 % to 10 % fall, the sink
-    // MNK at HOLD = VIN and the threshold of the switches it drives
+    // MNK at HOLD = VIN and MNK's threshold, which MNR, MNGH and MNXH share
     parameter real hold_delay   = 10e-6  from (0:inf);
     parameter real hold_taper   = 12e-6  from (0:inf);
     parameter real hold_sink    = 0.4e-3 from [0:inf);
     parameter real hold_vt      = 0.6    from (0:inf);
+    // MNV's source sits at VREF, so it turns off at a HOLD of its own
+    parameter real hold_vt_vrefv = 1.2   from (0:inf);
 
     real vsg, vsd, vt, forward, vdsat, i_pass;
     real boost, gm, up, down, held, x, i_ea;
     real i_det, run, i_ca, over, under, i_clamp;
     real i_fall, drive_fall, i_pull, ratio_rise, drive_rise, i_sink;
-    real on, off, ramp_start, ramp_end, hold_v, switch_vs, overdrive, holding;
+    real on, off, ramp_start, ramp_end, hold_v, switch_vs, overdrive, overdrive_vrefv, holding;
 
     // ln(1 + exp(u)) without overflow
     analog function real softplus;
@@ -196,11 +203,14 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
 
         // HOLD falls linearly, as the starved inverter discharges CH, over
         // 1.25 times its 90 % to 10 % time, with the corners rounded over
-        // about 0.2 us. The switches on HOLD turn off at hold_vt.
+        // about 0.2 us. The switches on HOLD turn off at hold_vt, and MNV at
+        // hold_vt_vrefv.
         hold_v = V(VIN, VSS) * (1 - (softplus(5 * (V(wake, VSS) - ramp_start))
                                      - softplus(5 * (V(wake, VSS) - ramp_end))) / (5 * (ramp_end - ramp_start)));
         switch_vs = 1.4 * p_ut;
         overdrive = switch_vs * softplus((hold_v - hold_vt) / switch_vs) / max(V(VIN, VSS) - hold_vt, 0.1);
+        overdrive_vrefv = switch_vs * softplus((hold_v - hold_vt_vrefv) / switch_vs)
+                          / max(V(VIN, VSS) - hold_vt_vrefv, 0.1);
         holding = 1 / (1 + exp(-(hold_v - hold_vt) / switch_vs));
 
         // divider
@@ -278,8 +288,9 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
         I(vrefv, VSS) <+ det_max * V(detector, VSS);
         I(vrefv, VSS) <+ c_det * ddt(V(gate, VSS)) + c_det_vin * ddt(V(VIN, VSS));
 
-        // correction amplifier into its capacitor
+        // correction amplifier into its capacitor, running or held by RUN
         i_ca = run * ca_max * tanh(ca_gm * (V(VREF, vfb) - ca_offset) / ca_max)
+               + (on - run) * ca_max_held * tanh(ca_gm_held * (V(VREF, vfb) - ca_offset_held) / ca_max_held)
                + on * (- ca_gout * V(vrefv, VREF) + ca_gvin * (V(VIN, VSS) - vin_q)
                        + (ca_gvin_hi - ca_gvin) * V(VIN, vinlow));
         I(VSS, vrefv) <+ i_ca;
@@ -296,7 +307,7 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
         I(VSS, vrefv) <+ on * i_clamp;
 
         // MNV, MNO and MNK; MNV and MNK are measured at HOLD = VIN
-        I(vrefv, VREF) <+ overdrive * V(vrefv, VREF) / r_vrefv_hold;
+        I(vrefv, VREF) <+ overdrive_vrefv * V(vrefv, VREF) / r_vrefv_hold;
         I(VOUT, VSS)   <+ off * V(VOUT, VSS) / r_discharge;
         I(VOUT, VSS)   <+ hold_sink * overdrive * overdrive * tanh(max(V(VOUT, VSS), 0) / 0.1);
 

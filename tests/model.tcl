@@ -573,6 +573,58 @@ check square_law_bad_input {
     fails { model::square_law {{1.0 1e-4} {1.2 nan} {1.4 3e-4}} } "not a number"
 }
 
+# 2 mS/V above 1.4 V, given with HOLD falling and rising
+check triode_law_known {
+    set points {}
+    foreach gate {1.5 1.6 1.7} { lappend points [list $gate [expr {2e-3 * ($gate - 1.4)}]] }
+    foreach order [list $points [lreverse $points]] {
+        lassign [model::triode_law $order] slope threshold
+        near $slope 2e-3 1e-9 slope
+        near $threshold 1.4 1e-9 threshold
+    }
+}
+
+check triode_law_bad_input {
+    fails { model::triode_law {{1.5 2e-4} {1.6 4e-4}} } "too few"
+    fails { model::triode_law {{1.5 6e-4} {1.6 4e-4} {1.7 2e-4}} } "does not rise"
+    fails { model::triode_law {{1.5 2e-4} {1.5 4e-4} {1.5 6e-4}} } "one gate voltage"
+    fails { model::triode_law {{1.5 2e-4} {1.6 nan} {1.7 6e-4}} } "not a number"
+    fails { model::triode_law {{1.5 2e-4} {1.6} {1.7 6e-4}} } "not a number"
+}
+
+# ---------------------------------------------------------------- correction amplifier
+# 3 uS about +2 mV, limited at 0.1 uA, swept over +-50 mV, so the ends differ
+proc amplifier_sweep {gm offset limit} {
+    set inputs {}
+    set currents {}
+    for {set k -50} {$k <= 50} {incr k} {
+        set x [expr {$k * 1e-3}]
+        lappend inputs $x
+        lappend currents [expr {-$limit * tanh($gm * ($x - $offset) / $limit)}]
+    }
+    list $inputs $currents
+}
+
+check falling_sweep_known {
+    lassign [amplifier_sweep 3e-6 2e-3 0.1e-6] inputs currents
+    lassign [model::falling_sweep $inputs $currents] zero gm limit
+    near $zero 2e-3 1e-6 zero
+    near $gm 3e-6 1e-3 gm
+    set ends [expr {0.1e-6 * (tanh(3e-6 * 0.052 / 0.1e-6) + tanh(3e-6 * 0.048 / 0.1e-6)) / 2}]
+    near $limit $ends 1e-9 limit
+}
+
+# a rising current, no zero, unequal lists, a falling input or a garbled
+# value all fail
+check falling_sweep_bad_input {
+    lassign [amplifier_sweep 3e-6 2e-3 0.1e-6] inputs currents
+    fails { model::falling_sweep $inputs [lmap i $currents {expr {-$i}}] } "wrong sense"
+    fails { model::falling_sweep $inputs [lmap i $currents {expr {$i + 1e-6}}] } "never crosses"
+    fails { model::falling_sweep $inputs [lrange $currents 1 end] } unequal
+    fails { model::falling_sweep [lreverse $inputs] $currents } "does not rise"
+    fails { model::falling_sweep $inputs [lreplace $currents 7 7 nan] } "not a number"
+}
+
 # ---------------------------------------------------------------- numbers
 check spice_numbers {
     near [model::spice_number 150f] 150e-15 1e-12 femto

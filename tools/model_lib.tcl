@@ -17,10 +17,11 @@ namespace eval model {
         run_sink tail_max tail_knee
         det_max det_vg det_vs det_floor det_tau det_gvin c_det c_det_vin
         ca_gm ca_max ca_offset ca_gout ca_gvin ca_gvin_hi ca_tvin ca_cvin c_ca
+        ca_gm_held ca_max_held ca_offset_held
         clamp_low clamp_high clamp_gm clamp_max clamp_vs
         i_q r_ibias c_ref c_out c_vin_ref c_vin_fb
         p_ioff en_ratio r_discharge r_gate_off r_vrefv_hold r_ibias_off i_off
-        hold_delay hold_taper hold_sink hold_vt
+        hold_delay hold_taper hold_sink hold_vt hold_vt_vrefv
     }
 }
 
@@ -673,6 +674,26 @@ proc model::tail_residuals {points p} {
     return $r
 }
 
+# ---------------------------------------------------------------- correction amplifier
+# A sweep of an output current that falls as the input rises: returns the
+# input where the current is zero, the transconductance there and the mean
+# of the currents at the sweep's two ends.
+proc model::falling_sweep {inputs currents} {
+    set count [llength $inputs]
+    if {$count < 3 || [llength $currents] != $count} { error "sweep lists of unequal or too short length" }
+    foreach value [concat $inputs $currents] {
+        if {![model::is_number $value]} { error "not a number in the sweep: $value" }
+    }
+    for {set k 1} {$k < $count} {incr k} {
+        if {[lindex $inputs $k] <= [lindex $inputs [expr {$k-1}]]} { error "the sweep's input does not rise" }
+    }
+    if {[catch {model::crossing $inputs $currents 0.0} zero]} { error "the current never crosses zero" }
+    set gm [expr {-[model::slope_at $inputs $currents $zero]}]
+    set limit [expr {([lindex $currents 0] - [lindex $currents end]) / 2}]
+    if {$gm <= 0 || $limit <= 0} { error "the sweep has the wrong sense" }
+    list $zero $gm $limit
+}
+
 # ---------------------------------------------------------------- wake-up hold
 # HOLD's timing from a wake-up run of husreg_mode: the delay from EN rising
 # through VIN/2 to HOLD falling through VIN/2, and HOLD's fall from 90 % to
@@ -703,28 +724,53 @@ proc model::hold_timing {times en hold vin} {
     list [expr {$half - $rise}] [expr {$low - $high}]
 }
 
-# Square law of a switch from points {gate current}: sqrt(current) is
-# fitted as a line in the gate voltage. Returns the current's scale per
-# volt squared and the threshold.
-proc model::square_law {points} {
-    if {[llength $points] < 3} { error "too few points for the square law" }
+# Least-squares line through points {gate y}, which must rise with the
+# gate; returns its slope and the gate voltage where it crosses zero.
+proc model::gate_line {points} {
+    if {[llength $points] < 3} { error "too few points for a line" }
     set n 0
     set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
     foreach point $points {
-        lassign $point x current
-        if {![model::is_number $x] || ![model::is_number $current]} { error "not a number in the square law: $point" }
-        if {$current < 0} { error "negative current $current in the square law" }
-        set y [expr {sqrt($current)}]
+        lassign $point x y
         incr n
         set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
         set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
     }
     set det [expr {$n * $sxx - $sx * $sx}]
-    if {$det <= 0} { error "the square law's points share one gate voltage" }
+    if {$det <= 0} { error "the points share one gate voltage" }
     set slope [expr {($n * $sxy - $sx * $sy) / $det}]
-    if {$slope <= 0} { error "the current does not rise with the gate" }
+    if {$slope <= 0} { error "the line does not rise with the gate" }
     set offset [expr {($sy - $slope * $sx) / $n}]
-    list [expr {$slope * $slope}] [expr {-$offset / $slope}]
+    list $slope [expr {-$offset / $slope}]
+}
+
+# Square law of a switch from points {gate current}: sqrt(current) is
+# fitted as a line in the gate voltage. Returns the current's scale per
+# volt squared and the threshold.
+proc model::square_law {points} {
+    if {[llength $points] < 3} { error "too few points for the square law" }
+    set roots {}
+    foreach point $points {
+        lassign $point x current
+        if {![model::is_number $x] || ![model::is_number $current]} { error "not a number in the square law: $point" }
+        if {$current < 0} { error "negative current $current in the square law" }
+        lappend roots [list $x [expr {sqrt($current)}]]
+    }
+    lassign [model::gate_line $roots] slope threshold
+    list [expr {$slope * $slope}] $threshold
+}
+
+# A switch in triode from points {gate conductance}: the conductance is
+# fitted as a line in the gate voltage. Returns its slope (S/V) and the
+# threshold.
+proc model::triode_law {points} {
+    if {[llength $points] < 3} { error "too few points for the triode law" }
+    foreach point $points {
+        if {[llength $point] != 2 || ![model::is_number [lindex $point 0]] || ![model::is_number [lindex $point 1]]} {
+            error "not a number in the triode law: $point"
+        }
+    }
+    model::gate_line $points
 }
 
 # ---------------------------------------------------------------- parameter files
