@@ -26,13 +26,16 @@ Both output devices are cascoded mirror outputs with high-impedance sources,
 so the current division does not cost DC gain.
 
 While the EA's transient path sinks VOUT, the EA pulls RUN low and MPFZ
-takes the whole tail current to VSS. Both folding nodes then carry only their
-sink currents, the two output branches carry equal currents, and OUT should
-hold its charge, moved only by the mismatch of the output branches. In the
-regulator it does not hold fully: after a 20 mA release at slow_hot, VREFV
-falls by 5 mV to 6 mV over a hold of 2 µs to 4 µs with RUN low for most of
-it (steps testbench on the schematic EA, design failure note 32), which sets
-the dip after the release. A division by cascodes that
+takes part of the tail current to VSS. MPFZ's n-well is at VIN, so with RUN
+at VSS the tail node falls only to about 0.96 V and the low-threshold pair
+keeps a share of the current. In block runs of the amplifier alone (the
+model bench's sweep with RUN at VSS) its transconductance with RUN low is
+13 % of its running value at slow_cold and 91 % at fast_hot, so RUN slows
+the amplifier rather than freezing it. After a 20 mA release at slow_hot,
+VREFV falls by 5 mV to 6 mV over a hold of 2 µs to 4 µs with RUN low for
+most of it (steps testbench on the schematic EA, design failure note 32),
+which sets the dip after the release. The block is drawn, so a stronger
+freeze waits for its next layout. A division by cascodes that
 dump part of the current to VIN was tried first and gave only 47 dB, because
 the output cascode then sits on a low-impedance folding node.
 
@@ -135,7 +138,7 @@ MP14, MP17  pfet_01v8_lvt    4      1     1    excess common gate, bulk at VIN
 MN13, MN14  nfet_01v8        2, 8   1     1, 4 high excess diode and ×4 sink from OUT
 MN16, MN17  nfet_01v8        2      1     1    low excess diode and copy
 MP18, MP19  pfet_01v8        1, 4   2     1, 4 low excess diode and ×4 source into OUT
-MPFZ        pfet_01v8        2      0.5   1    takes the tail while RUN is low
+MPFZ        pfet_01v8        2      0.5   1    takes part of the tail while RUN is low
 C1 to C16   cap_mim_m3_1     30     30    −    29.2 pF, kit maximum 30 × 30 µm
 =========== ================ ====== ===== ==== =====================================
 
