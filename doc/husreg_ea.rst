@@ -102,59 +102,59 @@ HOLD     input     from husreg_mode, high while husreg wakes; holds the
 
 The table lists the devices and the reason for each size. W and L are in µm.
 
-======= ============== ===== ==== ==== ===========================================
-Device  Model          W     L    nf   Reason
-======= ============== ===== ==== ==== ===========================================
-MT      pfet_01v8      24    2    6    six bias units, 6 µA tail
-MPA,MPB pfet_01v8_lvt  20    1    4    W·L 20 µm², moderate inversion at 20 mA
-MNA,MNB nfet_01v8      8     2    1    diode loads, 16 µm², 0.65 V at 19 µA
-MNA2    nfet_01v8      8     2    1    1:1 copy into the pfet diode
-MNDN    nfet_01v8      8     2    1    1:1 pull-down
-MPD     pfet_01v8      8     1    1    pfet diode at VIN, follows VIN
-MPUP    pfet_01v8      8     1    1    1:1 pull-up
-CM1..8  cap_mim_m3_1   20    25   −    Cm = 8 pF, kit maximum 30 µm a side
-MPS     pfet_01v8      12    0.15 2    pass replica, 6 µm fingers
-MPL     pfet_01v8      120   1    12   limits the added tail near 30 to 60 µA
-MPRN    pfet_01v8      2     2    1    RUN pull-up, half a unit
-MVNS    pfet_01v8      2     2    1    half unit, bias of the common gate
-MVN     nfet_01v8      4     8    1    long diode, keeps sf near 0.15 V
-CCF1..8 cap_mim_m3_1   20    25   −    8 pF from SENSE, fall coupling
-CCV1..2 cap_mim_m3_1   20    25   −    2 pF from VIN, falling input
-MCF     nfet_01v8      8     0.15 1    common gate, weak inversion at 0.5 µA
-MBF     nfet_01v8      2     4    1    half unit, idle current of MCF
-MPXF    pfet_01v8      2     1    1    diode, carries the idle current
-MPYF    pfet_01v8      4     1    1    twice MCF into nf
-MTF2    nfet_01v8      4     2    1    dead zone, two units, 1.8 times MPYF at rest
-MNXF    nfet_01v8      0.42  0.15 1    minimum diode, fast
-MNYF    nfet_01v8      16.8  0.15 1    gate pull-down, 40 times MNXF
-MNLF    nfet_01v8      8     2    1    four units, empties CLF between edges
-CLF1..16 cap_mim_m3_1  20    25   −    16 pF, bounds the charge of one pull
-CCR1..6 cap_mim_m3_1   20    25   −    6 pF from SENSE, rise coupling
-RBR     res_high_po    0.35  1750 −    1.7 MΩ, about 10 µs with CCR
-MPBR    pfet_01v8      2     2    1    half unit
-MNBR    nfet_01v8      16    2    1    weak inversion, matched to MGR
-MGR     nfet_01v8      16    2    1    gate coupled to SENSE
-MPXR    pfet_01v8      2     1    1    diode, carries the idle current
-MPYR    pfet_01v8      2     1    1    1:1 into nx
-MTR2    nfet_01v8      2     2    1    dead zone, 1.4 times MPYR at rest
-MNXR    nfet_01v8      0.42  4    1    narrow, long diode for a large ratio
-MNYR    nfet_01v8      300   0.15 60   sink from VOUT, W/L 19000 times MNXR
-MNRN    nfet_01v8      8     0.15 1    RUN low while the sink acts
-MNTB    nfet_01v8      2     2    1    tail boost from nx
-MNTL    nfet_01v8      2     2    1    one unit, caps the boost near 30 µA
-MPTD    pfet_01v8      2     0.5  1    diode of the boost
-MPTB    pfet_01v8      60    0.5  6    thirty times into the tail
-MNIF    nfet_01v8      2     0.15 1    holds the pull-down off while sinking
-MNIR    nfet_01v8      2     0.15 1    holds the sink off while pulling down
-MNGH    nfet_01v8      0.42  0.5  1    ties gr to vbr while HOLD is high
-MNXH    nfet_01v8      0.42  0.5  1    holds nx low while HOLD is high
-MFT     pfet_01v8      4     2    1    detector tail, one unit
-MFA     pfet_01v8      8     1    4    gate side, four times MFB
-MFB     pfet_01v8      2     1    1    reference side, gate at VSS
-MFD     nfet_01v8      1     2    1    diode for the MFA current
-MFK     nfet_01v8      1     2    1    1:1 sink from INN, at most 1 µA
-MFL     nfet_01v8      4     0.15 1    held off, bleeds MFA's leakage
-======= ============== ===== ==== ==== ===========================================
+======== ============== ===== ==== ==== ===========================================
+Device   Model          W     L    nf   Reason
+======== ============== ===== ==== ==== ===========================================
+MT       pfet_01v8      24    2    6    six bias units, 6 µA tail
+MPA,MPB  pfet_01v8_lvt  20    1    4    W·L 20 µm², moderate inversion at 20 mA
+MNA,MNB  nfet_01v8      8     2    1    diode loads, 16 µm², 0.65 V at 19 µA
+MNA2     nfet_01v8      8     2    1    1:1 copy into the pfet diode
+MNDN     nfet_01v8      8     2    1    1:1 pull-down
+MPD      pfet_01v8      8     1    1    pfet diode at VIN, follows VIN
+MPUP     pfet_01v8      8     1    1    1:1 pull-up
+CM1..8   cap_mim_m3_1   20    25   −    Cm = 8 pF, kit maximum 30 µm a side
+MPS      pfet_01v8      12    0.15 2    pass replica, 6 µm fingers
+MPL      pfet_01v8      120   1    12   limits the added tail near 30 to 60 µA
+MPRN     pfet_01v8      2     2    1    RUN pull-up, half a unit
+MVNS     pfet_01v8      2     2    1    half unit, bias of the common gate
+MVN      nfet_01v8      4     8    1    long diode, keeps sf near 0.15 V
+CCF1..8  cap_mim_m3_1   20    25   −    8 pF from SENSE, fall coupling
+CCV1..2  cap_mim_m3_1   20    25   −    2 pF from VIN, falling input
+MCF      nfet_01v8      8     0.15 1    common gate, weak inversion at 0.5 µA
+MBF      nfet_01v8      2     4    1    half unit, idle current of MCF
+MPXF     pfet_01v8      2     1    1    diode, carries the idle current
+MPYF     pfet_01v8      4     1    1    twice MCF into nf
+MTF2     nfet_01v8      4     2    1    dead zone, two units, 1.8 times MPYF at rest
+MNXF     nfet_01v8      0.42  0.15 1    minimum diode, fast
+MNYF     nfet_01v8      16.8  0.15 1    gate pull-down, 40 times MNXF
+MNLF     nfet_01v8      8     2    1    four units, empties CLF between edges
+CLF1..16 cap_mim_m3_1   20    25   −    16 pF, bounds the charge of one pull
+CCR1..6  cap_mim_m3_1   20    25   −    6 pF from SENSE, rise coupling
+RBR      res_high_po    0.35  1750 −    1.7 MΩ, about 10 µs with CCR
+MPBR     pfet_01v8      2     2    1    half unit
+MNBR     nfet_01v8      16    2    1    weak inversion, matched to MGR
+MGR      nfet_01v8      16    2    1    gate coupled to SENSE
+MPXR     pfet_01v8      2     1    1    diode, carries the idle current
+MPYR     pfet_01v8      2     1    1    1:1 into nx
+MTR2     nfet_01v8      2     2    1    dead zone, 1.4 times MPYR at rest
+MNXR     nfet_01v8      0.42  4    1    narrow, long diode for a large ratio
+MNYR     nfet_01v8      300   0.15 60   sink from VOUT, W/L 19000 times MNXR
+MNRN     nfet_01v8      8     0.15 1    RUN low while the sink acts
+MNTB     nfet_01v8      2     2    1    tail boost from nx
+MNTL     nfet_01v8      2     2    1    one unit, caps the boost near 30 µA
+MPTD     pfet_01v8      2     0.5  1    diode of the boost
+MPTB     pfet_01v8      60    0.5  6    thirty times into the tail
+MNIF     nfet_01v8      2     0.15 1    holds the pull-down off while sinking
+MNIR     nfet_01v8      2     0.15 1    holds the sink off while pulling down
+MNGH     nfet_01v8      0.42  0.5  1    ties gr to vbr while HOLD is high
+MNXH     nfet_01v8      0.42  0.5  1    holds nx low while HOLD is high
+MFT      pfet_01v8      4     2    1    detector tail, one unit
+MFA      pfet_01v8      8     1    4    gate side, four times MFB
+MFB      pfet_01v8      2     1    1    reference side, gate at VSS
+MFD      nfet_01v8      1     2    1    diode for the MFA current
+MFK      nfet_01v8      1     2    1    1:1 sink from INN, at most 1 µA
+MFL      nfet_01v8      4     0.15 1    held off, bleeds MFA's leakage
+======== ============== ===== ==== ==== ===========================================
 
 4 Pole analysis
 ---------------

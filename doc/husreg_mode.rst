@@ -78,7 +78,7 @@ The table lists the switches that act while EN is low, with the reason for
 each size.
 
 ====== ========== ========= ===================================================
-Device Type      W/L (µm)  Reason
+Device Type       W/L (µm)  Reason
 ====== ========== ========= ===================================================
 MPG    pfet       2/0.15    holds the pass gate at VIN against the EA's and the
                             fall path's pull-down as the bias collapses
