@@ -25,17 +25,18 @@ cascode mirror and is sunk from OUT. When VFB is below VREF, OUT rises.
 Both output devices are cascoded mirror outputs with high-impedance sources,
 so the current division does not cost DC gain.
 
-While the EA's transient path sinks VOUT, the EA pulls RUN low and MPFZ
-takes part of the tail current to VSS. MPFZ's n-well is at VIN, so with RUN
-at VSS the tail node falls only to about 0.96 V and the low-threshold pair
-keeps a share of the current. In block runs of the amplifier alone (the
-model bench's sweep with RUN at VSS) its transconductance with RUN low is
-13 % of its running value at slow_cold and 91 % at fast_hot, so RUN slows
-the amplifier rather than freezing it. After a 20 mA release at slow_hot,
-VREFV falls by 5 mV to 6 mV over a hold of 2 µs to 4 µs with RUN low for
-most of it (steps testbench on the schematic EA, design failure note 32),
-which sets the dip after the release. The block is drawn, so a stronger
-freeze waits for its next layout. A division by cascodes that
+While the EA's transient path sinks VOUT, the EA pulls RUN low. MNFS then
+opens the output branch from OUT, so the 29.2 pF hold VREFV while the input
+pair still sees VFB above VREF, and MPFZ takes part of the tail current. The
+window clamp acts on OUT directly and stays in force. MPFZ alone did not
+freeze the amplifier: its n-well is at VIN, the tail fell only to about
+0.96 V, and the amplifier kept 13 % (slow_cold) to 91 % (fast_hot) of its
+transconductance, so VREFV fell by 5 mV to 7 mV during a release's hold and
+the output dipped below 1385 mV in two seeds of 150 (design failure note
+41). When RUN returns, the output branch's node, about 50 fF, shares its
+charge with the 29.2 pF, which moves VREFV by at most 2 mV.
+
+A division by cascodes that
 dump part of the current to VIN was tried first and gave only 47 dB, because
 the output cascode then sits on a low-impedance folding node.
 
@@ -139,6 +140,7 @@ MN13, MN14  nfet_01v8        2, 8   1     1, 4 high excess diode and ×4 sink fr
 MN16, MN17  nfet_01v8        2      1     1    low excess diode and copy
 MP18, MP19  pfet_01v8        1, 4   2     1, 4 low excess diode and ×4 source into OUT
 MPFZ        pfet_01v8        2      0.5   1    takes part of the tail while RUN is low
+MNFS        nfet_01v8        0.42   0.15  1    opens the output branch while RUN is low
 C1 to C16   cap_mim_m3_1     30     30    −    29.2 pF, kit maximum 30 × 30 µm
 =========== ================ ====== ===== ==== =====================================
 
@@ -203,7 +205,7 @@ the top of the window in dropout and the peak reached 1484.0 mV.
 --------
 
 The layout is drawn by layout/husreg_ca.tcl in Magic from the kit's device
-generators and is 129.9 µm by 248.5 µm (32,275 µm²). The 4 × 4 MIM array lies
+generators and is 129.9 µm by 250.3 µm (32,509 µm²). The 4 × 4 MIM array lies
 above the transistors, with every bottom plate on one metal3 sheet tied to VSS
 and the top plates joined on metal4 to OUT. The transistors stand in rows with
 a wiring channel under each, and the matched groups are drawn as follows.
