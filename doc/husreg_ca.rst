@@ -229,9 +229,9 @@ signoff/husreg_ca.toml`` on the extracted layout (capacitance only).
 Check                       Result
 =========================== ============================================
 DRC, KLayout deck and Magic no violation
-LVS                         53 devices and 10 ports match
-wiring capacitance          2,749 fF, of which 1.37 pF is OUT to VSS
-ca_offset, 30 seeds         −4.09 mV to +3.42 mV (slow_cold), limit ±5 mV
+LVS                         54 devices and 10 ports match
+wiring capacitance          2,788 fF
+ca_offset, 30 seeds         −3.56 mV (fast_hot) to +3.22 mV (slow_cold), limit ±5 mV
 =========================== ============================================
 
 About 1.27 pF of the OUT capacitance is Magic's extraction of the MIM units'
