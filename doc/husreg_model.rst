@@ -18,11 +18,14 @@ diagram, and section 4 adds EN:
 
 * Divider. Two resistors, r_top and r_bottom, from VOUT through VFB to VSS.
 * Pass device. I(VSG, VSD) = p_is · F^p_power · tanh(VSD / V_dsat) ·
-  (1 + p_lambda·VSD), with F = ln(1 + exp((VSG − V_t)/(2·n·U_T))),
-  V_t = p_vt − p_sigma·VSD and V_dsat = 2·U_T + p_vsat·2·n·U_T·F. The n-well
-  is at VIN, so VSG and VSD are the only variables. It holds from leakage to
-  beyond 20 mA and into dropout. Its capacitances to VIN, VOUT and the
-  gate are taken at 20 mA.
+  (1 + p_lambda·|VSD|), with F = ln(1 + exp((VSG − V_t)/(2·n·U_T))),
+  V_t = p_vt − p_sigma·|VSD| and V_dsat = 2·U_T + p_vsat·2·n·U_T·F. The
+  n-well is at VIN, so VSG and VSD are the only variables. With VOUT above
+  VIN, VOUT is the source, so VSG and V_t are taken from the higher of VIN
+  and VOUT, that maximum being rounded over 5 mV. The current then changes
+  sign, but not size, when VIN and VOUT are exchanged. It holds from
+  leakage to beyond 20 mA and into dropout. Its capacitances to VIN, VOUT
+  and the gate are taken at 20 mA.
 * Error amplifier. Its output current into the gate is a tanh-limited
   transconductance of VFB − VREFV, with separate pull-up and pull-down
   limits. The transconductance and both limits move from their no-load to
@@ -48,7 +51,8 @@ diagram, and section 4 adds EN:
   holds the correction amplifier with run = 1/(1 + (I_sink/run_sink)²), as
   RUN does, and its tail copy adds tail_max·I_sink/(I_sink + tail_knee) to
   the error amplifier's load term.
-* Dropout detector. A logistic in the gate voltage with its leakage floor,
+* Dropout detector. A logistic in the gate voltage (written with tanh, so
+  that it cannot overflow) with its leakage floor,
   plus a conductance to VIN, passes through the pole of its mirror node and
   sinks from VREFV. Capacitive terms from the gate and from VIN act on VREFV
   directly.
@@ -262,8 +266,7 @@ transistors at the bench's corner, once as a wake-up at no load from the
 operating point with EN low and once with EN falling at no load, and prints
 the settling into 1.400 V ± 15 mV after EN rises, the highest output, and
 the current into the VIN pin over the last 50 µs of the power-down run. The
-table gives the results of the run of section 5, 1.8 V input. slow_hot has
-no figures, because the bench stops before these runs (section 5).
+table gives the results of the run of section 5, 1.8 V input.
 
 ========== ======= ======= ======== ======== ======== ======== ========== ==========
 Corner     HOLD    HOLD    Settling Settling Highest  Highest  Power-down Power-down
@@ -272,24 +275,26 @@ Corner     HOLD    HOLD    Settling Settling Highest  Highest  Power-down Power-
 ========== ======= ======= ======== ======== ======== ======== ========== ==========
 typical    20.5    17.5    3.36     3.08     1409.9   1413.3   0.78       2.42
 slow_cold  22.0    22.4    4.07     4.11     1408.4   1409.7   0.10       1.58
-slow_hot   30.6    24.6    −        −        −        −        −          −
+slow_hot   30.6    24.6    3.74     2.98     1410.2   1413.2   9.45       12.2
 fast_cold  12.9    12.0    3.06     2.88     1408.9   1412.1   0.44       1.65
 fast_hot   19.2    14.1    2.63     1.91     1412.8   1413.8   166        172
 ========== ======= ======= ======== ======== ======== ======== ========== ==========
 
-From 20 µs on, the model's output follows the transistors' within 2.6 mV
-at every corner with figures. Both lie within 1 mV of 1.400 V by 1 µs after
-RUN rises, except at slow_cold, where the held amplifier is weakest and the
-model takes 11 µs against 6 µs. At fast_hot the model's highest
-output during the hold's fade is 1412.8 mV against 1411.8 mV, where it was
-1416.8 mV before. The settling times come from the rise after EN, which the
-model completes 0.2 µs to 0.7 µs later. The transistors' highest output is
-an overshoot of the start-up at 13 µs to 15 µs that the model does not show,
-so at typical and fast_cold the model's highest output, reached during the
-fade, lies about 3 mV below it. Before, the model's climb during the fade
-happened to reach the same height there. The power-down current agrees
-within 6 nA at fast_hot, where the pass array's leakage dominates, and is
-1 nA to 2 nA lower elsewhere. The amplifiers, whose leakage with their bias
+From 20 µs after EN rises, the model's output follows the transistors'
+within 2.8 mV at every corner. Both stay within 1 mV of 1.400 V from
+within 1.3 µs of each other, except at slow_cold and slow_hot, where the
+held amplifier is weaker and the model arrives later (38.4 µs against
+33.4 µs and 46.8 µs against 38.6 µs after EN rises). At fast_hot the
+model's highest output during the hold's fade is 1412.8 mV against
+1411.8 mV, where it was 1416.8 mV before. The settling times come from the
+rise after EN, which the model completes up to 0.8 µs later (0.04 µs
+earlier at slow_cold). The transistors' highest output is an overshoot of
+the start-up at 13 µs to 15 µs that the model does not show, so at
+typical, slow_hot and fast_cold the model's highest output, reached during
+the fade, lies about 3 mV below it. Before, the model's climb during the
+fade happened to reach the same height there. The power-down current
+agrees within 6 nA at fast_hot, where the pass array's leakage dominates,
+and is 1 nA to 3 nA lower elsewhere. The amplifiers, whose leakage with their bias
 off is left out, are the likely source, which has not been checked.
 
 5 Results
@@ -298,7 +303,7 @@ off is left out, are the likely source, which has not been checked.
 The tables compare the model with the transistors at 1.8 V input, from
 ``signoff sim signoff/husreg.toml model --corner
 typical,slow_cold,slow_hot,fast_cold,fast_hot -j 2`` (bias, CA and divider
-extracted, EA, pass array and husreg_mode schematic), 6 min 9 s for the
+extracted, EA, pass array and husreg_mode schematic), 5 min 32 s for the
 five corners on two cores while the machine carried other work. The first
 table holds the model's rows: PSRR at 20 mA, the undershoot of the
 load-step testbench (2 mA to 20 mA) and the margins.
@@ -309,29 +314,61 @@ Corner     PSRR 1 kHz   PSRR 1 kHz   Error  PSRR 100 kHz PSRR 100 kHz Undershoot
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
 typical    91.24        91.78        0.55   23.05        23.46        42.32        44.06        56.91°    88.50°
 slow_cold  94.85        94.34        0.50   23.47        23.94        34.70        36.81        58.95°    88.48°
-slow_hot   −            −            −      −            −            −            −            −         −
+slow_hot   89.61        88.16        1.44   21.32        21.76        54.60        55.46        56.02°    88.57°
 fast_cold  92.53        93.87        1.35   24.87        25.43        32.27        33.46        60.35°    88.39°
 fast_hot   80.57        80.05        0.51   22.99        23.12        47.96        49.38        55.82°    88.52°
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
 
 At 300 Hz the two differ by less than 1.0 dB, and at 3 kHz by less than
-0.7 dB, at every corner with figures.
+0.7 dB, at every corner.
 
-slow_hot has no rows. The bench stops at the load-step testbench on the
-model, whose operating point fails for every load below 20 mA. The bench
-of the previous revision stops at the same point at slow_hot, so the held amplifier and MNV's threshold do not cause it. In a
-scratch copy of that deck with det_max near zero the operating point is
-found, so the dropout detector's sink on VREFV is involved. The cause has not been found.
+In the previous revision the bench stopped at slow_hot, at the load-step
+testbench on the model, because no operating point was found for any load
+below 20 mA. The cause lay in the pass device's equation for VSD below
+zero, which mirrored the forward side. With the gate fully on, the current
+was then flat in VSD apart from the channel-length term, and a Newton step
+on VOUT from a point in saturation landed near VSD = ∓1/p_lambda. At
+slow_hot the fit of the pass array at L = 0.18 µm puts its output
+conductance into p_lambda (0.55 /V) and leaves p_sigma at its bound of
+zero, so 1/p_lambda lies close to VIN. In the first step of gmin stepping,
+with the gate held near VSS, VOUT cycled between −0.05 V and 3.40 V. The
+plain Newton iterations and source stepping ended in NaN from the
+detector's logistic, whose exp() overflows once a gate iterate passes
+about 24 V. At the other corners, and at slow_hot with the earlier array
+(p_lambda 0.15 /V, p_sigma 0.036), the threshold's shift with VSD makes
+the two sides of the cycle unequal, and it breaks. det_max only moves the
+gate's iterates by a few millivolts, so it kept or broke the cycle by
+chance: the operating point was found with det_max from 1e-10 to 1e-8 A,
+but not at 1e-12 A or 1e-7 A.
+
+The pass device now takes VSG and the threshold's lowering from the higher
+of VIN and VOUT (section 1), as the device does when VOUT is its source,
+so the current rises steeply in reverse. Above VSD = 50 mV, where the
+device is fitted, the current changes by less than 5 ppm, and
+tools/model_lib.tcl fits the same form. The detector's logistic is written
+with tanh, which has the same value without the overflow. In a scratch copy
+of the load-step deck's operating point (not kept), at 2 mA and at no
+load, 15 single changes to the slow_hot card (p_lambda 0.1 /V to 1.2 /V,
+p_power 1.3 to 2.2, p_sigma 0.01 and 0.05, p_vt 0.6 V and 0.95 V, det_max
+1e-12 A to 3e-6 A) gave an operating point in 30 of 30 cases, against 8 of
+30 before. The figures of the other four corners are the same as before to
+the digits printed.
+
+The pass fit at slow_hot still ends on p_sigma's bound, with a weighted rms
+of 7.6 % against 4.2 % to 5.0 % at the other corners. Started from
+p_lambda = 0.3 /V and p_sigma = 0.035 on the same sweep, it reaches 3.6 %
+with p_lambda = 0.19 /V and p_sigma = 0.033 (scratch run, not kept). The
+fit's start is unchanged in this revision.
 
 The second table holds the steps testbench's 0 to 20 mA step and its
 release from 20 mA to 0, which the transient path shapes, with the path
 fits' rms residuals (weighted, relative to each run's peak) and the bench's
-wall time at each corner. The model's 0 to 20 mA dip lies 5 mV to 13 mV
-above the transistors', and its release peak within 2 mV of theirs. Its dip
-after the release lies within about 1 mV of theirs, because the held
-correction amplifier keeps acting while the rise path holds RUN low. In the
-previous run it was 2 mV to 8 mV shallower. The held sweep adds about 0.1 s
-to the bench, so the longer wall times come from the machine's load.
+wall time at each corner, from its first deck to its last figure. The
+model's 0 to 20 mA dip lies 5 mV to 13 mV above the transistors', and its
+release peak within 2 mV of theirs. Its dip after the release lies within
+about 1 mV of theirs, because the held correction amplifier keeps acting
+while the rise path holds RUN low. Without the held form it was 2 mV to
+8 mV shallower.
 
 ========== ========= ========= ========= ========= ========= ========= ====== ====== ========
 Corner     0→20 mA   0→20 mA   release   release   release   release   fit    fit    run time
@@ -339,11 +376,11 @@ Corner     0→20 mA   0→20 mA   release   release   release   release   fit  
            model     trans.    model     trans.    model     trans.
            (mV)      (mV)      (mV)      (mV)      (mV)      (mV)
 ========== ========= ========= ========= ========= ========= ========= ====== ====== ========
-typical    1294.0    1286.5    1438.5    1438.0    1392.3    1391.3    0.032  0.004  143 s
-slow_cold  1310.4    1305.6    1434.9    1435.3    1396.7    1395.6    0.033  0.005  172 s
-slow_hot   −         −         −         −         −         −         −      −      −
-fast_cold  1306.3    1300.7    1431.8    1429.9    1392.6    1391.7    0.029  0.007  139 s
-fast_hot   1285.9    1273.0    1439.5    1439.3    1389.4    1388.8    0.032  0.004  115 s
+typical    1294.0    1286.5    1438.5    1438.0    1392.3    1391.3    0.032  0.004  102 s
+slow_cold  1310.4    1305.6    1434.9    1435.3    1396.7    1395.6    0.033  0.005  127 s
+slow_hot   1280.8    1269.5    1445.3    1446.2    1393.1    1391.9    0.033  0.003  117 s
+fast_cold  1306.3    1300.7    1431.8    1429.9    1392.6    1391.7    0.029  0.007  129 s
+fast_hot   1285.9    1273.0    1439.5    1439.3    1389.4    1388.8    0.032  0.004  110 s
 ========== ========= ========= ========= ========= ========= ========= ====== ====== ========
 
 With Cm cut to a tenth (tests/faults/cm_tenth.patch applied, husreg_ea
@@ -355,7 +392,9 @@ model_phase_margin fails. It was not repeated with this run.
 --------
 
 The pass device's capacitances are constant at their 20 mA values, and the
-fit is least accurate in deep triode at high VSG (up to about 10 %). The
+fit is least accurate in deep triode at high VSG (up to about 10 %). Its
+reverse conduction, with VOUT above VIN, is not fitted but follows from
+exchanging the terminals, and the drain's diode to the n-well is left out. The
 amplifiers' internal poles above 50 MHz are left out. The transient path is
 fitted with the gate held at its no-load voltage and VIN at 1.8 V, its
 mutual hold-off is left out, and the input's coupling into sf (CCV) is

@@ -20,7 +20,7 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
     // ------------------------------------------------------------ pass device
     // I(VSG, VSD): an EKV forward term raised to a fitted power, saturating
     // in VSD as a tanh, with drain-induced threshold lowering and
-    // channel-length modulation
+    // channel-length modulation. With VOUT above VIN, VOUT is the source.
     parameter real p_is     = 0.005   from (0:inf);
     parameter real p_vt     = 0.85;
     parameter real p_n      = 1.7     from (0:inf);
@@ -151,7 +151,7 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
     // MNV's source sits at VREF, so it turns off at a HOLD of its own
     parameter real hold_vt_vrefv = 1.2   from (0:inf);
 
-    real vsg, vsd, vt, forward, vdsat, i_pass;
+    real vsg, vsd, reverse, vt, forward, vdsat, i_pass;
     real boost, gm, up, down, held, x, i_ea;
     real i_det, run, i_ca, over, under, i_clamp;
     real i_fall, drive_fall, i_pull, ratio_rise, drive_rise, i_sink;
@@ -218,10 +218,16 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
         I(vfb, VSS)  <+ V(vfb, VSS) / r_bottom;
         I(vfb, VSS)  <+ c_fb * ddt(V(vfb, VSS));
 
-        // pass device, n-well at VIN
-        vsg = V(VIN, gate);
+        // Pass device, n-well at VIN. The gate drive and the threshold's
+        // lowering are taken from the higher of VIN and VOUT, rounded over
+        // 5 mV. Mirrored from the forward side, the current was flat in VSD
+        // apart from the CLM term, so with the gate fully on a Newton step
+        // from saturation landed near VSD = -1/p_lambda and the operating
+        // point cycled.
         vsd = V(VIN, VOUT);
-        vt = p_vt - p_sigma * vsd;
+        reverse = 5e-3 * softplus(-vsd / 5e-3);
+        vsg = V(VIN, gate) + reverse;
+        vt = p_vt - p_sigma * (vsd + 2 * reverse);
         forward = softplus((vsg - vt) / (2 * p_n * p_ut));
         vdsat = 2 * p_ut + p_vsat * 2 * p_n * p_ut * forward;
         i_pass = p_is * pow(forward, p_power) * tanh(vsd / vdsat) * (1 + p_lambda * abs(vsd));
@@ -281,8 +287,10 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
             i_ea = down * tanh(gm * x / down) - held;
         I(VIN, gate) <+ on * i_ea;
 
-        // dropout detector, through the pole of its mirror node
-        i_det = on * (det_max / (1 + exp((V(gate, VSS) - det_vg) / det_vs)) + det_floor
+        // Dropout detector, through the pole of its mirror node. The logistic
+        // is written with tanh because exp() overflows for a gate iterate
+        // above about 24 V and its derivative turns into NaN.
+        i_det = on * (det_max * 0.5 * (1 - tanh((V(gate, VSS) - det_vg) / (2 * det_vs))) + det_floor
                       + det_gvin * (V(VIN, VSS) - vin_q));
         I(detector, VSS) <+ V(detector, VSS) - i_det / det_max + det_tau * ddt(V(detector, VSS));
         I(vrefv, VSS) <+ det_max * V(detector, VSS);

@@ -92,6 +92,47 @@ check pass_current_sense {
     if {[model::pass_current $p 0.025865 1.0 0.0] != 0} { error "current at VSD = 0" }
 }
 
+# 23.49 mA from the forward form at VSG 1.0 V, VSD 0.4 V
+check pass_current_known {
+    set p {0.006 0.85 1.6 0.4 0.1 0.4 1.4}
+    near [model::pass_current $p 0.025865 1.0 0.4] 2.3486981e-2 1e-6 current
+}
+
+# VIN and VOUT exchanged: the same current the other way
+check pass_current_reverse {
+    set p {0.006 0.85 1.6 0.4 0.1 0.4 1.4}
+    foreach {vsg vsd} {1.0 0.3 0.6 0.8 1.5 0.1} {
+        set forward [model::pass_current $p 0.025865 $vsg $vsd]
+        set reverse [model::pass_current $p 0.025865 [expr {$vsg - $vsd}] [expr {-$vsd}]]
+        near $reverse [expr {-$forward}] 1e-6 "current at VSG $vsg, VSD -$vsd"
+    }
+}
+
+# Newton on VOUT alone, the gate at VSS and 700 ohm to VSS, from VOUT = 0,
+# with the slow_hot fit (sigma zero, lambda 0.55 /V)
+check pass_newton_settles {
+    set p {0.0034 0.771 1.873 0.55 0 0.3815 1.8875}
+    set ut 0.030863
+    set vout 0.0
+    set settled 0
+    for {set k 0} {$k < 20} {incr k} {
+        set f [expr {[model::pass_current $p $ut 1.8 [expr {1.8 - $vout}]] - $vout / 700}]
+        set g [expr {[model::pass_current $p $ut 1.8 [expr {1.8 - $vout - 1e-6}]] - ($vout + 1e-6) / 700}]
+        set next [expr {$vout - $f * 1e-6 / ($g - $f)}]
+        if {abs($next - $vout) < 1e-9} { set settled 1; break }
+        set vout $next
+    }
+    if {!$settled} { error "no convergence, VOUT at $vout" }
+    set balance [expr {[model::pass_current $p $ut 1.8 [expr {1.8 - $vout}]] - $vout / 700}]
+    if {abs($balance) > 1e-9} { error "current left over: $balance" }
+    if {$vout > 1.8 || $vout < 1.79} { error "VOUT at $vout" }
+}
+
+check pass_parameters_garbled {
+    fails {model::pass_current {0.006 0.85} 0.025865 1.0 0.3} "expected 7"
+    fails {model::pass_current {0.006 0.85 1.6 0.4 0.1 0.4 x} 0.025865 1.0 0.3} "floating-point"
+}
+
 check solve_known {
     set x [model::solve {{2.0 1.0} {1.0 3.0}} {3.0 5.0}]
     near [lindex $x 0] 0.8 1e-12 x0

@@ -255,11 +255,14 @@ proc model::softplus {u} {
 
 # The model's I(VSG, VSD), as in husreg.va: an EKV forward term raised to a
 # fitted power, saturating in VSD as a tanh, with drain-induced threshold
-# lowering and channel-length modulation.
+# lowering and channel-length modulation. With VSD negative, VOUT is the
+# source.
 proc model::pass_current {p ut vsg vsd} {
+    if {[llength $p] != 7} { error "pass parameters: expected 7, got [llength $p]" }
     lassign $p is vt n lambda sigma vsat power
-    set vt [expr {$vt - $sigma * $vsd}]
-    set forward [model::softplus [expr {($vsg - $vt) / (2*$n*$ut)}]]
+    set reverse [expr {5e-3 * [model::softplus [expr {-$vsd / 5e-3}]]}]
+    set vt [expr {$vt - $sigma * ($vsd + 2 * $reverse)}]
+    set forward [model::softplus [expr {($vsg + $reverse - $vt) / (2*$n*$ut)}]]
     set vdsat [expr {2 * $ut + $vsat * 2 * $n * $ut * $forward}]
     expr {$is * pow($forward, $power) * tanh($vsd / $vdsat) * (1 + $lambda*abs($vsd))}
 }
