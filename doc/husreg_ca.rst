@@ -79,7 +79,7 @@ their poles above 1 MHz, so the phase margin with an ideal follower is near
 4 Window clamp
 --------------
 
-The clamp holds OUT within a window of about −50 mV and +20 mV around INP for
+The clamp holds OUT within a window of about −50 mV and +25 mV around INP for
 every input from 1.2 V to 1.95 V. One nfet_01v8_lvt pair (40/1 µm) near VSS,
 with a 2 µA tail from the IBIAS line, compares OUT with INP and serves both
 sides. Each drain current is mirrored by a pfet_01v8_lvt diode and copy
@@ -87,7 +87,7 @@ sides. Each drain current is mirrored by a pfet_01v8_lvt diode and copy
 where it meets a fixed nfet sink from the IBIAS line.
 
 * High clamp. When OUT rises above the window, the OUT-side current exceeds
-  the hy sink (2.3/2 µm, about 1.15 µA). The excess leaves hy through a
+  the hy sink (2.45/2 µm, about 1.2 µA). The excess leaves hy through a
   common-gate pfet_01v8_lvt whose gate is the pair's tail node, flows in an
   nfet diode and is sunk from OUT four times over.
 * Low clamp. When OUT falls below the window, the INP-side current exceeds the
@@ -101,10 +101,13 @@ come from the IBIAS line, which holds at low input, while PBIAS collapses
 there. The low-side output is a pfet_01v8 rather than an lvt device, because
 an lvt output leaked 3.4 nA at VSG = 0.
 
-The top of the window is set near +20 mV rather than +30 mV. With +30 mV the
+The top of the window is set near +23 mV rather than +30 mV. With +30 mV the
 regulator rang with a period of about 44 µs after recovery from dropout at no
-load (section 6), and +20 mV is still about six times the EA's 3.4 mV (1σ)
-offset.
+load (section 6). It was first set near +20 mV, with MN12 at 2.3/2 µm, until
+a seed whose edge lay 8 mV above VREF met its own VREFV 8 mV above VREF and
+held it in regulation (design failure note 42). Over 30 seeds at typical and
+fast_cold the edge now lies 13.4 mV to 33.0 mV above VREF, 22.9 mV at the
+median.
 
 The CA can deliver at most about 0.3 µA at OUT, and the clamp's slope beyond
 the threshold absorbs that within a few millivolts. The window follows the
@@ -133,7 +136,7 @@ MN9         nfet_01v8        4      2     2    clamp tail 2 µA, two IBIAS units
 MN10, MN11  nfet_01v8_lvt    40     1     4    clamp pair near VSS, weak inversion
 MP12, MP15  pfet_01v8_lvt    8      8     1    pair current diodes, 64 µm²
 MP13, MP16  pfet_01v8_lvt    8      8     1    pair current copies
-MN12        nfet_01v8        2.3    2     1    high threshold, about +20 mV
+MN12        nfet_01v8        2.45   2     1    high threshold, about +23 mV
 MN15        nfet_01v8        2.8    2     1    low threshold, about −50 mV
 MP14, MP17  pfet_01v8_lvt    4      1     1    excess common gate, bulk at VIN
 MN13, MN14  nfet_01v8        2, 8   1     1, 4 high excess diode and ×4 sink from OUT
@@ -167,7 +170,7 @@ dc_gain_db          ≥ 70    98.7      92.7      100.0     95.6      103.1
 crossover_hz (kHz)  15–30   22.0      24.2      19.9      25.9      20.5
 phase_margin_deg    > 70    88.8      89.2      88.6      88.9      87.8
 offset_mv           ≤ 0.5   −0.0005   −0.0008   −0.0000   −0.0008   +0.0007
-clamp_high_mv       ≈ +20   +20.3     +23.0     +20.2     +21.7     +18.6
+clamp_high_mv       ≈ +25   +27.1     +27.2     +27.8     +28.0     +25.4
 clamp_low_mv        ≈ −50   −49.0     −53.7     −53.5     −46.7     −43.3
 supply_ua           ≈ 8     6.79      7.12      6.58      7.11      6.57
 =================== ======= ========= ========= ========= ========= =========
@@ -175,14 +178,18 @@ supply_ua           ≈ 8     6.79      7.12      6.58      7.11      6.57
 The supply current splits into about 2.5 µA for the core and 4 µA for the
 clamp.
 After MPFZ was added, the testbench (RUN tied to the amplifier's supply) was
-run again at typical, slow_cold and fast_hot and gave the same figures.
+run again at typical, slow_cold and fast_hot and gave the same figures. The
+table was run again at the five corners after MNFS was added and MN12 went
+to 2.45/2 µm, which moved only clamp_high_mv (+18.6 mV to +23.0 mV
+before).
 
 A DC sweep of the input from 1.95 V down to 1.1 V with INN forced to 0 V,
 0.5 V, 0.65 V and 1.4 V (``tclsh tools/blocksim.tcl
 benches/blocks/husreg_ca_clamp_tb.spice -corner CORNER``, schematic, nominal R
 and C) held the window
 within +16.5 mV to +23.5 mV and −40.0 mV to −54.2 mV for every input from
-1.2 V to 1.95 V at the five corners. The clamp of the first design lost its
+1.2 V to 1.95 V at the five corners, with MN12 at 2.3/2 µm; it was not run
+again at 2.45/2 µm. The clamp of the first design lost its
 headroom below 1.4 V and let OUT reach 1.2 V at slow_cold with a 1.3 V input.
 
 7 In the regulator

@@ -220,7 +220,7 @@ set rows [list \
         {nfet 4 2 NCAS e za} {nfet 4 2 NCAS ob zb} {space 1} \
         {nfet 0.42 0.15 RUN ob OUT} {space 1} \
         {nfet 2 2 NBIAS ct VSS} {nfet 2 2 NBIAS ct VSS} \
-        {nfet 2.3 2 NBIAS hy VSS} {nfet 2.8 2 NBIAS ly VSS} {space 1} \
+        {nfet 2.45 2 NBIAS hy VSS} {nfet 2.8 2 NBIAS ly VSS} {space 1} \
         {dummy nfet 2 1} {nfet 2 8 e za VSS} {nfet 2 8 e zb VSS} {dummy nfet 2 1} \
         {space 1} {dummy nfet 2 1} $sinkH $sinkH {nfet 2 1 hw hw VSS} $sinkH $sinkH \
         {dummy nfet 2 1} {space 1} {dummy nfet 2 1} \

@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 1980 0 0 0 {name=l94 lab=hd}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l95 lab=hy}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l96 lab=VIN}
 T {pair current copy} 2040 20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MN12 W=2.3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MN12 W=2.45 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 370 0 1 {name=l97 lab=hy}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l98 lab=NBIAS}
 C {devices/lab_pin.sym} 2020 430 0 1 {name=l99 lab=VSS}
