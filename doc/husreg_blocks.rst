@@ -52,23 +52,28 @@ supply    9.19 µA         8.84 µA          9.39 µA
 2 Pass device
 -------------
 
-husreg_pass is eight pfet_01v8 instances of W = 200 µm, L = 0.15 µm, each of
-40 fingers of 5 µm, 1.6 mm in all, with the n-well at VIN. It is sized at the
-slow corner. The table gives the cell's current at VIN = 1.6 V and VSD =
-200 mV from its block testbench on the schematic (``tclsh
-tools/blocksim.tcl benches/blocks/husreg_pass_tb.spice -corner CORNER``).
+husreg_pass is eight pfet_01v8 instances of W = 240 µm, L = 0.18 µm, each of
+48 fingers of 5 µm, 1.92 mm in all, with the n-well at VIN. It is sized at
+the slow corner for the dropout and the line regulation, and its length is
+0.18 µm rather than the kit's minimum because the kit's 0.15 µm pfet leaks
+about 27 nA/µm at fast_hot with the gate at VIN, 43 µA for the array in
+power-down (design failure note 37). The table gives the cell's current at
+VIN = 1.6 V and VSD = 200 mV from its block testbench on the schematic
+(``tclsh tools/blocksim.tcl benches/blocks/husreg_pass_tb.spice -corner
+CORNER``).
 
 ============ ==================== ===================== =====================
 Corner       gate for 20 mA       current, gate 0.3 V   current, gate 50 mV
 ============ ==================== ===================== =====================
-slow_cold    0.374 V              28.3 mA               53.2 mA
-slow_hot     0.565 V              40.6 mA               57.3 mA
-typical      0.533 V              41.9 mA               61.9 mA
+slow_cold    0.353 V              26.3 mA               53.8 mA
+slow_hot     0.527 V              39.3 mA               57.9 mA
+typical      0.490 V              39.4 mA               61.9 mA
+fast_hot     0.616 V              49.0 mA               68.8 mA
 ============ ==================== ===================== =====================
 
-The gate stays at least 0.37 V above VSS at 20 mA, so the EA's pull-down keeps
+The gate stays at least 0.35 V above VSS at 20 mA, so the EA's pull-down keeps
 its headroom, and the current with the gate pulled low gives the dropout row
-its margin. The dropout row reads 130 mV at worst (slow_cold), because the
+its margin. The dropout row reads 136 mV at worst (slow_cold), because the
 EA's dropout detector starts to lower the output shortly before the pass
 device runs out of drive. Eight instances keep the transient runs short, because every
 instance adds the internal nodes of the kit's body resistance model.

@@ -19,6 +19,6 @@ Fix. HOLD, which stays high for about 10 µs after EN rises, drives two
 switches in the error amplifier. MNGH ties gr to its rest level vbr, so the
 detector reads no edge, and MNXH holds the sink's gate nx low. A first
 version tied gr to VSS, which left the detector disarmed for about 10 µs
-after the release while gr recovered. The wake-up settles in 1.4 µs to
-5.9 µs and draws at most 0.62 mA at no load. Runs with ``signoff sim
+after the release while gr recovered. The wake-up then settled in 1.4 µs to
+5.9 µs and drew at most 0.62 mA at no load. Runs with ``signoff sim
 signoff/husreg.toml enable`` on the schematic.
