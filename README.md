@@ -174,6 +174,11 @@ run of the regulator. Its replayed decks run three at a time under `xargs`
 (about five minutes on three cores, most of it the dropout sweeps). `make
 datasheet FIGURES=wakeup` redraws the named curves alone, for which a
 `signoff sim` of their own testbenches into build/signoff/husreg is enough.
+`make wakeup-corners` runs the wake-up at all five corners and records the
+two worst in `signoff/wakeup_corners.txt`, which the wake-up rows over seeds
+use, and `make wakeup-seeds` runs the wake-up over 30 seeds at those corners
+at three input levels and two slower EN edges, too long for CI, and records
+the tables in doc/records/.
 
 ## 4 Sign-off
 
@@ -189,8 +194,10 @@ full rules, LVS and the capacitance extraction, and holds one row on the block
 alone. The regulator's configuration carries three planted circuit faults:
 the CA's inputs swapped, which must fail the output row, Cm cut to a tenth,
 entered twice so that it must fail both the transistors' phase margin and the
-model's, and the rise path's coupling capacitor tied to VIN instead of its
-tap of VOUT, which must fail the release row of the steps testbench. The divider's configuration carries the planted layout
+model's, the rise path's coupling capacitor tied to VIN instead of its
+tap of VOUT, which must fail the release row of the steps testbench, and one
+inversion too many in the EN input's buffers of husreg_mode, which holds the
+regulator off with EN high and must fail the output row. The divider's configuration carries the planted layout
 fault, a unit wired into the wrong half, which LVS must report. The fault in
 logic has nothing to act on, because husreg has no logic, and stays listed.
 
@@ -228,9 +235,12 @@ at every corner, and the planted faults.
 | benches/model.tcl | the model's command bench: block runs, parameters, model and transistors side by side |
 | benches/margins.spice | margins of the dropout detector and of the CA's window clamp in regulation, for the rows over 30 seeds |
 | benches/path.spice | the EA's transient path with VOUT and the gate held: dead zones, edge currents and idle current |
+| benches/enable.spice, benches/en_input.spice | power-down, wake-up and EN events; EN's thresholds and hysteresis |
+| tools/worst_corners.tcl | the two worst corners of an event from a sign-off table (`make wakeup-corners`) |
+| doc/records/ | recorded results of make targets too long for CI (`make wakeup-seeds`) |
 | tests/ | measurement tests of the benches (`run.tcl`), of the model's fitting (`model.tcl`) and of the datasheet's readers (`datasheet.tcl`), of the wake-up corner ranking (`corners.tcl`), the stand-ins, and planted faults (`faults/`) |
 | tools/blocksim.tcl | one block bench at one corner in plain ngspice |
-| layout/ | Magic scripts of the drawn blocks (husreg_bias, husreg_ca, husreg_div) |
+| layout/ | Magic scripts of the drawn blocks (husreg_bias, husreg_ca, husreg_div); husreg_ea, husreg_pass and husreg_mode are schematics |
 | tools/model_lib.tcl | fitting, parameter files and loop margins for the model bench |
 | tools/layout_png.py | layout pictures through KLayout (`make pictures`) |
 | tools/datasheet.tcl | the datasheet's curves from a sign-off run (`make datasheet`) |
