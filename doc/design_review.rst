@@ -269,9 +269,9 @@ unless the row says otherwise.
        (pm_deg against pm_open_deg, crossover_hz against crossover_open_hz),
        rows phase_margin and phase_margin_mismatch; refstep at 0 mA
        (ref_step_overshoot). Wake-up at 0 mA and 20 mA, rows wakeup_peak
-       and wakeup_settle at five corners and over 30 seeds at two: the sink
-       did fight the wake-up until the rise path was held while husreg
-       wakes (design failure note 36).
+       and wakeup_settle at five corners and over 30 seeds at two (at most
+       1432.8 mV and 32.4 µs): the sink did fight the wake-up until the rise
+       path was held while husreg wakes (design failure note 36).
    * - 25
      - Light-load range at no load: the output pole at 60 kHz to 120 kHz
        against a crossover near 140 kHz gives 18° to 35°.
@@ -300,7 +300,8 @@ unless the row says otherwise.
        corners, which ``make wakeup-corners`` finds from all five and
        records in signoff/wakeup_corners.txt (slow_cold and slow_hot). The
        EN events (pulse and fall) run at five corners without seeds.
-     - CI wall time in the README; rows wakeup_peak_mismatch and
+     - CI wall time in the README (1737 s on 8 cores, of which 606 s are
+       the planted faults); rows wakeup_peak_mismatch and
        wakeup_settle_mismatch.
    * - 29
      - A 0 to 20 mA step from no load dipped to 1063 mV at slow_hot, set in
@@ -309,8 +310,8 @@ unless the row says otherwise.
      - The fall path pulls the gate down within tens of nanoseconds of the
        fall, with a bounded charge. The minimum load was tried as a second
        lever and not taken (the EA's design note).
-     - Row load_step_low, still a stretch row: 1267.7 mV at slow_hot against
-       1320 mV, listed with its attempts. Row line_down_low is met (1342.9 mV
+     - Row load_step_low, still a stretch row: 1269.1 mV at slow_hot against
+       1320 mV, listed with its attempts. Row line_down_low is met (1340.6 mV
        at worst) and binding.
    * - 30
      - PSRR at 1 kHz lies next to a notch and overstates the rejection across

@@ -16,7 +16,8 @@ diode currents are mirrored 1:1 into OUT, one through a pfet diode at VIN
 of the cell. The Miller capacitor Cm (eight 1 pF MIM units, 8 pF) spans the
 pass device from OUT to VOUT and sits in this cell, which has a VOUT port.
 
-A replica of the pass device (MPS, 12/0.15 µm, 1/133 of the pass width) in
+A replica of the pass device (MPS, 12/0.15 µm, about 1/160 of the pass width
+and shorter than its 0.18 µm) in
 series with a limiter on PBIAS (MPL) adds a load-dependent current to the
 tail. At no load it adds 0.17 µA. At 20 mA it adds 32 µA, where MPL limits it,
 so the input pair's transconductance rises from 44 µS to 175 µS and the main
@@ -67,7 +68,7 @@ A dropout detector moves VREFV to the bottom of the correction amplifier's
 window while the EA is saturated. A pfet_01v8 pair with a 1 µA tail compares
 the pass gate with VSS (MFA has four times the width of MFB), and its gate-side
 current is mirrored 1:1 from INN (MFK). In regulation the gate stays above
-0.37 V and MFA carries almost nothing. In dropout the gate falls below about
+0.35 V and MFA carries almost nothing. In dropout the gate falls below about
 0.1 V, MFK sinks up to 1 µA from VREFV, which overcomes the correction
 amplifier's output current of about 0.2 µA, and the clamp holds VREFV near
 VREF − 50 mV. When the input rises again, the EA leaves dropout aiming at about
@@ -217,40 +218,43 @@ loaded by 100 pF.
 --------------------------
 
 The figures below are the worst over the five corners of the sign-off run of
-the regulator (``signoff run signoff/husreg.toml``, with husreg_bias,
-husreg_ca and husreg_div extracted and this cell a schematic), read from
-build/signoff/husreg/spec/table.md. The steps rows use the steps testbench,
-with 1 µs edges.
+the regulator in the last whole run of ``.ci/run`` (``signoff run
+signoff/husreg.toml``, with husreg_bias, husreg_ca and husreg_div extracted
+and this cell a schematic), read from build/signoff/husreg/spec/table.md. The
+steps rows use the steps testbench, with 1 µs edges.
 
 ============================================== ========= ========= ================================
 Figure                                         Limit     Worst     Where
 ============================================== ========= ========= ================================
-main-loop phase margin, 0 and 20 mA            ≥ 45°     54.2°     slow_hot, 0 mA, 1.95 V
-all loops at the pass gate, 0 and 20 mA        ≥ 45°     60.4°     slow_hot, 0 mA, 1.95 V
-highest output after a 20 mA to 0 release      ≤ 1470 mV 1449.3 mV slow_hot, 1.6 V
-lowest output after a 20 mA to 0 release       ≥ 1385 mV 1388.3 mV fast_hot, 1.6 V
-highest output after a 0 to 20 mA step         ≤ 1470 mV 1411.1 mV slow_cold, 1.95 V
-highest output after a 1.6 V to 1.95 V step    ≤ 1470 mV 1460.5 mV slow_hot, no load
-lowest output after a 1.6 V to 1.95 V step     ≥ 1385 mV 1389.1 mV slow_hot, no load
-lowest output after a 1.95 V to 1.6 V step     ≥ 1320 mV 1342.9 mV fast_hot, no load
-settling after any step                        ≤ 200 µs  5.4 µs    slow_hot, release, 1.95 V
+main-loop phase margin, 0 and 20 mA            ≥ 45°     53.8°     typical, 0 mA, 1.95 V
+all loops at the pass gate, 0 and 20 mA        ≥ 45°     59.4°     typical, 0 mA, 1.95 V
+highest output after a 20 mA to 0 release      ≤ 1470 mV 1449.0 mV slow_hot, 1.6 V
+lowest output after a 20 mA to 0 release       ≥ 1385 mV 1391.1 mV fast_hot, 1.6 V
+highest output after a 0 to 20 mA step         ≤ 1470 mV 1408.0 mV slow_cold, 1.95 V
+highest output after a 1.6 V to 1.95 V step    ≤ 1470 mV 1460.9 mV slow_hot, no load
+lowest output after a 1.6 V to 1.95 V step     ≥ 1385 mV 1389.5 mV fast_hot, no load
+lowest output after a 1.95 V to 1.6 V step     ≥ 1320 mV 1340.6 mV fast_cold, no load
+settling after any step                        ≤ 200 µs  5.5 µs    slow_hot, release, 1.95 V
 output range over the last 50 µs, any step     ≤ 2 mV    0.007 mV  fast_hot, 1.6 V to 1.95 V
-lowest output after 0 to 20 mA (stretch)       ≥ 1320 mV 1267.7 mV slow_hot, 1.6 V, missed
-peak on recovery from dropout at 1.3 V         ≤ 1470 mV 1407.6 mV fast_hot, no load
-settling after start-up                        ≤ 200 µs  130.0 µs  slow_cold, 20 mA, 10 µs ramp
-phase margin, no load, 30 seeds                ≥ 45°     53.3°     slow_hot, 1.95 V
-release highest, 30 seeds                      ≤ 1470 mV 1457.8 mV slow_hot
-release lowest, 30 seeds                       ≥ 1385 mV 1385.5 mV typical
-recovery peak, 30 seeds                        ≤ 1470 mV 1427.4 mV slow_cold
+lowest output after 0 to 20 mA (stretch)       ≥ 1320 mV 1269.1 mV slow_hot, 1.6 V, missed
+peak on recovery from dropout at 1.3 V         ≤ 1470 mV 1402.8 mV fast_hot, no load
+settling after start-up                        ≤ 200 µs  23.8 µs   slow_hot, no load, 10 µs ramp
+phase margin, no load, 30 seeds                ≥ 45°     52.5°     typical, 1.95 V
+release highest, 30 seeds                      ≤ 1470 mV 1458.4 mV slow_hot
+release lowest, 30 seeds                       ≥ 1385 mV 1385.1 mV fast_hot
+recovery peak, 30 seeds                        ≤ 1470 mV 1411.7 mV fast_hot
 ============================================== ========= ========= ================================
 
-The release's lowest output over the seeds keeps only 0.5 mV. After a
-release the rise path holds VOUT 20 mV to 30 mV high for 2 µs to 4 µs while
-the gate rises, and the correction amplifier lowers VREFV by 5 mV to 6 mV in
-that time even with RUN low, which the output repeats twice over once the
-hold ends (design failure note 32). The same hold lengthens start-up: the
-sink holds the output back while the input ramps, and the settling at
-slow_cold grew from 24.6 µs to 130.0 µs, within the 200 µs limit.
+The release's lowest output over the seeds keeps only 0.1 mV, in a seed whose
+output sits 7.5 mV low before the release. After a release the rise path
+holds VOUT 15 mV to 30 mV high for 2 µs to 4 µs while the gate rises. With
+RUN low the correction amplifier's output branch is now open (design failure
+note 41), so VREFV no longer follows the held output, but when RUN returns
+the branch's node shares its charge with VREFV and lowers it by up to 3 mV,
+which the output repeats twice over. While husreg wakes, HOLD holds the rise
+path at rest, and the start-up from zero with EN tied to VIN settles within
+23.8 µs (130.0 µs before, when the sink held the output back during the
+ramp).
 
 6 Transient path
 ----------------

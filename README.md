@@ -45,67 +45,63 @@ VREF IBIAS VSS EN`.
 ## 2 Results
 
 husreg_bias, husreg_ca and husreg_div are drawn in Magic and simulated as
-extracted layouts (capacitance only). husreg_ea and husreg_pass are still
-schematics, and the wire loads between blocks in `spice/husreg.spice` are
-estimates, so the sign-off reports every regulator row as met or missed "on
-the schematic". The table gives the worst figure over the five corners
-(typical, slow_cold, slow_hot, fast_cold, fast_hot) of `signoff run
-signoff/husreg.toml` with the three drawn blocks extracted, after the EA's
-stage-1 excess gave way to the transient path (the EA's design note, section
-6). The model rows come from the model bench of the same run. The rows of
-EN, at the end of the table, are the project's own and come instead from
-`signoff sim signoff/husreg.toml enable en_input --corner
-typical,slow_cold,slow_hot,fast_cold,fast_hot`, with husreg_ea, husreg_pass
-and husreg_mode as schematics and the three drawn blocks extracted. They
-have not yet run in a whole sign-off run, and four of them were printed but
-not judged (the datasheet, section 8).
+extracted layouts (capacitance only). husreg_ea, husreg_pass and husreg_mode
+are still schematics, and the wire loads between blocks in
+`spice/husreg.spice` are estimates, so the sign-off reports every regulator
+row as met or missed "on the schematic". The table gives the worst figure
+over the five corners (typical, slow_cold, slow_hot, fast_cold, fast_hot) of
+`signoff run signoff/husreg.toml` in the last whole run of `.ci/run`, with
+the three drawn blocks extracted. The model rows come from the model bench
+of the same run.
 
 | Row | Limit | Figure | Where |
 |-----|-------|--------|-------|
-| Output at 1.6 V, 20 mA | 1385 to 1415 mV | 1399.4 mV | slow_cold |
-| Output, 30 mismatch seeds, slow_cold | 1380 to 1420 mV | 1391.8 mV at worst | slow_cold |
-| Dropout at 20 mA | ≤ 200 mV | 130.0 mV | slow_cold |
-| Line regulation, 1.6 to 1.95 V | ≤ 2 mV | 0.60 mV | slow_cold |
-| PSRR at 1 kHz, 20 mA | ≥ 46 dB | 80.7 dB | fast_hot |
-| Least PSRR from 10 Hz to 1 kHz, 20 mA (own row) | ≥ 46 dB | 78.2 dB | fast_hot |
-| Main-loop phase margin | ≥ 45° | 54.2° | slow_hot, 0 mA, 1.95 V |
-| All loops at the pass gate | ≥ 45° | 60.4° | slow_hot, 0 mA, 1.95 V |
+| Output at 1.6 V, 20 mA | 1385 to 1415 mV | 1399.0 mV | slow_cold |
+| Output, 30 mismatch seeds, slow_cold | 1380 to 1420 mV | 1391.9 mV at worst | slow_cold |
+| Dropout at 20 mA | ≤ 200 mV | 136.4 mV | slow_cold |
+| Line regulation, 1.6 to 1.95 V | ≤ 2 mV | 0.98 mV | slow_cold |
+| PSRR at 1 kHz, 20 mA | ≥ 46 dB | 80.2 dB | fast_hot |
+| Least PSRR from 10 Hz to 1 kHz, 20 mA (own row) | ≥ 46 dB | 78.4 dB | fast_hot |
+| Main-loop phase margin | ≥ 45° | 53.8° | typical, 0 mA, 1.95 V |
+| All loops at the pass gate | ≥ 45° | 59.4° | typical, 0 mA, 1.95 V |
 | Reference-step overshoot | ≤ 5 % | 0 % | every corner |
-| Quiescent current | ≤ 150 µA | 63.5 µA | typical |
+| Quiescent current | ≤ 150 µA | 64.2 µA | typical |
 | Output after start-up, typical | 1385 to 1415 mV | 1400.0 mV | typical |
-| Output after start-up, every corner | 1385 to 1415 mV | 1399.4 mV | slow_cold, 20 mA, 10 µs |
-| Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1409.3 mV | fast_hot, 0 mA, 10 µs |
-| Start-up settling | ≤ 200 µs | 130.0 µs | slow_cold, 20 mA, 10 µs |
-| Model PSRR at 1 kHz against transistors | ≤ 2 dB | 1.23 dB | typical |
-| Model undershoot 2 to 20 mA (stretch) | ≤ 80 mV | 57.0 mV | slow_hot |
-| Model PSRR at 100 kHz (stretch) | ≥ 30 dB | 21.0 dB, missed | slow_hot |
-| Model phase margin, 0 and 20 mA (own row) | ≥ 45° | 56.8° | slow_hot |
-| Recovery peak from 1.3 V (own row) | ≤ 1470 mV | 1407.6 mV | fast_hot, 0 mA |
-| Recovery settling from 1.3 V (own row) | ≤ 200 µs | 69.0 µs | slow_cold, 20 mA |
-| Release 20 mA to 0, highest (own row) | ≤ 1470 mV | 1449.3 mV | slow_hot, 1.6 V |
-| Release 20 mA to 0, lowest (own row) | ≥ 1385 mV | 1388.3 mV | fast_hot, 1.6 V |
-| Load step 0 to 20 mA, highest (own row) | ≤ 1470 mV | 1411.1 mV | slow_cold, 1.95 V |
-| Input 1.6 to 1.95 V, highest (own row) | ≤ 1470 mV | 1460.5 mV | slow_hot, 0 mA |
-| Input 1.6 to 1.95 V, lowest (own row) | ≥ 1385 mV | 1389.1 mV | slow_hot, 0 mA |
-| Input 1.95 to 1.6 V, lowest (own row, binding since it is met) | ≥ 1320 mV | 1342.9 mV | fast_hot, 0 mA |
-| Settling after any step (own rows) | ≤ 200 µs | 5.4 µs | slow_hot, release, 1.95 V |
+| Output after start-up, every corner | 1385 to 1415 mV | 1399.0 mV | slow_cold, 20 mA |
+| Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1449.4 mV | fast_hot, 0 mA, 10 µs |
+| Start-up settling | ≤ 200 µs | 23.8 µs | slow_hot, 0 mA, 10 µs |
+| Model PSRR at 1 kHz against transistors | ≤ 2 dB | 1.84 dB | fast_cold |
+| Model undershoot 2 to 20 mA (stretch) | ≤ 80 mV | 54.6 mV | slow_hot |
+| Model PSRR at 100 kHz (stretch) | ≥ 30 dB | 21.3 dB, missed | slow_hot |
+| Model phase margin, 0 and 20 mA (own row) | ≥ 45° | 55.8° | fast_hot |
+| Recovery peak from 1.3 V (own row) | ≤ 1470 mV | 1402.8 mV | fast_hot, 0 mA |
+| Recovery settling from 1.3 V (own row) | ≤ 200 µs | 79.4 µs | slow_cold, 20 mA |
+| Release 20 mA to 0, highest (own row) | ≤ 1470 mV | 1449.0 mV | slow_hot, 1.6 V |
+| Release 20 mA to 0, lowest (own row) | ≥ 1385 mV | 1391.1 mV | fast_hot, 1.6 V |
+| Load step 0 to 20 mA, highest (own row) | ≤ 1470 mV | 1408.0 mV | slow_cold, 1.95 V |
+| Input 1.6 to 1.95 V, highest (own row) | ≤ 1470 mV | 1460.9 mV | slow_hot, 0 mA |
+| Input 1.6 to 1.95 V, lowest (own row) | ≥ 1385 mV | 1389.5 mV | fast_hot, 0 mA |
+| Input 1.95 to 1.6 V, lowest (own row, binding since it is met) | ≥ 1320 mV | 1340.6 mV | fast_cold, 0 mA |
+| Settling after any step (own rows) | ≤ 200 µs | 5.5 µs | slow_hot, release, 1.95 V |
 | Range over the last 50 µs, any step (own rows) | ≤ 2 mV | 0.007 mV | fast_hot, 1.6 to 1.95 V |
-| Load step 0 to 20 mA, lowest (own stretch row) | ≥ 1320 mV | 1267.7 mV, missed | slow_hot, 1.6 V |
-| Load-step undershoot 2 to 20 mA (own stretch row) | ≤ 80 mV | 58.9 mV | slow_hot |
-| PSRR at 100 kHz (own stretch row) | ≥ 30 dB | 21.1 dB, missed | slow_hot |
+| Load step 0 to 20 mA, lowest (own stretch row) | ≥ 1320 mV | 1269.1 mV, missed | slow_hot, 1.6 V |
+| Load-step undershoot 2 to 20 mA (own stretch row) | ≤ 80 mV | 56.0 mV | slow_hot |
+| PSRR at 100 kHz (own stretch row) | ≥ 30 dB | 21.8 dB, missed | slow_hot |
 | EN rising threshold (own rows) | 0.4 to 1.2 V | 0.841 to 0.949 V | slow_hot, fast_cold |
 | EN falling threshold (own rows) | 0.4 to 1.2 V | 0.521 to 0.764 V | slow_cold, fast_hot |
-| EN hysteresis (own row) | ≥ 50 mV | 137.1 mV | fast_hot |
+| EN hysteresis (own row) | ≥ 50 mV | 137.3 mV | fast_hot |
 | Current into VIN with EN low, typical (own row) | ≤ 1 µA | 0.0024 µA | typical, 0 mA |
-| Current into VIN with EN low (own row) | ≤ 10 µA | 0.181 µA, IBIAS taking 5.19 µA | fast_hot, 0 mA |
-| Output 200 µs after EN falls (own row) | ≤ 50 mV | 0.100 mV, not judged | fast_hot, 0 mA |
+| Current into VIN with EN low (own row) | ≤ 10 µA | 0.206 µA, IBIAS taking 5.19 µA | fast_hot, 0 mA |
+| Output 200 µs after EN falls (own row) | ≤ 50 mV | 0.119 mV | fast_hot, 0 mA |
 | Highest output after EN falls (own row) | ≤ 1470 mV | 1400.1 mV | typical, 0 mA |
 | Least current into VIN after EN falls (own row) | ≥ −1 µA | 0.0012 µA | slow_cold, 20 mA |
-| Highest output after a 1 µs EN low pulse (own row) | ≤ 1470 mV | 1421.8 mV | slow_cold, 0 mA |
-| Least current into VIN after a 1 µs EN low pulse (own row) | ≥ −1 µA | −0.121 µA | fast_cold, 20 mA |
-| Wake-up peak (own row) | ≤ 1470 mV | 1423.8 mV | slow_cold, 0 mA |
-| Wake-up settling into ±15 mV (own row) | ≤ 50 µs | 5.82 µs | slow_cold, 0 mA |
-| Range over the last 50 µs after any EN event (own rows) | ≤ 2 mV | 0.013 mV, not judged | slow_cold, 1 µs pulse |
+| Highest output after a 1 µs EN low pulse (own row) | ≤ 1470 mV | 1418.0 mV | fast_hot, 0 mA |
+| Least current into VIN after a 1 µs EN low pulse (own row) | ≥ −1 µA | −0.233 µA | fast_cold, 20 mA |
+| Wake-up peak (own row) | ≤ 1470 mV | 1417.8 mV | fast_hot, 0 mA |
+| Wake-up settling into ±15 mV (own row) | ≤ 50 µs | 25.7 µs | fast_hot, 0 mA |
+| Range over the last 50 µs after any EN event (own rows) | ≤ 2 mV | 0.019 mV | fast_hot, wake-up at 20 mA |
+| Wake-up peak, 30 seeds at fast_hot and slow_hot (own row) | ≤ 1470 mV | 1432.8 mV | fast_hot, 0 mA |
+| Wake-up settling, 30 seeds at fast_hot and slow_hot (own row) | ≤ 50 µs | 32.4 µs | slow_hot, 0 mA |
 
 The rows over 30 mismatch seeds ran in CI with the three drawn blocks
 extracted, and once more outside CI with every block a schematic (`signoff
@@ -124,21 +120,25 @@ seeds. Both draws meet every row; the table gives the worse draw first.
 
 The parts that act at limits are judged against the architecture's rule of
 6σ of margin by their own testbenches over 30 seeds at every corner: the
-dropout detector (10σ or more, met), the fall dead zone of the transient path
-(7.1σ at worst, met), the CA's window clamp (2.9σ at its top edge, 4.1σ at
-its bottom edge, missed) and the rise dead zone of the transient path (2.3σ,
-missed). The path's gate pull-down on a single 20 mV fall in 100 ns is
-below 0.001 µA against 20 µA (missed). The misses are listed with their
-reasons.
+dropout detector (6.6σ at worst, met), the fall dead zone of the transient
+path (7.0σ at worst, met), the CA's window clamp (3.7σ at its top edge,
+3.9σ at its bottom edge, missed, with every seed's margin above 2.4 mV) and
+the rise dead zone of the transient path (2.3σ, missed). The path's gate
+pull-down on a single 20 mV fall in 100 ns is below 0.001 µA against 20 µA
+(missed). The misses are listed with their reasons.
 
 The model (model/husreg.va) takes every parameter at each corner from runs
 of the blocks themselves (benches/model.tcl), the transient path's from runs
-of the EA with SENSE driven on its own. In the sign-off run its PSRR at 1 kHz
-is within 0.02 dB to 1.23 dB of the transistors' (within 0.67 dB at 300 Hz
-and 3 kHz), its 2 mA to 20 mA undershoot within 4.2 mV and its 0 to 20 mA
-undershoot within 3.7 mV to 13.5 mV, and cutting Cm to a tenth fails both
-the transistors' and the model's phase-margin rows. The datasheet is [doc/datasheet.rst](doc/datasheet.rst),
-and the model's design note [doc/husreg_model.rst](doc/husreg_model.rst).
+of the EA with SENSE driven on its own, and the power-down and wake-up
+parameters from runs of husreg_mode. In the sign-off run its PSRR at 1 kHz is
+within 0.45 dB to 1.84 dB of the transistors' (within 1.00 dB at 300 Hz and
+3 kHz), its 2 mA to 20 mA undershoot within 2.2 mV, its 0 to 20 mA undershoot
+within 4.7 mV to 13.0 mV, and its wake-up settling within 0.72 µs and its
+wake-up peak within 1.3 mV of the transistors'. Cutting Cm to a tenth fails
+both the transistors' and the model's phase-margin rows. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst), the model's design note
+[doc/husreg_model.rst](doc/husreg_model.rst), and the note on power-down
+and wake-up [doc/husreg_mode.rst](doc/husreg_mode.rst).
 
 Each drawn block has its own configuration with one row on the block alone,
 judged on its extracted layout with 30 mismatch seeds or at the five corners.
@@ -204,12 +204,13 @@ logic has nothing to act on, because husreg has no logic, and stays listed.
 CI (`.ci/run`) builds the netlists, layouts and model, runs `make test`, runs
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending`
 and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last whole run of
-`.ci/run`, on a fresh clone with an empty HOME, took 1318 s on 8 cores, and the
-one before it 1325 s. Nearly
-all of it is the sign-off of the regulator (951 s of rows and 328 s of planted
-faults), with 30 mismatch seeds at every corner for the rows of the parts
-that act at limits and for the margin and path testbenches, the model bench
-at every corner, and the planted faults.
+`.ci/run`, on a fresh clone with an empty HOME, took 1737 s on 8 cores
+(1318 s before the power-down pin). Nearly all of it is the sign-off of the
+regulator: 1092 s of rows, with 30 mismatch seeds at every corner for the
+rows of the parts that act at limits and for the margin and path
+testbenches, 30 seeds of the wake-up at its two worst corners and the model
+bench at every corner, and 606 s of planted faults, most of it the model
+bench again at every corner with Cm cut to a tenth.
 
 ## 5 Tools
 
