@@ -580,26 +580,18 @@ set start [list $low $high [expr {1 / (2 * acos(-1) * [model::crossing $freqs $r
 lassign [model::fit [list model::admittance_residuals supply_form $supply_points] $start] fitted supply_rms
 foreach name {ca_gvin ca_gvin_hi ca_tvin ca_cvin} value $fitted { dict set p $name $value }
 
-# input sweep, running
-set rows [data ca_input.dat]
-set inputs [lmap value [model::column $rows 0] {expr {$value - $vref}}]
-if {[catch {model::falling_sweep $inputs [model::column $rows 1]} sweep]} {
-    puts stderr "model: correction amplifier, ca_input.dat: $sweep"
-    exit 1
-}
-lassign $sweep zero_ca gm_ca max_ca
-dict set p ca_offset [expr {-$zero_ca}]
-dict set p ca_gm     $gm_ca
-dict set p ca_max    $max_ca
-
-# Input sweep, held. The model has no held form, so the bench stops if the
-# current leaves 100 pA. That floor moves VREFV on c_ca by about 0.1 mV over
-# the longest HOLD delay and is below 0.1 % of the running limit.
-set rows [data ca_held.dat]
-set inputs [lmap value [model::column $rows 0] {expr {$value - $vref}}]
-if {[catch {model::held_sweep $inputs [model::column $rows 1] 100e-12} held_ca]} {
-    puts stderr "model: correction amplifier, ca_held.dat: $held_ca"
-    exit 1
+# input sweeps, running and held
+foreach {file suffix} {ca_input.dat "" ca_held.dat _held} {
+    set rows [data $file]
+    set inputs [lmap value [model::column $rows 0] {expr {$value - $vref}}]
+    if {[catch {model::falling_sweep $inputs [model::column $rows 1]} sweep]} {
+        puts stderr "model: correction amplifier, $file: $sweep"
+        exit 1
+    }
+    lassign $sweep zero_ca gm_ca max_ca
+    dict set p ca_offset$suffix [expr {-$zero_ca}]
+    dict set p ca_gm$suffix  $gm_ca
+    dict set p ca_max$suffix $max_ca
 }
 
 # window clamp, fitted on the output sweep with the inputs balanced
@@ -953,7 +945,6 @@ dict for {load result} $margins {
     puts [format "pm_${tag}_deg = %.2f" $margin]
     puts [format "crossover_${tag}_hz = %.4g" $crossover]
 }
-puts [format "ca_held_pa = %.2f" [expr {$held_ca * 1e12}]]
 puts [format "pm_deg = %.2f" [model::worst_margin [dict values $margins]]]
 dict for {label result} $family {
     lassign $result high low

@@ -60,9 +60,10 @@ diagram, and section 4 adds EN:
   into its capacitor, with its output conductance, its window clamp (edges,
   slope, limit and knee) and its current from VIN. That current is a
   conductance that steps up through a pole near 100 Hz, plus a capacitance.
-  All of these but the capacitance are scaled by run, because MNFS opens
-  the output branch while RUN is low. The clamp acts on VREFV directly and is scaled by on
-  only. The amplifier has no held form.
+  The transconductance is scaled by run, and a weaker held form
+  (ca_gm_held, ca_max_held, ca_offset_held) takes the share on − run,
+  because MPFZ leaves the input pair part of the tail current while RUN is
+  low.
 * Pins. IBIAS is a resistor as the bias diode presents it, VIN carries the
   blocks' quiescent current, and VIN reaches VREF and VFB through the input
   pairs' capacitances.
@@ -111,7 +112,7 @@ run_sink            path run, rise 1                                        sink
 tail_max, tail_knee path runs, rises 1 to 4, as the sink decays             added pull-up limit over ea_up20 − ea_up0
 ca_gm, ca_max,      husreg_ca (with husreg_bias), INN swept, OUT held       slope at zero output current, sweep ends
 ca_offset
-(none)              same, RUN at VSS                                        largest current, at most 100 pA
+ca_*_held           same, RUN at VSS                                        slope at zero output current, sweep ends
 clamp_*             same, OUT swept ±250 mV around VREF                     least squares, relative with a 20 nA floor
 c_ca, ca_gout       same, AC on OUT, 1 MHz and 10 Hz                        plus VREFV's wire load
 ca_gvin*, ca_tvin,  same, AC on VIN, 1 Hz to 10 kHz                         complex fit of conductance, pole and
@@ -122,11 +123,7 @@ i_q, r_ibias        husreg_bias alone and with each amplifier               supp
 
 The small-signal runs of both amplifiers are made at the input where their
 output current is zero, as it is in regulation. RUN sits on VIN in the runs
-of husreg_ca, as MPRN holds it in the regulator, except in the held sweep.
-That sweep gives no parameter. Its current must stay within 100 pA, or the
-bench stops, because the model would then miss a held amplifier. 100 pA is
-below 0.1 % of the running limit and moves VREFV on c_ca by about 0.1 mV
-over the longest HOLD delay. The PSRR at 1 kHz lies near a
+of husreg_ca, as MPRN holds it in the regulator, except in the held sweep. The PSRR at 1 kHz lies near a
 notch where the correction amplifier's supply current and the current that
 moves VREFV cancel, so a 1 % error in the error amplifier's supply
 admittance moves it by about 2 dB (design review case 23).
@@ -206,15 +203,19 @@ and overdrive d_V of the same form:
 
 * MNV conducts d_V/r_vrefv_hold between VREFV and VREF, so VREFV relaxes to
   VREF while EN is low and stays there while held.
-* MNR holds the correction amplifier: its output branch's currents are
-  scaled by on·(1 − h) besides the rise path's run factor.
+* MNR holds the correction amplifier: its running form is scaled by
+  on·(1 − h) besides the rise path's run factor, and its held form takes
+  the rest.
 * MNGH holds gr at rest and MNXH holds nx low, both as conductances scaled
   by h, so the rise path's sink stays off.
 * MNK sinks hold_sink·d²·tanh(V_OUT/0.1 V) from VOUT.
 
-Once MNV has opened, VREFV keeps its charge on c_ca until RUN rises, as in
-the transistors, where MNFS has opened the output branch. The output's
-climb as the hold sink fades is then corrected only through the running
+While MNV conducts, it carries the held amplifier's current. Once MNV has
+opened, the held amplifier moves VREFV toward the value at which VFB meets
+VREF, so most of the output's offset from the hold is corrected before RUN
+rises. Without the held form and MNV's own threshold, the model's VREFV
+stayed at VREF until RUN rose, and its output, which climbs by about 7 mV
+as the hold sink fades, returned to 1.400 V only through the running
 amplifier's time constant, c_ca/ca_gm (about 8 µs at fast_hot).
 
 The table lists the runs that give these parameters, at 1.8 V input with
@@ -240,23 +241,25 @@ hold_sink, hold_vt  same                                                    mean
 hold_vt_vrefv       same                                                    zero of a line through MNV's conductance
                                                                             against HOLD, from 10 % to 80 % of its
                                                                             value before HOLD falls
+ca_*_held           husreg_ca, RUN at VSS (section 2)                       slope at zero output current, sweep ends
 =================== ======================================================= ===========================================
 
-The next table gives the thresholds, the running transconductance and the
-largest current of the held sweep (section 2) from the run of section 5.
-The held current barely moves with the input (by 3.4 pA over the sweep at
-fast_hot, 0.1 fA to 10 fA elsewhere).
+The next table gives the thresholds and the correction amplifier's held
+transconductance from the run of section 5. With RUN low, MPFZ's n-well at
+VIN leaves the tail above the inputs (by 0.27 V at fast_hot), so the
+low-threshold pair keeps a share of the current, largest at the fast
+corners.
 
-========== ======== ============= ======== ============
-Corner     hold_vt  hold_vt_vrefv ca_gm    Held current
-           (V)      (V)           (µS)     (pA)
-========== ======== ============= ======== ============
-typical    0.490    1.457         4.03     5.05
-slow_cold  0.564    1.503         4.70     3.41
-slow_hot   0.460    1.438         3.79     6.25
-fast_cold  0.521    1.482         4.57     3.63
-fast_hot   0.421    1.401         3.63     7.42
-========== ======== ============= ======== ============
+========== ======== ============= ======== ==========
+Corner     hold_vt  hold_vt_vrefv ca_gm    ca_gm_held
+           (V)      (V)           (µS)     (µS)
+========== ======== ============= ======== ==========
+typical    0.490    1.457         4.03     2.46
+slow_cold  0.564    1.503         4.70     0.61
+slow_hot   0.460    1.438         3.79     1.70
+fast_cold  0.521    1.482         4.57     3.42
+fast_hot   0.421    1.401         3.63     3.29
+========== ======== ============= ======== ==========
 
 benches/model.tcl runs the enable testbench on the model and on the
 transistors at the bench's corner, once as a wake-up at no load from the
@@ -270,24 +273,29 @@ Corner     HOLD    HOLD    Settling Settling Highest  Highest  Power-down Power-
            delay   taper   model    trans.   model    trans.   model      trans.
            (µs)    (µs)    (µs)     (µs)     (mV)     (mV)     (nA)       (nA)
 ========== ======= ======= ======== ======== ======== ======== ========== ==========
-typical    20.5    17.5    3.39     3.14     1413.4   1414.5   0.78       2.43
-slow_cold  22.0    22.4    4.08     4.20     1409.8   1410.6   0.10       1.59
-slow_hot   30.6    24.6    3.78     3.06     1413.2   1414.4   9.45       12.2
-fast_cold  12.9    12.0    3.10     2.92     1412.5   1413.3   0.44       1.65
-fast_hot   19.2    14.1    22.83    22.74    1416.7   1417.8   166        172
+typical    20.5    17.5    3.36     3.08     1409.9   1413.3   0.78       2.42
+slow_cold  22.0    22.4    4.07     4.11     1408.4   1409.7   0.10       1.58
+slow_hot   30.6    24.6    3.74     2.98     1410.2   1413.2   9.45       12.2
+fast_cold  12.9    12.0    3.06     2.88     1408.9   1412.1   0.44       1.65
+fast_hot   19.2    14.1    2.63     1.91     1412.8   1413.8   166        172
 ========== ======= ======= ======== ======== ======== ======== ========== ==========
 
-The highest output is now reached during the hold's fade in both, because
-neither amplifier moves VREFV while RUN is low. The model's lies 0.8 mV to
-1.2 mV below the transistors'. At fast_hot both leave the ±15 mV band
-during the fade, so both settle only after it, and within 0.1 µs of each
-other. Elsewhere the settling comes from the rise after EN, which the model
-completes up to 0.7 µs later (0.12 µs earlier at slow_cold). The
-transistors' overshoot at start-up, 13 µs to 15 µs after EN rises, is not
-shown by the model. The power-down current agrees within 6 nA at fast_hot,
-where the pass array's leakage dominates, and is 1 nA to 3 nA lower
-elsewhere. The amplifiers, whose leakage with their bias off is left out,
-are the likely source, which has not been checked.
+From 20 µs after EN rises, the model's output follows the transistors'
+within 2.8 mV at every corner. Both stay within 1 mV of 1.400 V from
+within 1.3 µs of each other, except at slow_cold and slow_hot, where the
+held amplifier is weaker and the model arrives later (38.4 µs against
+33.4 µs and 46.8 µs against 38.6 µs after EN rises). At fast_hot the
+model's highest output during the hold's fade is 1412.8 mV against
+1411.8 mV, where it was 1416.8 mV before. The settling times come from the
+rise after EN, which the model completes up to 0.8 µs later (0.04 µs
+earlier at slow_cold). The transistors' highest output is an overshoot of
+the start-up at 13 µs to 15 µs that the model does not show, so at
+typical, slow_hot and fast_cold the model's highest output, reached during
+the fade, lies about 3 mV below it. Before, the model's climb during the
+fade happened to reach the same height there. The power-down current
+agrees within 6 nA at fast_hot, where the pass array's leakage dominates,
+and is 1 nA to 3 nA lower elsewhere. The amplifiers, whose leakage with their bias
+off is left out, are the likely source, which has not been checked.
 
 5 Results
 ---------
@@ -295,7 +303,7 @@ are the likely source, which has not been checked.
 The tables compare the model with the transistors at 1.8 V input, from
 ``signoff sim signoff/husreg.toml model --corner
 typical,slow_cold,slow_hot,fast_cold,fast_hot -j 2`` (bias, CA and divider
-extracted, EA, pass array and husreg_mode schematic), 5 min 38 s for the
+extracted, EA, pass array and husreg_mode schematic), 5 min 32 s for the
 five corners on two cores while the machine carried other work. The first
 table holds the model's rows: PSRR at 20 mA, the undershoot of the
 load-step testbench (2 mA to 20 mA) and the margins.
@@ -304,16 +312,15 @@ load-step testbench (2 mA to 20 mA) and the margins.
 Corner     PSRR 1 kHz   PSRR 1 kHz   Error  PSRR 100 kHz PSRR 100 kHz Undershoot   Undershoot   PM 0 mA   PM 20 mA
            model (dB)   trans. (dB)  (dB)   model (dB)   trans. (dB)  model (mV)   trans. (mV)  model     model
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
-typical    92.79        93.49        0.70   23.05        23.46        42.32        44.06        56.91°    88.50°
-slow_cold  95.03        95.59        0.56   23.47        23.94        34.70        36.81        58.95°    88.48°
-slow_hot   89.62        89.02        0.60   21.32        21.76        54.60        55.46        56.03°    88.57°
-fast_cold  92.74        94.58        1.84   24.87        25.43        32.27        33.46        60.35°    88.39°
-fast_hot   80.66        80.21        0.45   22.99        23.13        47.96        49.38        55.82°    88.52°
+typical    91.24        91.78        0.55   23.05        23.46        42.32        44.06        56.91°    88.50°
+slow_cold  94.85        94.34        0.50   23.47        23.94        34.70        36.81        58.95°    88.48°
+slow_hot   89.61        88.16        1.44   21.32        21.76        54.60        55.46        56.02°    88.57°
+fast_cold  92.53        93.87        1.35   24.87        25.43        32.27        33.46        60.35°    88.39°
+fast_hot   80.57        80.05        0.51   22.99        23.12        47.96        49.38        55.82°    88.52°
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
 
-At 300 Hz the two differ by at most 1.0 dB, and at 3 kHz by less than
-0.7 dB, at every corner. The 1 kHz error at fast_cold, 1.84 dB, is the
-closest of the five to the 2 dB limit.
+At 300 Hz the two differ by less than 1.0 dB, and at 3 kHz by less than
+0.7 dB, at every corner.
 
 In the previous revision the bench stopped at slow_hot, at the load-step
 testbench on the model, because no operating point was found for any load
@@ -358,9 +365,10 @@ release from 20 mA to 0, which the transient path shapes, with the path
 fits' rms residuals (weighted, relative to each run's peak) and the bench's
 wall time at each corner, from its first deck to its last figure. The
 model's 0 to 20 mA dip lies 5 mV to 13 mV above the transistors', and its
-release peak within 2 mV of theirs. Its dip after the release is 1.7 mV to
-4.9 mV shallower than theirs. Neither amplifier acts while the rise path
-holds RUN low, and the cause of the difference has not been found.
+release peak within 2 mV of theirs. Its dip after the release lies within
+about 1 mV of theirs, because the held correction amplifier keeps acting
+while the rise path holds RUN low. Without the held form it was 2 mV to
+8 mV shallower.
 
 ========== ========= ========= ========= ========= ========= ========= ====== ====== ========
 Corner     0→20 mA   0→20 mA   release   release   release   release   fit    fit    run time
@@ -368,11 +376,11 @@ Corner     0→20 mA   0→20 mA   release   release   release   release   fit  
            model     trans.    model     trans.    model     trans.
            (mV)      (mV)      (mV)      (mV)      (mV)      (mV)
 ========== ========= ========= ========= ========= ========= ========= ====== ====== ========
-typical    1294.0    1286.5    1438.5    1437.9    1396.8    1393.7    0.032  0.004  101 s
-slow_cold  1310.4    1305.6    1434.9    1435.3    1397.4    1395.7    0.033  0.005  127 s
-slow_hot   1280.8    1269.5    1445.4    1445.9    1396.9    1394.0    0.033  0.003  122 s
-fast_cold  1306.3    1300.7    1431.8    1430.0    1396.8    1393.8    0.029  0.007  131 s
-fast_hot   1285.9    1273.0    1439.5    1439.3    1396.7    1391.9    0.032  0.004  113 s
+typical    1294.0    1286.5    1438.5    1438.0    1392.3    1391.3    0.032  0.004  102 s
+slow_cold  1310.4    1305.6    1434.9    1435.3    1396.7    1395.6    0.033  0.005  127 s
+slow_hot   1280.8    1269.5    1445.3    1446.2    1393.1    1391.9    0.033  0.003  117 s
+fast_cold  1306.3    1300.7    1431.8    1429.9    1392.6    1391.7    0.029  0.007  129 s
+fast_hot   1285.9    1273.0    1439.5    1439.3    1389.4    1388.8    0.032  0.004  110 s
 ========== ========= ========= ========= ========= ========= ========= ====== ====== ========
 
 With Cm cut to a tenth (tests/faults/cm_tenth.patch applied, husreg_ea

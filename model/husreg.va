@@ -113,6 +113,11 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
     parameter real ca_tvin    = 1e-3   from (0:inf);
     parameter real ca_cvin    = 0;
     parameter real c_ca       = 30e-12 from (0:inf);
+    // With RUN low, MPFZ takes most of the tail, but the pair keeps a share
+    // of it, so the amplifier is held to a weaker form, not stopped.
+    parameter real ca_gm_held     = 1e-6   from [0:inf);
+    parameter real ca_max_held    = 0.1e-6 from (0:inf);
+    parameter real ca_offset_held = 0;
     // window clamp, edges relative to VREF
     parameter real clamp_low  = -50e-3;
     parameter real clamp_high = 20e-3;
@@ -291,11 +296,11 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
         I(vrefv, VSS) <+ det_max * V(detector, VSS);
         I(vrefv, VSS) <+ c_det * ddt(V(gate, VSS)) + c_det_vin * ddt(V(VIN, VSS));
 
-        // Correction amplifier into its capacitor. MNFS opens the whole
-        // output branch while RUN is low, so run scales its static terms.
-        i_ca = run * (ca_max * tanh(ca_gm * (V(VREF, vfb) - ca_offset) / ca_max)
-                      - ca_gout * V(vrefv, VREF) + ca_gvin * (V(VIN, VSS) - vin_q)
-                      + (ca_gvin_hi - ca_gvin) * V(VIN, vinlow));
+        // correction amplifier into its capacitor, running or held by RUN
+        i_ca = run * ca_max * tanh(ca_gm * (V(VREF, vfb) - ca_offset) / ca_max)
+               + (on - run) * ca_max_held * tanh(ca_gm_held * (V(VREF, vfb) - ca_offset_held) / ca_max_held)
+               + on * (- ca_gout * V(vrefv, VREF) + ca_gvin * (V(VIN, VSS) - vin_q)
+                       + (ca_gvin_hi - ca_gvin) * V(VIN, vinlow));
         I(VSS, vrefv) <+ i_ca;
         I(VSS, vrefv) <+ ca_cvin * ddt(V(VIN, VSS));
         I(vrefv, VSS) <+ c_ca * ddt(V(vrefv, VSS));

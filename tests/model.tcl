@@ -666,35 +666,6 @@ check falling_sweep_bad_input {
     fails { model::falling_sweep $inputs [lreplace $currents 7 7 nan] } "not a number"
 }
 
-# A held sweep of 5 pA with 2 fA of slope passes and gives its largest
-# current. The running sweep, 5 pA with either sign, or a leak of 0.2 nA is
-# refused, as is a garbled, short or missing sweep.
-proc held_currents {inputs level} {
-    lmap x $inputs {expr {$level - 2e-14 * $x}}
-}
-
-check held_sweep_known {
-    lassign [amplifier_sweep 3e-6 2e-3 0.1e-6] inputs
-    near [model::held_sweep $inputs [held_currents $inputs 5e-12] 100e-12] [expr {5e-12 + 1e-15}] 1e-9 largest
-    near [model::held_sweep $inputs [held_currents $inputs -5e-12] 100e-12] [expr {5e-12 + 1e-15}] 1e-9 "largest, negative"
-    near [model::held_sweep $inputs [lreplace [held_currents $inputs 0.0] 0 0 -7e-12] 100e-12] 7e-12 1e-9 "largest at the start"
-    near [model::held_sweep $inputs [lreplace [held_currents $inputs 0.0] end end 7e-12] 100e-12] 7e-12 1e-9 "largest at the end"
-}
-
-check held_sweep_bad_input {
-    lassign [amplifier_sweep 3e-6 2e-3 0.1e-6] inputs currents
-    fails { model::held_sweep $inputs $currents 100e-12 } "above the floor"
-    fails { model::held_sweep $inputs [held_currents $inputs 0.2e-9] 100e-12 } "above the floor"
-    fails { model::held_sweep $inputs [held_currents $inputs -0.2e-9] 100e-12 } "above the floor"
-    fails { model::held_sweep $inputs [lreplace [held_currents $inputs 5e-12] 7 7 nan] 100e-12 } "not a number"
-    fails { model::held_sweep $inputs [lrange [held_currents $inputs 5e-12] 1 end] 100e-12 } unequal
-    fails { model::held_sweep {} {} 100e-12 } "too short"
-    fails { model::held_sweep $inputs [held_currents $inputs 5e-12] 0 } floor
-    set garbled [write_file ca_held.dat "  6.5e-01  5.04e-12 \n  6.6e-01  -nan \n  6.7e-01  5.04e-12 \n"]
-    fails { model::read_data $garbled } garbled
-    fails { model::read_data [file join $scratch no_ca_held.dat] } "no data file"
-}
-
 # ---------------------------------------------------------------- numbers
 check spice_numbers {
     near [model::spice_number 150f] 150e-15 1e-12 femto

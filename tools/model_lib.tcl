@@ -17,6 +17,7 @@ namespace eval model {
         run_sink tail_max tail_knee
         det_max det_vg det_vs det_floor det_tau det_gvin c_det c_det_vin
         ca_gm ca_max ca_offset ca_gout ca_gvin ca_gvin_hi ca_tvin ca_cvin c_ca
+        ca_gm_held ca_max_held ca_offset_held
         clamp_low clamp_high clamp_gm clamp_max clamp_vs
         i_q r_ibias c_ref c_out c_vin_ref c_vin_fb
         p_ioff en_ratio r_discharge r_gate_off r_vrefv_hold r_ibias_off i_off
@@ -681,29 +682,6 @@ proc model::tail_residuals {points p} {
 # input where the current is zero, the transconductance there and the mean
 # of the currents at the sweep's two ends.
 proc model::falling_sweep {inputs currents} {
-    model::sweep_lists $inputs $currents
-    if {[catch {model::crossing $inputs $currents 0.0} zero]} { error "the current never crosses zero" }
-    set gm [expr {-[model::slope_at $inputs $currents $zero]}]
-    set limit [expr {([lindex $currents 0] - [lindex $currents end]) / 2}]
-    if {$gm <= 0 || $limit <= 0} { error "the sweep has the wrong sense" }
-    list $zero $gm $limit
-}
-
-# The same sweep with RUN at VSS. MNFS then opens the output branch, so the
-# model has no held form, and every current must stay within floor.
-# Returns the largest size of current.
-proc model::held_sweep {inputs currents floor} {
-    model::sweep_lists $inputs $currents
-    if {![model::is_number $floor] || $floor <= 0} { error "floor of $floor A" }
-    set largest 0.0
-    foreach current $currents { set largest [expr {max($largest, abs($current))}] }
-    if {$largest > $floor} {
-        error [format "the held current reaches %.3g A, above the floor of %.3g A" $largest $floor]
-    }
-    return $largest
-}
-
-proc model::sweep_lists {inputs currents} {
     set count [llength $inputs]
     if {$count < 3 || [llength $currents] != $count} { error "sweep lists of unequal or too short length" }
     foreach value [concat $inputs $currents] {
@@ -712,6 +690,11 @@ proc model::sweep_lists {inputs currents} {
     for {set k 1} {$k < $count} {incr k} {
         if {[lindex $inputs $k] <= [lindex $inputs [expr {$k-1}]]} { error "the sweep's input does not rise" }
     }
+    if {[catch {model::crossing $inputs $currents 0.0} zero]} { error "the current never crosses zero" }
+    set gm [expr {-[model::slope_at $inputs $currents $zero]}]
+    set limit [expr {([lindex $currents 0] - [lindex $currents end]) / 2}]
+    if {$gm <= 0 || $limit <= 0} { error "the sweep has the wrong sense" }
+    list $zero $gm $limit
 }
 
 # ---------------------------------------------------------------- wake-up hold
