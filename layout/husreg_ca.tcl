@@ -150,7 +150,7 @@ proc tap {kind y x1 x2} {
 # trunk order, left to right
 set trunk_nets {
     VIN VSS INP INN OUT PBIAS NBIAS NCAS PCAS RUN
-    tail fa fb da db ya yb yo yc e za zb ob
+    tail fa fb da db ya yb yo yc e za zb
     ct hd ld hy ly hw lw lv
 }
 set i 0
@@ -205,7 +205,7 @@ set mirAo   {pfet 2 8 da yo VIN}
 set mirBo   {pfet 2 8 db yc VIN}
 set casA    {pfet 4 2 PCAS da ya}
 set casB    {pfet 4 2 PCAS db yb}
-set casAo   {pfet 4 2 PCAS ob yo}
+set casAo   {pfet 4 2 PCAS OUT yo}
 set casBo   {pfet 4 2 PCAS e yc}
 set sinkH   {nfet 2 1 hw OUT VSS}
 set sourceL {pfet 1 2 lv OUT VIN}
@@ -215,10 +215,9 @@ set rows [list \
         {dummy nfet 6 1} $sinkA $sinkB $sinkB $sinkA {dummy nfet 6 1} {space 1} \
         {dummy nlvt 10 1} $clampA $clampB $clampB $clampA \
         $clampB $clampA $clampA $clampB {dummy nlvt 10 1}]] \
-    [list N2 n VSS {NCAS NBIAS e hw lw RUN} {fa da fb db za e zb ob OUT ct VSS hy ly hw lw lv} [list \
+    [list N2 n VSS {NCAS NBIAS e hw lw} {fa da fb db za e zb OUT ct VSS hy ly hw lw lv} [list \
         {nfet 4 2 NCAS da fa} {nfet 4 2 NCAS db fb} {space 1} \
-        {nfet 4 2 NCAS e za} {nfet 4 2 NCAS ob zb} {space 1} \
-        {nfet 0.42 0.15 RUN ob OUT} {space 1} \
+        {nfet 4 2 NCAS e za} {nfet 4 2 NCAS OUT zb} {space 1} \
         {nfet 2 2 NBIAS ct VSS} {nfet 2 2 NBIAS ct VSS} \
         {nfet 2.45 2 NBIAS hy VSS} {nfet 2.8 2 NBIAS ly VSS} {space 1} \
         {dummy nfet 2 1} {nfet 2 8 e za VSS} {nfet 2 8 e zb VSS} {dummy nfet 2 1} \
@@ -234,7 +233,7 @@ set rows [list \
     [list P1 p VIN {da db} {VIN ya yb yo yc} [list \
         {dummy pfet 2 1} $mirA $mirB $mirA $mirB $mirAo $mirBo \
         $mirB $mirA $mirB $mirA {dummy pfet 2 1}]] \
-    [list P2 p VIN {PCAS PBIAS RUN lv} {da ya db yb ob OUT yo e yc tail VIN VSS lv} [list \
+    [list P2 p VIN {PCAS PBIAS RUN lv} {da ya db yb OUT yo e yc tail VIN VSS lv} [list \
         {dummy pfet 4 1} $casA $casB $casA $casB $casAo $casBo \
         $casB $casA $casB $casA {dummy pfet 4 1} {space 1} \
         {pfet 4 2 PBIAS tail VIN} {pfet 4 2 PBIAS tail VIN} {space 1} \

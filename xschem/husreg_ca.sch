@@ -79,7 +79,7 @@ T {divider output, one unit} 440 1020 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MP7 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 1 {name=l41 lab=yo}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l42 lab=PCAS}
-C {devices/lab_pin.sym} 420 830 0 1 {name=l43 lab=ob}
+C {devices/lab_pin.sym} 420 830 0 1 {name=l43 lab=OUT}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l44 lab=VIN}
 T {cascode, one unit} 440 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MP8 W=8 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 820 630 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l68 lab=VSS}
 T {mirror input, long for matching} 840 620 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MN7 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 370 0 1 {name=l69 lab=ob}
+C {devices/lab_pin.sym} 1020 370 0 1 {name=l69 lab=OUT}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l70 lab=NCAS}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l71 lab=zb}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l72 lab=VSS}
@@ -302,9 +302,3 @@ C {devices/lab_pin.sym} 20 -200 0 0 {name=l90b lab=RUN}
 C {devices/lab_pin.sym} 60 -170 0 1 {name=l90c lab=VSS}
 C {devices/lab_pin.sym} 60 -200 0 1 {name=l90d lab=VIN}
 T {takes the tail while RUN is low} 0 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MNFS W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -230 0 1 {name=lq951a lab=ob}
-C {devices/lab_pin.sym} 1180 -200 0 0 {name=lq951b lab=RUN}
-C {devices/lab_pin.sym} 1220 -170 0 1 {name=lq951c lab=OUT}
-C {devices/lab_pin.sym} 1220 -200 0 1 {name=lq951d lab=VSS}
-T {opens the output branch while RUN is low} 1160 -160 0 0 0.15 0.15 {}
