@@ -25,16 +25,18 @@ cascode mirror and is sunk from OUT. When VFB is below VREF, OUT rises.
 Both output devices are cascoded mirror outputs with high-impedance sources,
 so the current division does not cost DC gain.
 
-While the EA's transient path sinks VOUT, the EA pulls RUN low. MNFS then
-opens the output branch from OUT, so the 29.2 pF hold VREFV while the input
-pair still sees VFB above VREF, and MPFZ takes part of the tail current. The
-window clamp acts on OUT directly and stays in force. MPFZ alone did not
-freeze the amplifier: its n-well is at VIN, the tail fell only to about
-0.96 V, and the amplifier kept 13 % (slow_cold) to 91 % (fast_hot) of its
-transconductance, so VREFV fell by 5 mV to 7 mV during a release's hold and
-the output dipped below 1385 mV in two seeds of 150 (design failure note
-41). When RUN returns, the output branch's node, about 50 fF, shares its
-charge with the 29.2 pF, which moves VREFV by at most 2 mV.
+While the EA's transient path sinks VOUT, the EA pulls RUN low and MPFZ
+takes part of the tail current to VSS. MPFZ's n-well is at VIN, so with RUN
+at VSS the tail node falls only to about 0.96 V and the low-threshold pair
+keeps a share of the current. In block runs of the amplifier alone (the
+model bench's sweep with RUN at VSS) its transconductance with RUN low is
+13 % of its running value at slow_cold and 91 % at fast_hot, so RUN slows
+the amplifier rather than freezing it. After a 20 mA release at fast_hot,
+VREFV falls by 5 mV to 7 mV over a hold of 2 µs to 4 µs, which sets the dip
+after the release (design failure notes 32 and 41). A switch that opened
+the output branch while RUN is low stopped that drift but cut the amplifier
+off entirely in a seed whose rise path idled above its dead zone, so it was
+taken out again (design failure note 41).
 
 A division by cascodes that
 dump part of the current to VIN was tried first and gave only 47 dB, because
@@ -143,7 +145,6 @@ MN13, MN14  nfet_01v8        2, 8   1     1, 4 high excess diode and ×4 sink fr
 MN16, MN17  nfet_01v8        2      1     1    low excess diode and copy
 MP18, MP19  pfet_01v8        1, 4   2     1, 4 low excess diode and ×4 source into OUT
 MPFZ        pfet_01v8        2      0.5   1    takes part of the tail while RUN is low
-MNFS        nfet_01v8        0.42   0.15  1    opens the output branch while RUN is low
 C1 to C16   cap_mim_m3_1     30     30    −    29.2 pF, kit maximum 30 × 30 µm
 =========== ================ ====== ===== ==== =====================================
 
@@ -179,9 +180,9 @@ The supply current splits into about 2.5 µA for the core and 4 µA for the
 clamp.
 After MPFZ was added, the testbench (RUN tied to the amplifier's supply) was
 run again at typical, slow_cold and fast_hot and gave the same figures. The
-table was run again at the five corners after MNFS was added and MN12 went
-to 2.45/2 µm, which moved only clamp_high_mv (+18.6 mV to +23.0 mV
-before).
+table was run again at the five corners with MN12 at 2.45/2 µm and a switch
+in the output branch (since taken out again), which moved only
+clamp_high_mv (+18.6 mV to +23.0 mV before).
 
 A DC sweep of the input from 1.95 V down to 1.1 V with INN forced to 0 V,
 0.5 V, 0.65 V and 1.4 V (``tclsh tools/blocksim.tcl
@@ -212,7 +213,7 @@ the top of the window in dropout and the peak reached 1484.0 mV.
 --------
 
 The layout is drawn by layout/husreg_ca.tcl in Magic from the kit's device
-generators and is 129.9 µm by 250.3 µm (32,509 µm²). The 4 × 4 MIM array lies
+generators and is 129.9 µm by 248.5 µm (32,275 µm²). The 4 × 4 MIM array lies
 above the transistors, with every bottom plate on one metal3 sheet tied to VSS
 and the top plates joined on metal4 to OUT. The transistors stand in rows with
 a wiring channel under each, and the matched groups are drawn as follows.
@@ -236,9 +237,9 @@ signoff/husreg_ca.toml`` on the extracted layout (capacitance only).
 Check                       Result
 =========================== ============================================
 DRC, KLayout deck and Magic no violation
-LVS                         54 devices and 10 ports match
-wiring capacitance          2,788 fF
-ca_offset, 30 seeds         −3.56 mV (fast_hot) to +3.22 mV (slow_cold), limit ±5 mV
+LVS                         53 devices and 10 ports match
+wiring capacitance          2,749 fF, of which 1.37 pF is OUT to VSS
+ca_offset, 30 seeds         −4.09 mV to +3.42 mV (slow_cold), limit ±5 mV
 =========================== ============================================
 
 About 1.27 pF of the OUT capacitance is Magic's extraction of the MIM units'

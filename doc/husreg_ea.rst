@@ -245,16 +245,14 @@ release lowest, 30 seeds                       ≥ 1385 mV 1385.1 mV fast_hot
 recovery peak, 30 seeds                        ≤ 1470 mV 1411.7 mV fast_hot
 ============================================== ========= ========= ================================
 
-The release's lowest output over the seeds keeps only 0.1 mV, in a seed whose
-output sits 7.5 mV low before the release. After a release the rise path
-holds VOUT 15 mV to 30 mV high for 2 µs to 4 µs while the gate rises. With
-RUN low the correction amplifier's output branch is now open (design failure
-note 41), so VREFV no longer follows the held output, but when RUN returns
-the branch's node shares its charge with VREFV and lowers it by up to 3 mV,
-which the output repeats twice over. While husreg wakes, HOLD holds the rise
-path at rest, and the start-up from zero with EN tied to VIN settles within
-23.8 µs (130.0 µs before, when the sink held the output back during the
-ramp).
+The release's lowest output over the seeds is listed as missed. After a
+release the rise path holds VOUT 15 mV to 30 mV high for 2 µs to 4 µs while
+the gate rises, and the correction amplifier lowers VREFV by 5 mV to 7 mV in
+that time even with RUN low, which the output repeats twice over once the
+hold ends (design failure notes 32 and 41). While husreg wakes, HOLD holds
+the rise path at rest, and the start-up from zero with EN tied to VIN now
+settles within STARTSETTLE (130.0 µs before, when the sink held the output
+back during the ramp).
 
 6 Transient path
 ----------------
