@@ -294,7 +294,7 @@ The columns 2→20 mA and 0→20 mA are the undershoots of those load steps with
 10 Layout
 ---------
 
-The correction amplifier (32,509 µm²) and the divider (8,871 µm²) are drawn
+The correction amplifier (32,275 µm²) and the divider (8,871 µm²) are drawn
 in common centroid with dummies, and the bias block (782 µm²) beside them.
 Each passes DRC, LVS and extraction in its own sign-off configuration. The
 error amplifier, the pass array and the top level are not drawn.

@@ -146,7 +146,7 @@ The figures come from `signoff run signoff/BLOCK.toml`.
 
 | Block | Row | Limit | Extracted | Area |
 |-------|-----|-------|-----------|------|
-| husreg_ca | input offset in its loop, 30 seeds | ±5 mV | −3.56 to +3.22 mV | 32,509 µm² |
+| husreg_ca | input offset in its loop, 30 seeds | ±5 mV | −4.09 to +3.42 mV | 32,275 µm² |
 | husreg_div | ratio error, 30 seeds | ±0.15 % | −0.086 to +0.040 % | 8,871 µm² |
 | husreg_bias | unit pfet source on PBIAS | 0.9 to 1.1 µA | 0.970 to 1.056 µA | 782 µm² |
 
