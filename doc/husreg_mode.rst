@@ -18,7 +18,7 @@ clock and no logic beyond the EN input's inverters.
 
 On wake-up the power-down switches open within a few nanoseconds, the bias
 lines come up within about 0.5 µs, and the main loop brings VOUT into
-1.400 V ± 15 mV within 4.4 µs at every corner. A hold signal, HOLD, stays high
+1.400 V ± 15 mV within 6 µs at every corner. A hold signal, HOLD, stays high
 for about 10 µs more and then falls slowly. While HOLD is high the correction
 amplifier is frozen with VREFV at VREF, the transient path's rise detector is
 held at rest, and a sink from VOUT takes up the pass device's excess current.
@@ -153,39 +153,36 @@ the detector is armed as soon as HOLD falls.
 The table gives the times from EN crossing half of VIN, at no load, from the
 enable bench (``signoff sim signoff/husreg.toml enable`` at five corners, EA,
 pass array and this block as schematics, bias, CA and divider extracted). At
-20 mA the output enters the band 0.5 µs to 1.1 µs earlier, peaks within 4 µs
-at 1404.7 mV to 1410.7 mV, and the hold times are the same.
+20 mA the output enters the band 0.5 µs to 1.3 µs earlier and the hold times
+are the same.
 
 ========= ======= ========== ========== ========== ========= ==========
 Corner    in band peak       delay node VREFV      RUN       HOLD below
                              at VIN/2   released   released  0.1 V
 ========= ======= ========== ========== ========== ========= ==========
-typical   3.2 µs  1414.5 mV  10.8 µs    17.4 µs    24.1 µs   30.9 µs
-slow_cold 4.4 µs  1411.0 mV  9.4 µs     14.1 µs    21.3 µs   31.4 µs
-slow_hot  3.1 µs  1414.6 mV  13.9 µs    19.8 µs    28.9 µs   38.8 µs
-fast_cold 2.9 µs  1413.5 mV  7.6 µs     13.1 µs    17.6 µs   22.3 µs
-fast_hot  1.9 µs  1417.8 mV  11.2 µs    19.8 µs    25.8 µs   30.6 µs
+typical   3.1 µs  1413.3 mV  10.8 µs    17.5 µs    24.0 µs   30.9 µs
+slow_cold 5.9 µs  1423.2 mV  9.5 µs     14.1 µs    21.3 µs   31.4 µs
+slow_hot  4.5 µs  1419.5 mV  13.9 µs    19.7 µs    28.8 µs   38.8 µs
+fast_cold 2.8 µs  1410.5 mV  7.6 µs     13.1 µs    17.6 µs   22.3 µs
+fast_hot  1.9 µs  1412.2 mV  11.2 µs    19.8 µs    25.8 µs   30.6 µs
 ========= ======= ========== ========== ========== ========= ==========
 
-VREFV is released at least 9 µs after the output has entered the band at
-every corner. At no load the peak comes late, 16 µs to 26 µs after EN, while
-the hold sink tapers off and VREFV is held or frozen, so the output follows
-twice VREF plus the error amplifier's offset and finite gain. At fast_hot it
-leaves the band there by 2.8 mV and settles 25.6 µs after EN, once RUN has
-returned and the correction amplifier has trimmed it. The input current
-peaks at 0.34 mA to 0.62 mA at no load during the rise.
+VREFV is released at least 8 µs after the output has entered the band at
+every corner. The input current peaks at 0.34 mA to 0.62 mA at no load
+during the rise.
 
 4.2 Over seeds
 ~~~~~~~~~~~~~~
 
 `make wakeup-corners` runs the wake-up at all five corners and both loads and
-records the two worst in signoff/wakeup_corners.txt: fast_hot (highest peak
+records the two worst in signoff/wakeup_corners.txt: slow_cold (highest peak
 and longest settling) and slow_hot (next highest peak). Over 30 seeds at
-those two corners and both loads the peak is at most 1432.8 mV (fast_hot, no
-load) and the settling at most 32.4 µs (slow_hot, no load), against 1470 mV
-and 50 µs (same run as the table above). The settling over seeds is longer
-than at the nominal corner because a seed's offset is trimmed only after
-RUN has returned, 18 µs to 29 µs after EN.
+those two corners and both loads the peak is at most 1443.0 mV (slow_cold,
+no load) and the settling at most 30.7 µs (slow_hot, no load), against
+1470 mV and 50 µs (same run as the table above). The settling over seeds is
+longer than at the nominal corner because the output is held at twice VREF
+plus the error amplifier's offset until VREFV is released, and the
+correction amplifier removes that error only after about 14 µs to 20 µs.
 
 `make wakeup-seeds` runs the same over 30 seeds at the three input levels
 and at EN edges of 1 µs and 10 µs, and records its tables in doc/records/.
@@ -201,9 +198,9 @@ five corners at 0 mA and 20 mA (same run as section 4.1).
 =================================== ============ ===========================
 Figure                              worst        corner
 =================================== ============ ===========================
-highest output, 1 µs pulse          1418.0 mV    fast_hot, no load
-least current into VIN, 1 µs pulse  −0.233 µA    fast_cold, 20 mA
-range over the last 50 µs, pulse    0.018 mV     slow_hot, no load
+highest output, 1 µs pulse          1422.9 mV    slow_cold, 20 mA
+least current into VIN, 1 µs pulse  −0.121 µA    fast_cold, 20 mA
+range over the last 50 µs, pulse    0.013 mV     every corner
 highest output, EN falling          1400.1 mV    typical, no load
 least current into VIN, EN falling  0.0012 µA    slow_cold, 20 mA
 =================================== ============ ===========================
