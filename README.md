@@ -57,72 +57,74 @@ of the same run.
 | Row | Limit | Figure | Where |
 |-----|-------|--------|-------|
 | Output at 1.6 V, 20 mA | 1385 to 1415 mV | 1399.0 mV | slow_cold |
-| Output, 30 mismatch seeds, slow_cold | 1380 to 1420 mV | 1391.9 mV at worst | slow_cold |
+| Output, 30 mismatch seeds, slow_cold | 1380 to 1420 mV | 1391.5 mV at worst | slow_cold |
 | Dropout at 20 mA | ≤ 200 mV | 136.4 mV | slow_cold |
 | Line regulation, 1.6 to 1.95 V | ≤ 2 mV | 0.98 mV | slow_cold |
-| PSRR at 1 kHz, 20 mA | ≥ 46 dB | 80.2 dB | fast_hot |
-| Least PSRR from 10 Hz to 1 kHz, 20 mA (own row) | ≥ 46 dB | 78.4 dB | fast_hot |
+| PSRR at 1 kHz, 20 mA | ≥ 46 dB | 80.1 dB | fast_hot |
+| Least PSRR from 10 Hz to 1 kHz, 20 mA (own row) | ≥ 46 dB | 78.6 dB | fast_hot |
 | Main-loop phase margin | ≥ 45° | 53.8° | typical, 0 mA, 1.95 V |
 | All loops at the pass gate | ≥ 45° | 59.4° | typical, 0 mA, 1.95 V |
 | Reference-step overshoot | ≤ 5 % | 0 % | every corner |
 | Quiescent current | ≤ 150 µA | 64.2 µA | typical |
 | Output after start-up, typical | 1385 to 1415 mV | 1400.0 mV | typical |
 | Output after start-up, every corner | 1385 to 1415 mV | 1399.0 mV | slow_cold, 20 mA |
-| Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1449.4 mV | fast_hot, 0 mA, 10 µs |
-| Start-up settling | ≤ 200 µs | 23.8 µs | slow_hot, 0 mA, 10 µs |
-| Model PSRR at 1 kHz against transistors | ≤ 2 dB | 1.84 dB | fast_cold |
+| Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1448.6 mV | fast_hot, 0 mA, 10 µs |
+| Start-up settling | ≤ 200 µs | 2.9 µs | slow_cold, 20 mA, 10 µs |
+| Model PSRR at 1 kHz against transistors | ≤ 2 dB | 1.44 dB | slow_hot |
 | Model undershoot 2 to 20 mA (stretch) | ≤ 80 mV | 54.6 mV | slow_hot |
 | Model PSRR at 100 kHz (stretch) | ≥ 30 dB | 21.3 dB, missed | slow_hot |
 | Model phase margin, 0 and 20 mA (own row) | ≥ 45° | 55.8° | fast_hot |
-| Recovery peak from 1.3 V (own row) | ≤ 1470 mV | 1402.8 mV | fast_hot, 0 mA |
-| Recovery settling from 1.3 V (own row) | ≤ 200 µs | 79.4 µs | slow_cold, 20 mA |
+| Recovery peak from 1.3 V (own row) | ≤ 1470 mV | 1405.3 mV | fast_hot, 0 mA |
+| Recovery settling from 1.3 V (own row) | ≤ 200 µs | 70.3 µs | slow_cold, 20 mA |
 | Release 20 mA to 0, highest (own row) | ≤ 1470 mV | 1449.0 mV | slow_hot, 1.6 V |
-| Release 20 mA to 0, lowest (own row) | ≥ 1385 mV | 1391.1 mV | fast_hot, 1.6 V |
-| Load step 0 to 20 mA, highest (own row) | ≤ 1470 mV | 1408.0 mV | slow_cold, 1.95 V |
+| Release 20 mA to 0, lowest (own row) | ≥ 1385 mV | 1387.8 mV | fast_hot, 1.6 V |
+| Load step 0 to 20 mA, highest (own row) | ≤ 1470 mV | 1408.1 mV | slow_cold, 1.95 V |
 | Input 1.6 to 1.95 V, highest (own row) | ≤ 1470 mV | 1460.9 mV | slow_hot, 0 mA |
-| Input 1.6 to 1.95 V, lowest (own row) | ≥ 1385 mV | 1389.5 mV | fast_hot, 0 mA |
+| Input 1.6 to 1.95 V, lowest (own row) | ≥ 1385 mV | 1388.5 mV | fast_hot, 0 mA |
 | Input 1.95 to 1.6 V, lowest (own row, binding since it is met) | ≥ 1320 mV | 1340.6 mV | fast_cold, 0 mA |
-| Settling after any step (own rows) | ≤ 200 µs | 5.5 µs | slow_hot, release, 1.95 V |
+| Settling after any step (own rows) | ≤ 200 µs | 5.0 µs | slow_hot, release, 1.95 V |
 | Range over the last 50 µs, any step (own rows) | ≤ 2 mV | 0.007 mV | fast_hot, 1.6 to 1.95 V |
 | Load step 0 to 20 mA, lowest (own stretch row) | ≥ 1320 mV | 1269.1 mV, missed | slow_hot, 1.6 V |
 | Load-step undershoot 2 to 20 mA (own stretch row) | ≤ 80 mV | 56.0 mV | slow_hot |
 | PSRR at 100 kHz (own stretch row) | ≥ 30 dB | 21.8 dB, missed | slow_hot |
 | EN rising threshold (own rows) | 0.4 to 1.2 V | 0.841 to 0.949 V | slow_hot, fast_cold |
 | EN falling threshold (own rows) | 0.4 to 1.2 V | 0.521 to 0.764 V | slow_cold, fast_hot |
-| EN hysteresis (own row) | ≥ 50 mV | 137.3 mV | fast_hot |
+| EN hysteresis (own row) | ≥ 50 mV | 137.7 mV | fast_hot |
 | Current into VIN with EN low, typical (own row) | ≤ 1 µA | 0.0024 µA | typical, 0 mA |
 | Current into VIN with EN low (own row) | ≤ 10 µA | 0.206 µA, IBIAS taking 5.19 µA | fast_hot, 0 mA |
 | Output 200 µs after EN falls (own row) | ≤ 50 mV | 0.119 mV | fast_hot, 0 mA |
 | Highest output after EN falls (own row) | ≤ 1470 mV | 1400.1 mV | typical, 0 mA |
 | Least current into VIN after EN falls (own row) | ≥ −1 µA | 0.0012 µA | slow_cold, 20 mA |
-| Highest output after a 1 µs EN low pulse (own row) | ≤ 1470 mV | 1418.0 mV | fast_hot, 0 mA |
-| Least current into VIN after a 1 µs EN low pulse (own row) | ≥ −1 µA | −0.233 µA | fast_cold, 20 mA |
-| Wake-up peak (own row) | ≤ 1470 mV | 1417.8 mV | fast_hot, 0 mA |
-| Wake-up settling into ±15 mV (own row) | ≤ 50 µs | 25.7 µs | fast_hot, 0 mA |
-| Range over the last 50 µs after any EN event (own rows) | ≤ 2 mV | 0.019 mV | fast_hot, wake-up at 20 mA |
-| Wake-up peak, 30 seeds at fast_hot and slow_hot (own row) | ≤ 1470 mV | 1432.8 mV | fast_hot, 0 mA |
-| Wake-up settling, 30 seeds at fast_hot and slow_hot (own row) | ≤ 50 µs | 32.4 µs | slow_hot, 0 mA |
+| Highest output after a 1 µs EN low pulse (own row) | ≤ 1470 mV | 1422.9 mV | slow_cold, 20 mA |
+| Least current into VIN after a 1 µs EN low pulse (own row) | ≥ −1 µA | −0.121 µA | fast_cold, 20 mA |
+| Wake-up peak (own row) | ≤ 1470 mV | 1425.3 mV | slow_cold, 20 mA |
+| Wake-up settling into ±15 mV (own row) | ≤ 50 µs | 5.9 µs | slow_cold, 0 mA |
+| Range over the last 50 µs after any EN event (own rows) | ≤ 2 mV | 0.013 mV | slow_hot, 1 µs pulse at 20 mA |
+| Wake-up peak, 30 seeds at slow_cold and slow_hot (own row) | ≤ 1470 mV | 1443.0 mV | slow_cold, 0 mA |
+| Wake-up settling, 30 seeds at slow_cold and slow_hot (own row) | ≤ 50 µs | 30.7 µs | slow_hot, 0 mA |
 
 The rows over 30 mismatch seeds ran in CI with the three drawn blocks
-extracted, and once more outside CI with every block a schematic (`signoff
-sim signoff/husreg.toml BENCH --corner C --schematic`), which draws other
-seeds. Both draws meet every row; the table gives the worse draw first.
+extracted. The draw with every block a schematic (`signoff sim
+signoff/husreg.toml BENCH --corner C --schematic`), which draws other seeds,
+was last run on a netlist that still had the correction amplifier's output
+switch of design failure note 41 and is not quoted; it was not run again on
+this netlist.
 
-| Row over 30 seeds, every corner | Limit | Worse draw | Other draw |
-|------|-------|------------|------------|
-| Phase margin, no load | ≥ 45° | 53.2° (schematic, slow_hot) | 53.3° (extracted) |
-| All loops at the gate, no load | ≥ 45° | 59.4° (schematic, slow_hot) | 59.6° (extracted) |
-| Release highest | ≤ 1470 mV | 1466.1 mV (schematic, slow_hot) | 1457.8 mV (extracted) |
-| Release lowest | ≥ 1385 mV | 1385.5 mV (extracted, typical) | 1385.8 mV (schematic) |
-| Release, range over the last 50 µs | ≤ 2 mV | 0.001 mV (both) | 0.001 mV |
-| Recovery peak from 1.3 V | ≤ 1470 mV | 1427.4 mV (extracted, slow_cold) | 1423.0 mV (schematic) |
-| VREFV − VREF | −45 to +15 mV | −12.6 to +5.8 mV (extracted) | not run on the schematic |
+| Row over 30 seeds, every corner | Limit | Extracted draw |
+|------|-------|------------|
+| Phase margin, no load | ≥ 45° | 52.9° (typical, 1.95 V) |
+| All loops at the gate, no load | ≥ 45° | 58.3° (fast_hot, 1.95 V) |
+| Release highest | ≤ 1470 mV | 1457.9 mV (slow_hot) |
+| Release lowest | ≥ 1385 mV | 1384.9 mV (fast_hot), missed in 2 of 150, listed |
+| Release, range over the last 50 µs | ≤ 2 mV | 0.001 mV |
+| Recovery peak from 1.3 V | ≤ 1470 mV | 1425.6 mV (slow_cold) |
+| VREFV − VREF | −45 to +15 mV | −12.0 to +5.8 mV |
 
 The parts that act at limits are judged against the architecture's rule of
 6σ of margin by their own testbenches over 30 seeds at every corner: the
-dropout detector (6.6σ at worst, met), the fall dead zone of the transient
+dropout detector (8.3σ at worst, met), the fall dead zone of the transient
 path (7.0σ at worst, met), the CA's window clamp (3.7σ at its top edge,
-3.9σ at its bottom edge, missed, with every seed's margin above 2.4 mV) and
+4.1σ at its bottom edge, missed, with every seed's margin above 10.6 mV) and
 the rise dead zone of the transient path (2.3σ, missed). The path's gate
 pull-down on a single 20 mV fall in 100 ns is below 0.001 µA against 20 µA
 (missed). The misses are listed with their reasons.
@@ -131,10 +133,10 @@ The model (model/husreg.va) takes every parameter at each corner from runs
 of the blocks themselves (benches/model.tcl), the transient path's from runs
 of the EA with SENSE driven on its own, and the power-down and wake-up
 parameters from runs of husreg_mode. In the sign-off run its PSRR at 1 kHz is
-within 0.45 dB to 1.84 dB of the transistors' (within 1.00 dB at 300 Hz and
+within 0.50 dB to 1.44 dB of the transistors' (within 0.99 dB at 300 Hz and
 3 kHz), its 2 mA to 20 mA undershoot within 2.2 mV, its 0 to 20 mA undershoot
-within 4.7 mV to 13.0 mV, and its wake-up settling within 0.72 µs and its
-wake-up peak within 1.3 mV of the transistors'. Cutting Cm to a tenth fails
+within 4.7 mV to 13.0 mV, and its wake-up settling within 0.76 µs and its
+wake-up peak within 3.5 mV of the transistors'. Cutting Cm to a tenth fails
 both the transistors' and the model's phase-margin rows. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst), the model's design note
 [doc/husreg_model.rst](doc/husreg_model.rst), and the note on power-down
