@@ -116,42 +116,41 @@ parameters from block runs at the same corner.
 Parameter                                  Conditions                                Min      Typ      Max        Unit  Limit        Source
 ========================================== ========================================= ======== ======== ========== ===== ============ ===========
 Output voltage                             1.6 V, 20 mA, every corner                1399.0   1399.8   1400.0     mV    1385 to 1415 transistors
-Output voltage, 30 mismatch seeds          1.6 V, 20 mA, slow_cold                   1391.9   −        1405.7     mV    1380 to 1420 transistors
+Output voltage, 30 mismatch seeds          1.6 V, 20 mA, slow_cold                   1391.5   −        1406.3     mV    1380 to 1420 transistors
 Dropout voltage                            20 mA, output fallen 1 %                  98.5     115.1    136.4      mV    ≤ 200        transistors
 Line regulation                            1.6 V to 1.95 V, 20 mA                    0.009    0.155    0.98       mV    ≤ 2          transistors
-PSRR at 1 kHz                              1.8 V, 20 mA, 100 pF                      80.2     93.5     95.6       dB    ≥ 46         transistors
-Least PSRR from 10 Hz to 1 kHz             1.8 V, 20 mA, 100 pF                      78.4     85.9     87.2       dB    ≥ 46 (own)   transistors
+PSRR at 1 kHz                              1.8 V, 20 mA, 100 pF                      80.1     91.8     94.3       dB    ≥ 46         transistors
+Least PSRR from 10 Hz to 1 kHz             1.8 V, 20 mA, 100 pF                      78.6     86.0     87.4       dB    ≥ 46 (own)   transistors
 PSRR at 100 kHz                            1.8 V, 20 mA, 100 pF                      21.8     23.5     25.4       dB    ≥ 30 (aim)   transistors
 Main-loop phase margin                     0 and 20 mA, 1.6 and 1.95 V               53.8     53.8     87.3       deg   ≥ 45         transistors
-Main-loop phase margin, 30 seeds           0 mA, 1.6 and 1.95 V, every corner        PMS      −        59.4       deg   ≥ 45         transistors
+Main-loop phase margin, 30 seeds           0 mA, 1.6 and 1.95 V, every corner        52.9     −        60.1       deg   ≥ 45         transistors
 Phase margin of all loops at the gate      0 and 20 mA, 1.6 and 1.95 V               59.4     59.4     158.9      deg   ≥ 45         transistors
 Reference-step overshoot                   10 mV step, 0 and 20 mA                   0        0        0          %     ≤ 5          transistors
 Quiescent current                          0 mA, bias reference included             −        64.2     −          µA    ≤ 150        transistors
-Start-up peak                              10 µs and 1 ms ramps, 0 and 20 mA         1399.1   1415.7   1449.4     mV    ≤ 1470       transistors
-Start-up settling into ±15 mV              10 µs and 1 ms ramps, 0 and 20 mA         0        18.6     23.8       µs    ≤ 200        transistors
-Recovery peak from 1.3 V                   0 and 20 mA, 10 µs ramp's slew            1399.1   1401.2   1402.8     mV    ≤ 1470       transistors
-Recovery peak from 1.3 V, 30 seeds         0 mA, every corner                        1392.6   −        RPS        mV    ≤ 1470       transistors
-Release 20 mA to 0, highest output         1.6 and 1.95 V, 1 µs edge                 1426.6   1439.4   1449.0     mV    ≤ 1470       transistors
-Release 20 mA to 0, lowest output          1.6 and 1.95 V, 1 µs edge                 1391.1   1392.7   1395.9     mV    ≥ 1385       transistors
-Release 20 mA to 0, highest, 30 seeds      corner's input, every corner              1413.6   −        RHS        mV    ≤ 1470       transistors
-Release 20 mA to 0, lowest, 30 seeds       corner's input, every corner              RLS      −        1405.7     mV    ≥ 1385       transistors
+Start-up peak                              10 µs and 1 ms ramps, 0 and 20 mA         1399.1   1417.0   1448.6     mV    ≤ 1470       transistors
+Start-up settling into ±15 mV              10 µs and 1 ms ramps, 0 and 20 mA         0        0.05     2.9        µs    ≤ 200        transistors
+Recovery peak from 1.3 V                   0 and 20 mA, 10 µs ramp's slew            1399.0   1401.5   1405.3     mV    ≤ 1470       transistors
+Recovery peak from 1.3 V, 30 seeds         0 mA, every corner                        1392.4   −        1425.6     mV    ≤ 1470       transistors
+Release 20 mA to 0, highest output         1.6 and 1.95 V, 1 µs edge                 1426.5   1439.3   1449.0     mV    ≤ 1470       transistors
+Release 20 mA to 0, lowest output          1.6 and 1.95 V, 1 µs edge                 1387.8   1390.9   1395.5     mV    ≥ 1385       transistors
+Release 20 mA to 0, highest, 30 seeds      corner's input, every corner              1414.5   −        1457.9     mV    ≤ 1470       transistors
+Release 20 mA to 0, lowest, 30 seeds       corner's input, every corner              1384.9   −        1403.8     mV    ≥ 1385 [1]   transistors
 Load step 0 to 20 mA, lowest output        1.6 and 1.95 V, 1 µs edge                 1269.1   1285.0   1309.4     mV    ≥ 1320 (aim) transistors
 Input step 1.6 to 1.95 V, highest output   0 and 20 mA, 1 µs edge                    1431.1   1454.3   1460.9     mV    ≤ 1470       transistors
-Input step 1.95 to 1.6 V, lowest output    0 and 20 mA, 1 µs edge                    1340.6   1353.1   1370.2     mV    ≥ 1320 (own) transistors
-Settling after any step into ±15 mV        loads and inputs as above                 0.78     4.8      5.5        µs    ≤ 200        transistors
+Input step 1.95 to 1.6 V, lowest output    0 and 20 mA, 1 µs edge                    1340.6   1353.1   1370.3     mV    ≥ 1320 (own) transistors
+Settling after any step into ±15 mV        loads and inputs as above                 0.78     4.2      5.0        µs    ≤ 200        transistors
 Undershoot, 2 to 20 mA step                1.8 V, 1 µs edges                         33.5     44.1     56.0       mV    ≤ 80 (aim)   transistors
 Undershoot, 2 to 20 mA step                1.8 V, 1 µs edges                         32.3     42.3     54.6       mV    ≤ 80 (aim)   model
 PSRR at 100 kHz                            1.8 V, 20 mA                              21.3     23.1     24.9       dB    ≥ 30 (aim)   model
-Model PSRR at 1 kHz against transistors    1.8 V, 20 mA                              0.45     0.70     1.84       dB    ≤ 2          both
+Model PSRR at 1 kHz against transistors    1.8 V, 20 mA                              0.50     0.55     1.44       dB    ≤ 2          both
 Model phase margin                         0 and 20 mA, 1.8 V                        55.8     56.9     60.4       deg   ≥ 45 (own)   model
 ========================================== ========================================= ======== ======== ========== ===== ============ ===========
 
 "Aim" marks a stretch row, which is printed and gates nothing, and "own" a
-row of the project beside the specification's. [1] The rows over 30 seeds
-also ran once outside CI with every block a schematic, which draws other
-seeds; the figure marked is the worse of the two draws, from the schematic
-draw, and the extracted draw gives 53.3° and 1457.8 mV. The figures missed are
-listed with their causes in section 12.
+row of the project beside the specification's. [1] Missed in 2 of 150
+seeds and listed (section 12). The rows over 30 seeds ran with the three
+drawn blocks extracted; the draw with every block a schematic was not run
+again on this netlist.
 
 7 Typical characteristics
 -------------------------
@@ -223,36 +222,34 @@ extracted and husreg_ea, husreg_pass and husreg_mode as schematics. Every
 limit is a row of the project's own, named in the Row column. EN edges take
 10 ns, and EN falls or rises 10 µs into a run of 220 µs.
 
-================================== ================================== ====== ====== ====== ==== =========== =========================
-Parameter                          Conditions                         Min    Typ    Max    Unit Limit       Row
-================================== ================================== ====== ====== ====== ==== =========== =========================
-EN rising threshold                EN ramp from 0 V to VIN in 40 µs   0.841  0.898  0.949  V    0.4 to 1.2  en_rise_high, en_rise_low
-EN falling threshold               EN ramp from VIN to 0 V in 40 µs   0.521  0.685  0.764  V    0.4 to 1.2  en_fall_high, en_fall_low
-EN hysteresis                      rising minus falling threshold     137.3  212.8  362.1  mV   ≥ 50        en_hysteresis
-Current into VIN, EN low           0 mA, 160 to 210 µs after EN falls 0.0015 0.0024 0.206  µA   ≤ 1 typical powerdown_current_typical
-                                                                                                ≤ 10        powerdown_current
-Current into IBIAS, EN low         as above, 5 µA source              5.158  5.179  5.194  µA   −           printed, no row
-Output 200 µs after EN falls       0 mA                               0.0007 0.0011 0.119  mV   ≤ 50        powerdown_discharge
-Wake-up settling into ±15 mV       0 mA                               2.85   3.14   25.7   µs   ≤ 50        wakeup_settle
-Wake-up settling into ±15 mV       20 mA                              1.40   2.41   3.25   µs   ≤ 50        wakeup_settle
-Wake-up peak                       0 mA                               1411.0 1414.5 1417.8 mV   ≤ 1470      wakeup_peak
-Wake-up peak                       20 mA                              1404.7 1406.0 1410.7 mV   ≤ 1470      wakeup_peak
-Wake-up peak, 30 seeds             0 and 20 mA, fast_hot and slow_hot 1397.4 −      1432.8 mV   ≤ 1470      wakeup_peak_mismatch
-Wake-up settling, 30 seeds         0 and 20 mA, fast_hot and slow_hot 1.34   −      32.4   µs   ≤ 50        wakeup_settle_mismatch
-EN low for 1 µs, highest output    0 and 20 mA                        1404.4 1415.2 1418.0 mV   ≤ 1470      en_pulse_peak
-EN low for 1 µs, least VIN current 0 and 20 mA                        −0.233 0.017  3.19   µA   ≥ −1        en_pulse_backflow
-EN falling, highest output         0 and 20 mA                        1399.0 1400.1 1400.1 mV   ≤ 1470      en_fall_peak
-EN falling, least VIN current      0 and 20 mA                        0.0012 0.0022 0.206  µA   ≥ −1        en_fall_backflow
-Range over the last 50 µs          any EN event, 0 and 20 mA          0      0.017  0.019  mV   ≤ 2         \*_late_range
-================================== ================================== ====== ====== ====== ==== =========== =========================
+================================== =================================== ====== ====== ====== ==== =========== =========================
+Parameter                          Conditions                          Min    Typ    Max    Unit Limit       Row
+================================== =================================== ====== ====== ====== ==== =========== =========================
+EN rising threshold                EN ramp from 0 V to VIN in 40 µs    0.841  0.898  0.949  V    0.4 to 1.2  en_rise_high, en_rise_low
+EN falling threshold               EN ramp from VIN to 0 V in 40 µs    0.521  0.685  0.764  V    0.4 to 1.2  en_fall_high, en_fall_low
+EN hysteresis                      rising minus falling threshold      137.7  213.0  362.1  mV   ≥ 50        en_hysteresis
+Current into VIN, EN low           0 mA, 160 to 210 µs after EN falls  0.0015 0.0024 0.206  µA   ≤ 1 typical powerdown_current_typical
+                                                                                                 ≤ 10        powerdown_current
+Current into IBIAS, EN low         as above, 5 µA source               5.158  5.179  5.194  µA   −           printed, no row
+Output 200 µs after EN falls       0 mA                                0.0007 0.0011 0.119  mV   ≤ 50        powerdown_discharge
+Wake-up settling into ±15 mV       0 mA                                1.89   3.08   5.93   µs   ≤ 50        wakeup_settle
+Wake-up settling into ±15 mV       20 mA                               1.38   2.38   4.67   µs   ≤ 50        wakeup_settle
+Wake-up peak                       0 mA                                1410.5 1413.3 1423.2 mV   ≤ 1470      wakeup_peak
+Wake-up peak                       20 mA                               1412.0 1413.3 1425.3 mV   ≤ 1470      wakeup_peak
+Wake-up peak, 30 seeds             0 and 20 mA, slow_cold and slow_hot 1403.1 −      1443.0 mV   ≤ 1470      wakeup_peak_mismatch
+Wake-up settling, 30 seeds         0 and 20 mA, slow_cold and slow_hot 2.02   −      30.7   µs   ≤ 50        wakeup_settle_mismatch
+EN low for 1 µs, highest output    0 and 20 mA                         1410.0 1413.2 1422.9 mV   ≤ 1470      en_pulse_peak
+EN low for 1 µs, least VIN current 0 and 20 mA                         −0.121 0.008  3.19   µA   ≥ −1        en_pulse_backflow
+EN falling, highest output         0 and 20 mA                         1399.0 1400.1 1400.1 mV   ≤ 1470      en_fall_peak
+EN falling, least VIN current      0 and 20 mA                         0.0012 0.0022 0.206  µA   ≥ −1        en_fall_backflow
+Range over the last 50 µs          any EN event, 0 and 20 mA           0      0.012  0.013  mV   ≤ 2         \*_late_range
+================================== =================================== ====== ====== ====== ==== =========== =========================
 
 The greatest current into VIN with EN low is at fast_hot, and most of it is
 the leakage of the pass array, about 0.1 nA per µm of width at L = 0.18 µm.
-At no load the wake-up peaks while the hold fades, 16 µs to 26 µs after EN,
-and at fast_hot it leaves the ±15 mV band by 2.8 mV there, so its settling
-is counted from that exit. A negative current into VIN means that charge
-flows back out of the pin, here the EN input's gate charge on EN's rising
-edge.
+The wake-up peak and settling are greatest at slow_cold for both loads. A
+negative current into VIN means that charge flows back out of the pin, here
+the EN input's gate charge on EN's rising edge.
 
 8.1 Wake-up from EN at every corner, 0 mA and 20 mA. The curve comes from the
 same run of the enable testbench, replayed by ``make datasheet``. Time runs
