@@ -320,19 +320,23 @@ Three changes are made to the regulator of the cited paper (section 3).
 the specification is met at every corner, and every item that fails is on
 signoff/pending. The open items are:
 
+* The lowest output after a 20 mA release over 30 seeds, an own row: 1384.9 mV
+  at fast_hot in 2 of 150 seeds against 1385 mV. It was met before the pass
+  array went to L = 0.18 µm for the power-down current, and the correction
+  amplifier's freeze, which leaves it part of its transconductance with RUN
+  low, sets it. Five attempts are recorded.
 * The 6σ rule for parts that switch, for two parts: the CA's window clamp
-  keeps 2.9σ at its top edge and 4.1σ at its bottom edge over 30 seeds, and
+  keeps 3.7σ at its top edge and 4.1σ at its bottom edge over 30 seeds, and
   the rise dead zone of the EA's transient path 2.3σ. Every seed keeps a
   positive margin.
 * The transient path's gate pull-down on a single 20 mV fall in 100 ns is
   below 0.001 µA against 20 µA; a fall of 100 mV gives 106 µA within the edge.
-* Stretch rows missed: PSRR at 100 kHz (21.0 dB model, 21.1 dB transistors,
-  against 30 dB) and the lowest output after a 0 to 20 mA step (1267.7 mV
+* Stretch rows missed: PSRR at 100 kHz (21.3 dB model, 21.8 dB transistors,
+  against 30 dB) and the lowest output after a 0 to 20 mA step (1269.1 mV
   against 1320 mV).
+* The light-load range (LP), not built yet.
 * The planted fault in logic, because husreg has no logic.
 
-Not done: the EA, the pass array and the top level are not drawn, so their
-wire loads are estimates; extraction is capacitance only; noise is not run.
-The rows of EN (section 8) have run in ``signoff sim`` of their two
-testbenches at the five corners, but not yet in a whole sign-off run, and
-four of them were printed without being judged.
+Not done: the EA, the pass array, the mode block and the top level are not
+drawn, so their wire loads are estimates; extraction is capacitance only;
+noise is not run.

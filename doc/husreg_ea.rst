@@ -229,20 +229,20 @@ Figure                                         Limit     Worst     Where
 main-loop phase margin, 0 and 20 mA            ≥ 45°     53.8°     typical, 0 mA, 1.95 V
 all loops at the pass gate, 0 and 20 mA        ≥ 45°     59.4°     typical, 0 mA, 1.95 V
 highest output after a 20 mA to 0 release      ≤ 1470 mV 1449.0 mV slow_hot, 1.6 V
-lowest output after a 20 mA to 0 release       ≥ 1385 mV 1391.1 mV fast_hot, 1.6 V
-highest output after a 0 to 20 mA step         ≤ 1470 mV 1408.0 mV slow_cold, 1.95 V
+lowest output after a 20 mA to 0 release       ≥ 1385 mV 1387.8 mV fast_hot, 1.6 V
+highest output after a 0 to 20 mA step         ≤ 1470 mV 1408.1 mV slow_cold, 1.95 V
 highest output after a 1.6 V to 1.95 V step    ≤ 1470 mV 1460.9 mV slow_hot, no load
-lowest output after a 1.6 V to 1.95 V step     ≥ 1385 mV 1389.5 mV fast_hot, no load
+lowest output after a 1.6 V to 1.95 V step     ≥ 1385 mV 1388.5 mV fast_hot, no load
 lowest output after a 1.95 V to 1.6 V step     ≥ 1320 mV 1340.6 mV fast_cold, no load
-settling after any step                        ≤ 200 µs  5.5 µs    slow_hot, release, 1.95 V
+settling after any step                        ≤ 200 µs  5.0 µs    slow_hot, release, 1.95 V
 output range over the last 50 µs, any step     ≤ 2 mV    0.007 mV  fast_hot, 1.6 V to 1.95 V
 lowest output after 0 to 20 mA (stretch)       ≥ 1320 mV 1269.1 mV slow_hot, 1.6 V, missed
-peak on recovery from dropout at 1.3 V         ≤ 1470 mV 1402.8 mV fast_hot, no load
-settling after start-up                        ≤ 200 µs  23.8 µs   slow_hot, no load, 10 µs ramp
-phase margin, no load, 30 seeds                ≥ 45°     52.5°     typical, 1.95 V
-release highest, 30 seeds                      ≤ 1470 mV 1458.4 mV slow_hot
-release lowest, 30 seeds                       ≥ 1385 mV 1385.1 mV fast_hot
-recovery peak, 30 seeds                        ≤ 1470 mV 1411.7 mV fast_hot
+peak on recovery from dropout at 1.3 V         ≤ 1470 mV 1405.3 mV fast_hot, no load
+settling after start-up                        ≤ 200 µs  2.9 µs    slow_cold, 20 mA, 10 µs ramp
+phase margin, no load, 30 seeds                ≥ 45°     52.9°     typical, 1.95 V
+release highest, 30 seeds                      ≤ 1470 mV 1457.9 mV slow_hot
+release lowest, 30 seeds                       ≥ 1385 mV 1384.9 mV fast_hot, missed
+recovery peak, 30 seeds                        ≤ 1470 mV 1425.6 mV slow_cold
 ============================================== ========= ========= ================================
 
 The release's lowest output over the seeds is listed as missed. After a
@@ -251,7 +251,7 @@ the gate rises, and the correction amplifier lowers VREFV by 5 mV to 7 mV in
 that time even with RUN low, which the output repeats twice over once the
 hold ends (design failure notes 32 and 41). While husreg wakes, HOLD holds
 the rise path at rest, and the start-up from zero with EN tied to VIN now
-settles within STARTSETTLE (130.0 µs before, when the sink held the output
+settles within 2.9 µs (130.0 µs before, when the sink held the output
 back during the ramp).
 
 6 Transient path
