@@ -270,7 +270,7 @@ unless the row says otherwise.
        rows phase_margin and phase_margin_mismatch; refstep at 0 mA
        (ref_step_overshoot). Wake-up at 0 mA and 20 mA, rows wakeup_peak
        and wakeup_settle at five corners and over 30 seeds at two (at most
-       1432.8 mV and 32.4 µs): the sink did fight the wake-up until the rise
+       1443.0 mV and 30.7 µs): the sink did fight the wake-up until the rise
        path was held while husreg wakes (design failure note 36).
    * - 25
      - Light-load range at no load: the output pole at 60 kHz to 120 kHz
@@ -300,7 +300,7 @@ unless the row says otherwise.
        corners, which ``make wakeup-corners`` finds from all five and
        records in signoff/wakeup_corners.txt (slow_cold and slow_hot). The
        EN events (pulse and fall) run at five corners without seeds.
-     - CI wall time in the README (1737 s on 8 cores, of which 606 s are
+     - CI wall time in the README (1773 s on 8 cores, of which 654 s are
        the planted faults); rows wakeup_peak_mismatch and
        wakeup_settle_mismatch.
    * - 29
