@@ -65,8 +65,9 @@ wakeup-corners: all
 	    signoff/wakeup_corners.txt wakeup_peak:max wakeup_settle:max
 
 # Wake-up over 30 seeds at the two recorded corners, at the three input
-# levels and at EN edges of 1 us and 10 us. Too long for CI; the tables are
-# recorded in doc/records/, misses too.
+# levels and at EN edges of 1 us and 10 us. Too long for CI; the wake-up rows
+# of the tables are recorded in doc/records/, misses too. en_start = 0 turns
+# the bench's other rows into wake-ups as well, so they are left out.
 wakeup-seeds: all
 	@mkdir -p build doc/records
 	$(SIGNOFF) sim $(CONFIG) enable --corner slow_cold,slow_hot --samples 30 \
@@ -78,7 +79,8 @@ wakeup-seeds: all
 	@for run in levels edges; do \
 	    test -s build/wakeup-$$run/spec/table.md || { tail -20 build/wakeup-$$run.log; exit 1; }; \
 	    { echo "Wake-up $$run over 30 seeds, written by make wakeup-seeds from signoff sim."; \
-	      echo; cat build/wakeup-$$run/spec/table.md; } > doc/records/wakeup_$$run.md; \
+	      echo; head -n 2 build/wakeup-$$run/spec/table.md; \
+	      grep 'after EN rises' build/wakeup-$$run/spec/table.md; } > doc/records/wakeup_$$run.md; \
 	done
 
 # start-up bench at typical, output voltage

@@ -185,7 +185,12 @@ plus the error amplifier's offset until VREFV is released, and the
 correction amplifier removes that error only after about 14 µs to 20 µs.
 
 `make wakeup-seeds` runs the same over 30 seeds at the three input levels
-and at EN edges of 1 µs and 10 µs, and records its tables in doc/records/.
+(1.6 V, 1.8 V and 1.95 V at both corners) and at EN edges of 1 µs and 10 µs,
+and records the wake-up rows in doc/records/. Its last run met every row:
+over the input levels the peak is at most 1443.0 mV and the settling at most
+39.0 µs (slow_hot, 1.95 V, no load), and over the edges 1443.0 mV and
+35.8 µs (slow_hot, 10 µs edge, counted from the edge's start), against
+1470 mV and 50 µs.
 
 5 EN events while running
 -------------------------
