@@ -305,16 +305,7 @@ proc pwl_steps {points t_event t_stop} {
     set high [tcl::mathfunc::max {*}$values]
     set low  [tcl::mathfunc::min {*}$values]
 
-    set last_out ""
-    if {abs([lindex $after 1] - 1.4) > 0.015} { set last_out $t_event }
-    foreach {t1 v1} [lrange $after 0 end-2] {t2 v2} [lrange $after 2 end] {
-        if {abs($v2 - 1.4) > 0.015} {
-            set last_out $t2
-        } elseif {abs($v1 - 1.4) > 0.015} {
-            set edge [expr {$v1 > 1.4 ? 1.415 : 1.385}]
-            set last_out [expr {$t1 + ($edge - $v1) * ($t2 - $t1) / ($v2 - $v1)}]
-        }
-    }
+    set last_out [pwl_last_exit $points $t_event $t_stop]
     set settle [expr {$last_out eq "" ? 0.0 : $last_out - $t_event}]
 
     set values {}
