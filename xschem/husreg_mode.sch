@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 20 610 0 1 {name=l15a lab=VIN}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l15b lab=PBIAS}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l15c lab=dly}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l15d lab=VIN}
-T {about 0.2 uA, dly crosses half VIN 8 to 10 us after EN} -40 680 0 0 0.15 0.15 {}
+T {about 0.2 uA, dly crosses half VIN 7.6 to 13.9 us after EN} -40 680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MND W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l16a lab=dly}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l16b lab=off}
