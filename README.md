@@ -206,13 +206,13 @@ logic has nothing to act on, because husreg has no logic, and stays listed.
 CI (`.ci/run`) builds the netlists, layouts and model, runs `make test`, runs
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending`
 and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last whole run of
-`.ci/run`, on a fresh clone with an empty HOME, took 1773 s on 8 cores,
-27 s inside the 30 minutes of the run budget (1318 s before the power-down
-pin, 1737 s in the run before this one). Nearly all of it is the sign-off of
-the regulator: 1072 s of rows, with 30 mismatch seeds at every corner for
-the rows of the parts that act at limits and for the margin and path
+`.ci/run`, on a fresh clone with an empty HOME, took 1713 s on 8 cores,
+87 s inside the 30 minutes of the run budget (1773 s in the run before it,
+1318 s before the power-down pin). Nearly all of it is the sign-off of the
+regulator: 1066 s of rows, with 30 mismatch seeds at every corner for the
+rows of the parts that act at limits and for the margin and path
 testbenches, 30 seeds of the wake-up at its two worst corners and the model
-bench at every corner, and 654 s of planted faults, most of it the model
+bench at every corner, and 606 s of planted faults, most of it the model
 bench again at every corner with Cm cut to a tenth.
 
 ## 5 Tools
