@@ -8,19 +8,35 @@ husreg start-up testbench
 .param ramp_us   = 10
 .param vin_start = 0
 
+* A supply interruption: with off_us above zero the run starts regulating at
+* vdd, the input falls to 0 V in ramp_us at 10 us, stays there for off_us and
+* returns in ramp_us. EN is tied to VIN, so husreg sees no EN edge.
+.param off_us    = 0
+
 * ---------------------------------------------------------------- sources
-* VIN ramps at vdd per ramp_us from vin_start. From zero, VREF and IBIAS are
-* complete when VIN passes 1.0 V; from 1.0 V or above they are complete at
-* once, and the run starts from the operating point in dropout.
-.param t_ramp = {ramp_us*1u*(1-vin_start/vdd)}
-.param t_ref  = {max(ramp_us*1u*(1-vin_start)/vdd, 1n)}
-vin    vin    0      pwl(0 {vin_start} {t_ramp} {vdd})
-vrefs  vrefs  0      pwl(0 {0.7*min(vin_start,1)} {t_ref} 0.7)
+* Without an interruption VIN ramps at vdd per ramp_us from vin_start, and
+* the points of the fall lie beyond the run. The run's reference time is the
+* end of the last ramp up.
+.param v_start = {vin_start}
+.param t_off   = {off_us}
+.param restart = {t_off > 0 ? 1 : 0}
+.param v_first = {restart ? vdd : v_start}
+.param t_ramp  = {max(ramp_us*1u*(1-v_first/vdd), 1n)}
+.param t_down  = {restart ? 10u : 1}
+.param t_zero  = {t_down + ramp_us*1u}
+.param t_up    = {t_zero + max(t_off, 1e-3)*1u}
+.param t_back  = {t_up + ramp_us*1u}
+.param v_low   = {restart ? 0 : vdd}
+vin    vin    0      pwl(0 {v_first} {t_ramp} {vdd} {t_down} {vdd} {t_zero} {v_low}
++                        {t_up} {v_low} {t_back} {vdd})
+* VREF and IBIAS follow the input up to 1.0 V and are complete above it, as
+* from a reference on the same supply.
+brefs  vrefs  0      v = 0.7*min(max(v(vin), 0), 1)
 rref   vrefs  vref   10k
-ibias  vin    ibias  pwl(0 {5u*min(vin_start,1)} {t_ref} 5u)
+bbias  vin    ibias  i = 5u*min(max(v(vin), 0), 1)
 rbias  vin    ibias  10meg
-vramp  ramp   0      {t_ramp}
-vstart start  0      {vin_start}
+vramp  ramp   0      {restart ? t_back : t_ramp}
+vstart start  0      {v_first}
 
 * ---------------------------------------------------------------- load
 rload  vout   0      {1.4/max(iload,1e-12)}
