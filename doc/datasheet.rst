@@ -127,10 +127,12 @@ Main-loop phase margin, 30 seeds           0 mA, 1.6 and 1.95 V, every corner   
 Phase margin of all loops at the gate      0 and 20 mA, 1.6 and 1.95 V               59.4     59.4     158.9      deg   ≥ 45         transistors
 Reference-step overshoot                   10 mV step, 0 and 20 mA                   0        0        0          %     ≤ 5          transistors
 Quiescent current                          0 mA, bias reference included             −        64.2     −          µA    ≤ 150        transistors
-Start-up peak                              10 µs and 1 ms ramps, 0 and 20 mA         1399.1   1417.0   1448.6     mV    ≤ 1470       transistors
-Start-up settling into ±15 mV              10 µs and 1 ms ramps, 0 and 20 mA         0        0.05     2.9        µs    ≤ 200        transistors
+Start-up peak                              10 µs and 1 ms ramps, 0 and 20 mA         1399.1   1435.1   1449.1     mV    ≤ 1470       transistors
+Start-up settling into ±15 mV              10 µs and 1 ms ramps, 0 and 20 mA         0        0.23     2.1        µs    ≤ 200        transistors
 Recovery peak from 1.3 V                   0 and 20 mA, 10 µs ramp's slew            1399.0   1401.5   1405.3     mV    ≤ 1470       transistors
 Recovery peak from 1.3 V, 30 seeds         0 mA, every corner                        1392.4   −        1425.6     mV    ≤ 1470       transistors
+Peak after a supply interruption           10 µs edges, 20 µs to 1 ms at 0 V [2]     1402.3   1441.1   1451.7     mV    ≤ 1470 (own) transistors
+Settling after a supply interruption       10 µs edges, 20 µs to 1 ms at 0 V [2]     0        0.28     1.7        µs    ≤ 200 (own)  transistors
 Release 20 mA to 0, highest output         1.6 and 1.95 V, 1 µs edge                 1426.5   1439.3   1449.0     mV    ≤ 1470       transistors
 Release 20 mA to 0, lowest output          1.6 and 1.95 V, 1 µs edge                 1387.8   1390.9   1395.5     mV    ≥ 1385       transistors
 Release 20 mA to 0, highest, 30 seeds      corner's input, every corner              1414.5   −        1457.9     mV    ≤ 1470       transistors
@@ -148,9 +150,12 @@ Model phase margin                         0 and 20 mA, 1.8 V                   
 
 "Aim" marks a stretch row, which is printed and gates nothing, and "own" a
 row of the project beside the specification's. [1] Missed in 2 of 150
-seeds and listed (section 12). The rows over 30 seeds ran with the three
-drawn blocks extracted; the draw with every block a schematic was not run
-again on this netlist.
+seeds and listed (section 12). [2] With EN tied to VIN the input falls
+from regulation to 0 V in 10 µs, stays there for 20 µs, 200 µs or 1 ms and
+returns in 10 µs, at 0 and 20 mA, and the figures count from its return
+(section 8). The rows over 30 seeds ran with the three drawn blocks
+extracted; the draw with every block a schematic was not run again on this
+netlist.
 
 7 Typical characteristics
 -------------------------
@@ -209,11 +214,16 @@ into IBIAS then flows to VSS inside husreg and is not part of the current
 into VIN.
 
 When EN rises the switches open, and a hold signal (HOLD) stays high for
-about 10 µs and then falls over 10 µs to 15 µs. While HOLD is high, VREFV is
-held at VREF, the CA is frozen, a sink of 0.3 mA to 0.6 mA loads VOUT, and
+9 µs to 15 µs and then falls over 15 µs to 25 µs. While HOLD is high, VREFV
+is held at VREF, the CA is frozen, a sink of 0.3 mA to 0.6 mA loads VOUT, and
 the sink of the EA's rise path is held off so that it does not fight the
 rise. The release of the hold is the slow step between 15 µs and 30 µs in the
 curve below.
+
+With EN tied to VIN, a supply that returns after an interruption starts the
+hold as EN does: the delay's capacitor is referred to VIN, so the input's
+ramp resets it, and HOLD rises with VIN from about 0.9 V. Section 6 gives
+the peak and settling after interruptions of 20 µs to 1 ms.
 
 The table gives the least and the greatest figure over the five corners, and
 Typ the worst figure at typical over the row's conditions, from the same
@@ -233,13 +243,13 @@ Current into VIN, EN low           0 mA, 160 to 210 µs after EN falls  0.0015 0
 Current into IBIAS, EN low         as above, 5 µA source               5.158  5.179  5.194  µA   −           printed, no row
 Output 200 µs after EN falls       0 mA                                0.0007 0.0011 0.119  mV   ≤ 50        powerdown_discharge
 Wake-up settling into ±15 mV       0 mA                                1.89   3.08   5.93   µs   ≤ 50        wakeup_settle
-Wake-up settling into ±15 mV       20 mA                               1.38   2.38   4.67   µs   ≤ 50        wakeup_settle
-Wake-up peak                       0 mA                                1410.5 1413.3 1423.2 mV   ≤ 1470      wakeup_peak
-Wake-up peak                       20 mA                               1412.0 1413.3 1425.3 mV   ≤ 1470      wakeup_peak
-Wake-up peak, 30 seeds             0 and 20 mA, slow_cold and slow_hot 1403.1 −      1443.0 mV   ≤ 1470      wakeup_peak_mismatch
-Wake-up settling, 30 seeds         0 and 20 mA, slow_cold and slow_hot 2.02   −      30.7   µs   ≤ 50        wakeup_settle_mismatch
-EN low for 1 µs, highest output    0 and 20 mA                         1410.0 1413.2 1422.9 mV   ≤ 1470      en_pulse_peak
-EN low for 1 µs, least VIN current 0 and 20 mA                         −0.121 0.008  3.19   µA   ≥ −1        en_pulse_backflow
+Wake-up settling into ±15 mV       20 mA                               1.38   2.38   4.68   µs   ≤ 50        wakeup_settle
+Wake-up peak                       0 mA                                1410.5 1413.4 1423.2 mV   ≤ 1470      wakeup_peak
+Wake-up peak                       20 mA                               1412.1 1413.3 1425.4 mV   ≤ 1470      wakeup_peak
+Wake-up peak, 30 seeds             0 and 20 mA, slow_cold and slow_hot 1402.9 −      1442.1 mV   ≤ 1470      wakeup_peak_mismatch
+Wake-up settling, 30 seeds         0 and 20 mA, slow_cold and slow_hot 2.02   −      31.1   µs   ≤ 50        wakeup_settle_mismatch
+EN low for 1 µs, highest output    0 and 20 mA                         1410.0 1413.2 1423.2 mV   ≤ 1470      en_pulse_peak
+EN low for 1 µs, least VIN current 0 and 20 mA                         −0.051 0.220  2.45   µA   ≥ −1        en_pulse_backflow
 EN falling, highest output         0 and 20 mA                         1399.0 1400.1 1400.1 mV   ≤ 1470      en_fall_peak
 EN falling, least VIN current      0 and 20 mA                         0.0012 0.0022 0.206  µA   ≥ −1        en_fall_backflow
 Range over the last 50 µs          any EN event, 0 and 20 mA           0      0.012  0.013  mV   ≤ 2         \*_late_range

@@ -270,7 +270,7 @@ unless the row says otherwise.
        rows phase_margin and phase_margin_mismatch; refstep at 0 mA
        (ref_step_overshoot). Wake-up at 0 mA and 20 mA, rows wakeup_peak
        and wakeup_settle at five corners and over 30 seeds at two (at most
-       1443.0 mV and 30.7 µs): the sink did fight the wake-up until the rise
+       1442.1 mV and 31.1 µs): the sink did fight the wake-up until the rise
        path was held while husreg wakes (design failure note 36).
    * - 25
      - Light-load range at no load: the output pole at 60 kHz to 120 kHz
@@ -333,6 +333,12 @@ unless the row says otherwise.
        removed.
      - Datasheet, section 6; the recorded schematic draw in the EA's design
        note.
+   * - 32
+     - EN tied to VIN: a supply interruption left the delay node charged;
+       HOLD rose late in the return and the restart peaked at 1646 mV.
+     - serious
+     - CD referred to VIN; a supply ramp resets the delay.
+     - Rows restart_*; failure note 43.
 
 2 Sound parts
 -------------

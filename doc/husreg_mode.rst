@@ -12,9 +12,12 @@ husreg_mode holds the regulator's power-down pin EN and every switch that
 acts on it. EN is a static CMOS level on VIN from the chip's control logic,
 high for on. While EN is high every switch in the block is open and it draws
 no current, so the regulator works as without it. While EN is low the pass
-gate is held at VIN, the bias is off, VOUT is discharged and VREFV is held at
-VREF, so that a wake-up always starts from the same state. The block has no
-clock and no logic beyond the EN input's inverters.
+gate is held at VIN, the bias is off, VOUT is discharged, VREFV is held at
+VREF and the wake-up delay is reset, so that a wake-up from EN always starts
+from the same state. With EN tied to VIN a supply that returns after an
+interruption starts the delay from that state as well, and VREFV is set to
+VREF during the ramp (section 4.3). The block has no clock and no logic
+beyond the EN input's inverters.
 
 On wake-up the power-down switches open within a few nanoseconds, the bias
 lines come up within about 0.5 µs, and the main loop brings VOUT into
@@ -87,7 +90,7 @@ MNI    nfet       1/0.5     shorts IBIAS to VSS and takes the 5 µA reference
                             current, so every nfet mirror is off
 MNO    nfet       2/0.5     discharges VOUT and holds it within a few
                             millivolts of VSS against the pass array's leakage
-MND    nfet       0.42/0.5  resets the wake-up delay
+MPR    pfet       0.42/0.5  resets the wake-up delay: holds its node at VIN
 ====== ========== ========= ===================================================
 
 The reference upstream keeps its current while husreg is off, so IBIAS
@@ -125,11 +128,14 @@ nfet mirrors' gates from VSS in about 0.2 µs, and the error amplifier pulls
 the pass gate down from VIN. VOUT rises at about 1 V/µs and the main loop
 brings it into the band while VREFV is still held at VREF.
 
-The delay is set by MPD, a 0.42/4 µm copy of the PBIAS mirror of about
-0.2 µA, which charges CD (about 2 pF) from VSS. When the delay node crosses
-the switching point of MPH and MNH, HOLD falls, but only through MNS, a
-0.42/8 µm copy of the IBIAS diode of about 0.1 µA, into CH (about 0.8 pF).
-HOLD therefore falls over 10 µs to 15 µs, and its loads release in the order
+The delay is set by MND, a 0.42/2.5 µm copy of the IBIAS diode of 0.16 µA
+(slow_hot) to 0.30 µA (fast_cold), which discharges CD (about 2 pF, between
+the delay node dly and VIN) from VIN; MPR holds dly at VIN while EN is low. When dly has fallen to the
+switching point of the inverter MPX/MNX (0.42/1 µm), its output x rises and
+turns MPH off, and HOLD falls, but only through MNH and MNS, a 0.42/8 µm copy
+of the IBIAS diode of about 0.1 µA, into CH (about 0.8 pF). MPH (1/0.5 µm)
+raises HOLD with VIN whenever x is low, from an input of about 0.9 V on.
+HOLD therefore falls over 15 µs to 25 µs, and its loads release in the order
 of their thresholds:
 
 1. MNV (1/0.5 µm) stops holding VREFV at VREF once HOLD falls below about
@@ -160,14 +166,14 @@ are the same.
 Corner    in band peak       delay node VREFV      RUN       HOLD below
                              at VIN/2   released   released  0.1 V
 ========= ======= ========== ========== ========== ========= ==========
-typical   3.1 µs  1413.3 mV  10.8 µs    17.5 µs    24.0 µs   30.9 µs
-slow_cold 5.9 µs  1423.2 mV  9.5 µs     14.1 µs    21.3 µs   31.4 µs
-slow_hot  4.5 µs  1419.5 mV  13.9 µs    19.7 µs    28.8 µs   38.8 µs
-fast_cold 2.8 µs  1410.5 mV  7.6 µs     13.1 µs    17.6 µs   22.3 µs
-fast_hot  1.9 µs  1412.2 mV  11.2 µs    19.8 µs    25.8 µs   30.6 µs
+typical   3.1 µs  1413.4 mV  8.8 µs     18.3 µs    24.8 µs   31.7 µs
+slow_cold 5.9 µs  1423.2 mV  9.9 µs     19.1 µs    26.2 µs   36.4 µs
+slow_hot  4.5 µs  1419.6 mV  10.6 µs    19.8 µs    28.9 µs   38.9 µs
+fast_cold 2.8 µs  1410.5 mV  6.8 µs     14.8 µs    19.3 µs   24.0 µs
+fast_hot  1.9 µs  1412.2 mV  7.6 µs     16.6 µs    22.6 µs   27.4 µs
 ========= ======= ========== ========== ========== ========= ==========
 
-VREFV is released at least 8 µs after the output has entered the band at
+VREFV is released at least 11.8 µs after the output has entered the band at
 every corner. The input current peaks at 0.34 mA to 0.62 mA at no load
 during the rise.
 
@@ -177,20 +183,52 @@ during the rise.
 `make wakeup-corners` runs the wake-up at all five corners and both loads and
 records the two worst in signoff/wakeup_corners.txt: slow_cold (highest peak
 and longest settling) and slow_hot (next highest peak). Over 30 seeds at
-those two corners and both loads the peak is at most 1443.0 mV (slow_cold,
-no load) and the settling at most 30.7 µs (slow_hot, no load), against
+those two corners and both loads the peak is at most 1442.1 mV (slow_cold,
+no load) and the settling at most 31.1 µs (slow_cold, no load), against
 1470 mV and 50 µs (same run as the table above). The settling over seeds is
 longer than at the nominal corner because the output is held at twice VREF
 plus the error amplifier's offset until VREFV is released, and the
-correction amplifier removes that error only after about 14 µs to 20 µs.
+correction amplifier removes that error only after about 15 µs to 20 µs.
 
 `make wakeup-seeds` runs the same over 30 seeds at the three input levels
 (1.6 V, 1.8 V and 1.95 V at both corners) and at EN edges of 1 µs and 10 µs,
 and records the wake-up rows in doc/records/. Its last run met every row:
-over the input levels the peak is at most 1443.0 mV and the settling at most
-39.0 µs (slow_hot, 1.95 V, no load), and over the edges 1443.0 mV and
-35.8 µs (slow_hot, 10 µs edge, counted from the edge's start), against
+over the input levels the peak is at most 1442.1 mV and the settling at most
+36.1 µs (slow_cold, 1.95 V, no load), and over the edges 1442.1 mV and
+36.6 µs (slow_cold, 10 µs edge, counted from the edge's start), against
 1470 mV and 50 µs.
+
+4.3 Return of the supply
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With EN tied to VIN, EN falls with the supply and husreg_mode never sees EN
+low. CD is therefore referred to VIN: while the supply is off, dly can only
+sit within a junction drop of VIN (0.08 V below it after 200 µs at 0 V at
+fast_hot), and any supply ramp carries dly up with VIN, so the delay starts
+from the state that EN low leaves. x stays low and MPH raises HOLD with VIN
+from about 0.9 V on, which holds the rise path and freezes the correction
+amplifier while the output rises. Once HOLD exceeds VREF by one threshold,
+MNV takes VREFV from the charge that it kept through the interruption
+(0.32 V after 200 µs at 0 V) to VREF as the output rises.
+
+The restart rows take the input from regulation to 0 V in 10 µs, hold it
+there for 20 µs, 200 µs or 1 ms and return it in 10 µs, at 0 and 20 mA. The
+table gives the worst over those six cases and the start-up from the
+all-zero state with the same 10 µs ramp beside it (``signoff sim
+signoff/husreg.toml startup`` at five corners, as in section 4.1).
+
+========= ================== ============== ===================
+Corner    restart peak       from zero      restart settling
+========= ================== ============== ===================
+typical   1441.1 mV          1435.1 mV      0.28 µs
+slow_cold 1421.5 mV          1411.4 mV      1.70 µs
+slow_hot  1411.8 mV          1411.7 mV      1.52 µs
+fast_cold 1451.7 mV          1442.3 mV      0.27 µs
+fast_hot  1449.2 mV          1449.1 mV      0.36 µs
+========= ================== ============== ===================
+
+The highest restart peak of each corner is the one at no load; at every
+corner but fast_hot it follows the 20 µs interruption.
 
 5 EN events while running
 -------------------------
@@ -203,10 +241,10 @@ five corners at 0 mA and 20 mA (same run as section 4.1).
 =================================== ============ ===========================
 Figure                              worst        corner
 =================================== ============ ===========================
-highest output, 1 µs pulse          1422.9 mV    slow_cold, 20 mA
-least current into VIN, 1 µs pulse  −0.121 µA    fast_cold, 20 mA
-range over the last 50 µs, pulse    0.013 mV     every corner
-highest output, EN falling          1400.1 mV    typical, no load
+highest output, 1 µs pulse          1423.2 mV    slow_cold, 20 mA
+least current into VIN, 1 µs pulse  −0.051 µA    fast_cold, 20 mA
+range over the last 50 µs, pulse    0.013 mV     fast_hot, slow_hot
+highest output, EN falling          1400.1 mV    fast_hot, no load
 least current into VIN, EN falling  0.0012 µA    slow_cold, 20 mA
 =================================== ============ ===========================
 
@@ -219,4 +257,6 @@ trapezoidal rule rings on the switch drivers' nanosecond edges and shows
 -------------
 
 EN is not simulated with an edge slower than 10 µs or held between its
-thresholds for long, and the block is not drawn.
+thresholds for long, and the block is not drawn. Supply interruptions are
+simulated only to 0 V with 10 µs edges: a dip that stays well above 0 V
+resets dly only in part, and slower edges are not run.

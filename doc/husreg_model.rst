@@ -188,9 +188,22 @@ all scaled by on.
 The power-down current at the VIN pin is therefore p_ioff + i_off. The
 amplifiers' leakage with their bias off is not included.
 
+Below about 0.5 V at VIN no device in husreg conducts. The model writes
+this as unpowered = ½·(1 − tanh((V_IN − 0.5 V)/50 mV)), which resets the
+wake-up timer and turns the dropout detector off. Without it, EN tied to an
+input at 0 V would give on = ½, so that the detector charged its slow node
+through a supply interruption and held the output 72 mV low 500 µs after
+the supply returned from 1 ms at 0 V. With it, the start-up deck with husreg
+as the model at typical's parameters, run by hand after interruptions of
+20 µs, 200 µs and 1 ms, peaks at 1453.3 mV (the transistors 1441.1 mV) and
+settles within 0.43 µs (the transistors 0.28 µs); from the all-zero state
+it peaks at 1453.0 mV (the transistors 1435.1 mV).
+
 The wake-up timer is an internal node whose voltage counts microseconds
-since EN rose, as CD's charge does in husreg_mode. It is reset within 50 ns
-while EN is low. HOLD then falls linearly from V_IN to VSS, as the starved
+since EN rose, as CD's discharge does in husreg_mode. It is reset within
+50 ns while EN is low or VIN is unpowered: CD is referred to VIN, so a
+supply that collapses leaves the delay node at VIN, its state before a
+wake-up. HOLD then falls linearly from V_IN to VSS, as the starved
 inverter discharges CH, crossing V_IN/2 at hold_delay after EN rises. The
 ramp lasts 1.25·hold_taper, so that its 90 % to 10 % time is hold_taper,
 and its corners are rounded over about 0.2 µs. The switches on HOLD are

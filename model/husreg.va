@@ -155,7 +155,7 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
     real boost, gm, up, down, held, x, i_ea;
     real i_det, run, i_ca, over, under, i_clamp;
     real i_fall, drive_fall, i_pull, ratio_rise, drive_rise, i_sink;
-    real on, off, ramp_start, ramp_end, hold_v, switch_vs, overdrive, overdrive_vrefv, holding;
+    real on, off, unpowered, ramp_start, ramp_end, hold_v, switch_vs, overdrive, overdrive_vrefv, holding;
 
     // ln(1 + exp(u)) without overflow
     analog function real softplus;
@@ -191,15 +191,20 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
         // EN input, without its hysteresis
         on  = 0.5 * (1 + tanh((V(EN, VSS) - en_ratio * V(VIN, VSS)) / 0.01));
         off = 1 - on;
+        // Below about 0.5 V at VIN no device in husreg conducts
+        unpowered = 0.5 * (1 - tanh((V(VIN, VSS) - 0.5) / 0.05));
 
         // Wake-up timer. wake counts microseconds since EN rose, as CD's
-        // charge does, and is reset within 50 ns while EN is low. It stops
-        // 5 us after HOLD has fallen, and its 1 ms leak only gives it an
-        // operating point with EN high.
+        // discharge does, and is reset within 50 ns while EN is low, VIN
+        // below 0.5 V included: CD is referred to VIN, so a supply that
+        // collapses leaves the delay node at VIN, its state before a
+        // wake-up. It stops 5 us after HOLD has fallen, and its 1 ms leak
+        // only gives it an operating point with EN high.
         ramp_end   = 1e6 * hold_delay + 0.625e6 * hold_taper;
         ramp_start = 1e6 * hold_delay - 0.625e6 * hold_taper;
-        I(wake, VSS) <+ 1e-12 * ddt(V(wake, VSS)) + 1e-9 * V(wake, VSS) + off * 20e-6 * V(wake, VSS)
-                        - on * 0.5e-6 * (1 - tanh((V(wake, VSS) - ramp_end - 5) / 0.5));
+        I(wake, VSS) <+ 1e-12 * ddt(V(wake, VSS)) + 1e-9 * V(wake, VSS)
+                        + (off + unpowered) * 20e-6 * V(wake, VSS)
+                        - on * (1 - unpowered) * 0.5e-6 * (1 - tanh((V(wake, VSS) - ramp_end - 5) / 0.5));
 
         // HOLD falls linearly, as the starved inverter discharges CH, over
         // 1.25 times its 90 % to 10 % time, with the corners rounded over
@@ -290,7 +295,7 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
         // Dropout detector, through the pole of its mirror node. The logistic
         // is written with tanh because exp() overflows for a gate iterate
         // above about 24 V and its derivative turns into NaN.
-        i_det = on * (det_max * 0.5 * (1 - tanh((V(gate, VSS) - det_vg) / (2 * det_vs))) + det_floor
+        i_det = on * (1 - unpowered) * (det_max * 0.5 * (1 - tanh((V(gate, VSS) - det_vg) / (2 * det_vs))) + det_floor
                       + det_gvin * (V(VIN, VSS) - vin_q));
         I(detector, VSS) <+ V(detector, VSS) - i_det / det_max + det_tau * ddt(V(detector, VSS));
         I(vrefv, VSS) <+ det_max * V(detector, VSS);

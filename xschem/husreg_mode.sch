@@ -6,7 +6,7 @@ S {}
 E {}
 T {husreg_mode: EN input, power-down switches and wake-up hold} -400 -560 0 0 0.4 0.4 {}
 T {EN low: pass gate at VIN, bias off, VOUT discharged, VREFV at VREF, RUN low, HOLD high} -400 -520 0 0 0.2 0.2 {}
-T {EN high: the switches open at once; HOLD falls about 10 us later and tapers over about 10 us} -400 -500 0 0 0.2 0.2 {}
+T {EN high: the switches open at once; HOLD starts to fall 9 to 15 us later and tapers over about 10 us} -400 -500 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -440 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -400 -420 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -400 0 0 {name=p3 lab=EN}
@@ -105,44 +105,57 @@ C {devices/lab_pin.sym} 1220 250 0 1 {name=l14c lab=VSS}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l14d lab=VSS}
 T {discharge, VOUT under 5 mV against the pass leakage} 1160 260 0 0 0.15 0.15 {}
 T {wake-up hold} 0 560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MPD W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {dly rests at VIN while EN is low and rides up with VIN on any supply ramp, so every start begins from the same state} 0 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MPR W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l15a lab=VIN}
-C {devices/lab_pin.sym} -20 640 0 0 {name=l15b lab=PBIAS}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l15b lab=on}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l15c lab=dly}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l15d lab=VIN}
-T {about 0.2 uA, dly crosses half VIN 7.6 to 13.9 us after EN} -40 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MND W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds dly at VIN while EN is low} -40 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MND W=0.42 L=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l16a lab=dly}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l16b lab=off}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l16b lab=IBIAS}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l16c lab=VSS}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l16d lab=VSS}
-T {resets the delay while off} -40 820 0 0 0.15 0.15 {}
+T {0.16 to 0.30 uA copy of IBIAS, sets the delay} -40 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 700 0 0 {name=CD model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 160 670 3 0 {name=l17a lab=dly}
-C {devices/lab_pin.sym} 160 730 1 0 {name=l17b lab=VSS}
-T {about 2 pF} 120 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 640 0 0 {name=MPH W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 610 0 1 {name=l18a lab=VIN}
-C {devices/lab_pin.sym} 340 640 0 0 {name=l18b lab=dly}
-C {devices/lab_pin.sym} 380 670 0 1 {name=l18c lab=HOLD}
-C {devices/lab_pin.sym} 380 640 0 1 {name=l18d lab=VIN}
-T {HOLD high while dly is low} 320 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 780 0 0 {name=MNH W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 750 0 1 {name=l19a lab=HOLD}
-C {devices/lab_pin.sym} 340 780 0 0 {name=l19b lab=dly}
-C {devices/lab_pin.sym} 380 810 0 1 {name=l19c lab=hs}
-C {devices/lab_pin.sym} 380 780 0 1 {name=l19d lab=VSS}
-T {pulls HOLD down through MNS once dly is high} 320 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 920 0 0 {name=MNS W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 890 0 1 {name=l20a lab=hs}
-C {devices/lab_pin.sym} 340 920 0 0 {name=l20b lab=IBIAS}
-C {devices/lab_pin.sym} 380 950 0 1 {name=l20c lab=VSS}
-C {devices/lab_pin.sym} 380 920 0 1 {name=l20d lab=VSS}
-T {starves the fall of HOLD to about 0.1 uA} 320 960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 700 0 0 {name=CH model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 670 3 0 {name=l21a lab=HOLD}
-C {devices/lab_pin.sym} 560 730 1 0 {name=l21b lab=VSS}
-T {about 0.8 pF, HOLD falls over 10 to 15 us} 520 740 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 160 730 1 0 {name=l17b lab=VIN}
+T {about 2 pF from dly to VIN, plate on VIN} 120 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 640 0 0 {name=MPX W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 610 0 1 {name=l25a lab=VIN}
+C {devices/lab_pin.sym} 300 640 0 0 {name=l25b lab=dly}
+C {devices/lab_pin.sym} 340 670 0 1 {name=l25c lab=x}
+C {devices/lab_pin.sym} 340 640 0 1 {name=l25d lab=VIN}
+T {x high once dly falls} 280 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 780 0 0 {name=MNX W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 750 0 1 {name=l26a lab=x}
+C {devices/lab_pin.sym} 300 780 0 0 {name=l26b lab=dly}
+C {devices/lab_pin.sym} 340 810 0 1 {name=l26c lab=VSS}
+C {devices/lab_pin.sym} 340 780 0 1 {name=l26d lab=VSS}
+T {x low while dly is high} 280 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 640 0 0 {name=MPH W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 610 0 1 {name=l18a lab=VIN}
+C {devices/lab_pin.sym} 500 640 0 0 {name=l18b lab=x}
+C {devices/lab_pin.sym} 540 670 0 1 {name=l18c lab=HOLD}
+C {devices/lab_pin.sym} 540 640 0 1 {name=l18d lab=VIN}
+T {HOLD follows VIN from one threshold up} 480 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 780 0 0 {name=MNH W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 750 0 1 {name=l19a lab=HOLD}
+C {devices/lab_pin.sym} 500 780 0 0 {name=l19b lab=x}
+C {devices/lab_pin.sym} 540 810 0 1 {name=l19c lab=hs}
+C {devices/lab_pin.sym} 540 780 0 1 {name=l19d lab=VSS}
+T {pulls HOLD down through MNS once x is high} 480 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 920 0 0 {name=MNS W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 890 0 1 {name=l20a lab=hs}
+C {devices/lab_pin.sym} 500 920 0 0 {name=l20b lab=IBIAS}
+C {devices/lab_pin.sym} 540 950 0 1 {name=l20c lab=VSS}
+C {devices/lab_pin.sym} 540 920 0 1 {name=l20d lab=VSS}
+T {starves the fall of HOLD to about 0.1 uA} 480 960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 700 0 0 {name=CH model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 680 670 3 0 {name=l21a lab=HOLD}
+C {devices/lab_pin.sym} 680 730 1 0 {name=l21b lab=VSS}
+T {about 0.8 pF, HOLD falls over 10 to 15 us} 640 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 640 0 0 {name=MNV W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 610 0 1 {name=l22a lab=VREF}
 C {devices/lab_pin.sym} 780 640 0 0 {name=l22b lab=HOLD}

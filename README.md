@@ -68,14 +68,17 @@ of the same run.
 | Quiescent current | ≤ 150 µA | 64.2 µA | typical |
 | Output after start-up, typical | 1385 to 1415 mV | 1400.0 mV | typical |
 | Output after start-up, every corner | 1385 to 1415 mV | 1399.0 mV | slow_cold, 20 mA |
-| Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1448.6 mV | fast_hot, 0 mA, 10 µs |
-| Start-up settling | ≤ 200 µs | 2.9 µs | slow_cold, 20 mA, 10 µs |
+| Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1449.1 mV | fast_hot, 0 mA, 10 µs |
+| Start-up settling | ≤ 200 µs | 2.1 µs | slow_cold, 0 mA, 10 µs |
 | Model PSRR at 1 kHz against transistors | ≤ 2 dB | 1.44 dB | slow_hot |
 | Model undershoot 2 to 20 mA (stretch) | ≤ 80 mV | 54.6 mV | slow_hot |
 | Model PSRR at 100 kHz (stretch) | ≥ 30 dB | 21.3 dB, missed | slow_hot |
 | Model phase margin, 0 and 20 mA (own row) | ≥ 45° | 55.8° | fast_hot |
 | Recovery peak from 1.3 V (own row) | ≤ 1470 mV | 1405.3 mV | fast_hot, 0 mA |
 | Recovery settling from 1.3 V (own row) | ≤ 200 µs | 70.3 µs | slow_cold, 20 mA |
+| Peak after a supply interruption, EN tied to VIN (own row) | ≤ 1470 mV | 1451.7 mV | fast_cold, 0 mA, 20 µs at 0 V |
+| Settling after a supply interruption (own row) | ≤ 200 µs | 1.7 µs | slow_cold, 20 mA, 1 ms at 0 V |
+| Output after a supply interruption (own row) | 1385 to 1415 mV | 1399.0 mV | slow_cold, 20 mA |
 | Release 20 mA to 0, highest (own row) | ≤ 1470 mV | 1449.0 mV | slow_hot, 1.6 V |
 | Release 20 mA to 0, lowest (own row) | ≥ 1385 mV | 1387.8 mV | fast_hot, 1.6 V |
 | Load step 0 to 20 mA, highest (own row) | ≤ 1470 mV | 1408.1 mV | slow_cold, 1.95 V |
@@ -93,15 +96,15 @@ of the same run.
 | Current into VIN with EN low, typical (own row) | ≤ 1 µA | 0.0024 µA | typical, 0 mA |
 | Current into VIN with EN low (own row) | ≤ 10 µA | 0.206 µA, IBIAS taking 5.19 µA | fast_hot, 0 mA |
 | Output 200 µs after EN falls (own row) | ≤ 50 mV | 0.119 mV | fast_hot, 0 mA |
-| Highest output after EN falls (own row) | ≤ 1470 mV | 1400.1 mV | typical, 0 mA |
+| Highest output after EN falls (own row) | ≤ 1470 mV | 1400.1 mV | fast_hot, 0 mA |
 | Least current into VIN after EN falls (own row) | ≥ −1 µA | 0.0012 µA | slow_cold, 20 mA |
-| Highest output after a 1 µs EN low pulse (own row) | ≤ 1470 mV | 1422.9 mV | slow_cold, 20 mA |
-| Least current into VIN after a 1 µs EN low pulse (own row) | ≥ −1 µA | −0.121 µA | fast_cold, 20 mA |
-| Wake-up peak (own row) | ≤ 1470 mV | 1425.3 mV | slow_cold, 20 mA |
+| Highest output after a 1 µs EN low pulse (own row) | ≤ 1470 mV | 1423.2 mV | slow_cold, 20 mA |
+| Least current into VIN after a 1 µs EN low pulse (own row) | ≥ −1 µA | −0.051 µA | fast_cold, 20 mA |
+| Wake-up peak (own row) | ≤ 1470 mV | 1425.4 mV | slow_cold, 20 mA |
 | Wake-up settling into ±15 mV (own row) | ≤ 50 µs | 5.9 µs | slow_cold, 0 mA |
 | Range over the last 50 µs after any EN event (own rows) | ≤ 2 mV | 0.013 mV | slow_hot, 1 µs pulse at 20 mA |
-| Wake-up peak, 30 seeds at slow_cold and slow_hot (own row) | ≤ 1470 mV | 1443.0 mV | slow_cold, 0 mA |
-| Wake-up settling, 30 seeds at slow_cold and slow_hot (own row) | ≤ 50 µs | 30.7 µs | slow_hot, 0 mA |
+| Wake-up peak, 30 seeds at slow_cold and slow_hot (own row) | ≤ 1470 mV | 1442.1 mV | slow_cold, 0 mA |
+| Wake-up settling, 30 seeds at slow_cold and slow_hot (own row) | ≤ 50 µs | 31.1 µs | slow_cold, 0 mA |
 
 The rows over 30 mismatch seeds ran in CI with the three drawn blocks
 extracted. The draw with every block a schematic (`signoff sim
