@@ -29,12 +29,20 @@ set vref  0.7
 set ut    [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
 
 # ---------------------------------------------------------------- ngspice
-# Runs one deck and returns its log; any error fails the whole bench.
-proc spice {name text} {
+# spice_start writes a deck and starts ngspice on it in the background;
+# spice_finish waits for that run and returns its log. Any error fails the
+# whole bench. spice runs one deck at once.
+proc spice_start {name text} {
     set handle [open $name.sp w]
     puts $handle $text
     close $handle
-    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
+    # opened for writing, as its output goes to the log; ngspice -b reads
+    # nothing from it
+    return [open "|ngspice -b $name.sp >& $name.log" w]
+}
+
+proc spice_finish {name run} {
+    set status [catch {close $run} message]
     set handle [open $name.log]
     set log [read $handle]
     close $handle
@@ -49,6 +57,10 @@ proc spice {name text} {
         }
     }
     return $log
+}
+
+proc spice {name text} {
+    return [spice_finish $name [spice_start $name $text]]
 }
 
 proc printed {log name} {
@@ -67,6 +79,52 @@ proc blocks_deck {title body} {
 proc data {file} {
     if {[catch {model::read_data $file} rows]} { puts stderr "model: $rows"; exit 1 }
     return $rows
+}
+
+# ---------------------------------------------------------------- model decks
+proc model_card {params} {
+    set card ".model husreg_model husreg"
+    dict for {name value} $params { append card "\n+ $name=[format %.8g $value]" }
+    return $card
+}
+
+# A bench deck of the project with husreg as the model or as transistors,
+# writing the output to a data file as well
+proc bench_deck {bench dut values data vectors} {
+    global root header netlist top_level osdi p
+    set handle [open [file join $root benches $bench.spice]]
+    set text [read $handle]
+    close $handle
+    set lines [split $text \n]
+    set title [lindex $lines 0]
+    set body [join [lrange $lines 1 end] \n]
+    set body [regsub -line {^\.include\s+spice/husreg\.spice\s*$} $body ""]
+    set body [regsub -line {^\.end\s*$} $body ""]
+    set body [regsub -line {^\.endc\s*$} $body "wrdata $data $vectors\n.endc"]
+    set params ""
+    foreach {name value} $values { append params ".param $name=$value\n" }
+    if {$dut eq "model"} {
+        set top_text "[model_card $p]\n.subckt husreg VIN VOUT VREF IBIAS VSS EN\nndut VIN VOUT VREF IBIAS VSS EN husreg_model\n.ends husreg"
+        set body [regsub {\.control} $body ".control\npre_osdi $osdi"]
+    } else {
+        set top_text ".include $header\n.include $netlist\n.include $top_level"
+    }
+    # parameters again after the body, so that they win over its defaults
+    return "$title\n$params$top_text\n$body\n$params.end"
+}
+
+# ---------------------------------------------------------------- transistor runs
+# The regulator's own runs for the comparisons at the end depend on no
+# fitted parameter, so they run in the background beside the block runs.
+set running {}
+foreach {name bench values vectors} [list \
+        psrr_transistors     psrr     [list vdd $vin iload $iload]            gain_db \
+        loadstep_transistors loadstep [list vdd $vin]                         v(vout) \
+        steps_transistors_0_20 steps  [list vdd $vin iload 0 istep 0.02]     v(vout) \
+        steps_transistors_20_0 steps  [list vdd $vin iload 0 istep -0.02]    v(vout) \
+        wakeup_transistors   enable   [list vdd $vin iload 0 en_start 0]      v(vout) \
+        powerdown_transistors enable  [list vdd $vin iload 0 en_start 1]      v(vout)] {
+    dict set running $name [spice_start $name [bench_deck $bench transistors $values $name.dat $vectors]]
 }
 
 # ---------------------------------------------------------------- divider
@@ -157,6 +215,55 @@ vib   vin vsrc 0
 ibias vsrc ibias 5u
 rbias vsrc ibias 10meg
 xbias vin 0 ibias pbias ncas pcas husreg_bias"
+
+# The correction amplifier's characteristics (section below) take the
+# longest of the block runs and depend only on these lines, so they run in
+# the background from here. RUN sits on VIN, as MPRN holds it in the
+# regulator, for every sweep but the last, which sweeps INN again with RUN
+# at VSS.
+set ca_run [spice_start ca [blocks_deck "husreg_ca characteristics" "$bias_lines
+vref  inp 0 $vref
+vfb   inn 0 $vref
+vo    out 0 $vref
+vrun  run vin 0
+xca   vin 0 inp inn out pbias ibias ncas pcas run husreg_ca
+.control
+optran 1 1 1 0 0 0
+set num_threads=1
+op
+let supply_a = -i(vin) - i(vib)
+print supply_a
+dc vfb [expr {$vref - 0.05}] [expr {$vref + 0.05}] 0.001
+let ica = i(vo)
+wrdata ca_input.dat ica
+meas dc zero_ca when ica=0
+alter vfb dc=\$&zero_ca
+dc vo [expr {$vref - 0.25}] [expr {$vref + 0.25}] 0.002
+let ica = i(vo)
+wrdata ca_output.dat ica
+alter vo ac=1
+ac lin 1 10 10
+let g_ca = real(-i(vo))
+print g_ca
+ac lin 1 1meg 1meg
+let c_ca = imag(-i(vo))/(2*pi*1e6)
+print c_ca
+alter vo ac=0
+alter vin ac=1
+ac lin 1 10k 10k
+let c_ref_vin = imag(i(vref))/(2*pi*1e4)
+let c_fb_vin = imag(i(vfb))/(2*pi*1e4)
+print c_ref_vin c_fb_vin
+ac dec 10 1 100k
+let yr = real(i(vo))
+let yc = imag(i(vo))/(2*pi*real(frequency))
+wrdata ca_supply.dat yr yc
+alter vin ac=0
+alter vrun dc=-$vin
+dc vfb [expr {$vref - 0.05}] [expr {$vref + 0.05}] 0.001
+let ica = i(vo)
+wrdata ca_held.dat ica
+.endc"]]
 set log [spice bias [blocks_deck "husreg_bias supply" "$bias_lines
 .control
 optran 1 1 1 0 0 0
@@ -508,51 +615,8 @@ dict set p tail_max  [expr {$tail_up / $span}]
 dict set p tail_knee $tail_knee
 
 # ---------------------------------------------------------------- correction amplifier
-# RUN sits on VIN, as MPRN holds it in the regulator, for every run but
-# the last, which sweeps INN again with RUN at VSS
-set log [spice ca [blocks_deck "husreg_ca characteristics" "$bias_lines
-vref  inp 0 $vref
-vfb   inn 0 $vref
-vo    out 0 $vref
-vrun  run vin 0
-xca   vin 0 inp inn out pbias ibias ncas pcas run husreg_ca
-.control
-optran 1 1 1 0 0 0
-set num_threads=1
-op
-let supply_a = -i(vin) - i(vib)
-print supply_a
-dc vfb [expr {$vref - 0.05}] [expr {$vref + 0.05}] 0.001
-let ica = i(vo)
-wrdata ca_input.dat ica
-meas dc zero_ca when ica=0
-alter vfb dc=\$&zero_ca
-dc vo [expr {$vref - 0.25}] [expr {$vref + 0.25}] 0.002
-let ica = i(vo)
-wrdata ca_output.dat ica
-alter vo ac=1
-ac lin 1 10 10
-let g_ca = real(-i(vo))
-print g_ca
-ac lin 1 1meg 1meg
-let c_ca = imag(-i(vo))/(2*pi*1e6)
-print c_ca
-alter vo ac=0
-alter vin ac=1
-ac lin 1 10k 10k
-let c_ref_vin = imag(i(vref))/(2*pi*1e4)
-let c_fb_vin = imag(i(vfb))/(2*pi*1e4)
-print c_ref_vin c_fb_vin
-ac dec 10 1 100k
-let yr = real(i(vo))
-let yc = imag(i(vo))/(2*pi*real(frequency))
-wrdata ca_supply.dat yr yc
-alter vin ac=0
-alter vrun dc=-$vin
-dc vfb [expr {$vref - 0.05}] [expr {$vref + 0.05}] 0.001
-let ica = i(vo)
-wrdata ca_held.dat ica
-.endc"]]
+# The run started after the bias lines
+set log [spice_finish ca $ca_run]
 set supply_ca [printed $log supply_a]
 dict set p c_vin_ref [printed $log c_ref_vin]
 dict set p c_vin_fb  [expr {[printed $log c_fb_vin] + $c_fb_ea}]
@@ -783,43 +847,11 @@ dict set p i_q   [expr {$supply_ea + $supply_ca - $supply_bias}]
 model::write_params husreg.params $p
 set p [model::read_params husreg.params $model::names]
 
-# ---------------------------------------------------------------- model decks
-proc model_card {params} {
-    set card ".model husreg_model husreg"
-    dict for {name value} $params { append card "\n+ $name=[format %.8g $value]" }
-    return $card
-}
-
-# A bench deck of the project with husreg as the model or as transistors,
-# writing the output to a data file as well
-proc bench_deck {bench dut values data vectors} {
-    global root header netlist top_level osdi p
-    set handle [open [file join $root benches $bench.spice]]
-    set text [read $handle]
-    close $handle
-    set lines [split $text \n]
-    set title [lindex $lines 0]
-    set body [join [lrange $lines 1 end] \n]
-    set body [regsub -line {^\.include\s+spice/husreg\.spice\s*$} $body ""]
-    set body [regsub -line {^\.end\s*$} $body ""]
-    set body [regsub -line {^\.endc\s*$} $body "wrdata $data $vectors\n.endc"]
-    set params ""
-    foreach {name value} $values { append params ".param $name=$value\n" }
-    if {$dut eq "model"} {
-        set top_text "[model_card $p]\n.subckt husreg VIN VOUT VREF IBIAS VSS EN\nndut VIN VOUT VREF IBIAS VSS EN husreg_model\n.ends husreg"
-        set body [regsub {\.control} $body ".control\npre_osdi $osdi"]
-    } else {
-        set top_text ".include $header\n.include $netlist\n.include $top_level"
-    }
-    # parameters again after the body, so that they win over its defaults
-    return "$title\n$params$top_text\n$body\n$params.end"
-}
-
 # ---------------------------------------------------------------- supply rejection
 set log [spice psrr_model [bench_deck psrr model [list vdd $vin iload $iload] psrr_model.dat gain_db]]
 set model_1k   [printed $log psrr_1k_db]
 set model_100k [printed $log psrr_100k_db]
-set log [spice psrr_transistors [bench_deck psrr transistors [list vdd $vin iload $iload] psrr_transistors.dat gain_db]]
+set log [spice_finish psrr_transistors [dict get $running psrr_transistors]]
 set transistor_1k   [printed $log psrr_1k_db]
 set transistor_100k [printed $log psrr_100k_db]
 
@@ -838,7 +870,7 @@ foreach dut {model transistors} {
 # ---------------------------------------------------------------- load steps
 set log [spice loadstep_model [bench_deck loadstep model [list vdd $vin] loadstep_model.dat v(vout)]]
 set model_undershoot [printed $log undershoot_mv]
-set log [spice loadstep_transistors [bench_deck loadstep transistors [list vdd $vin] loadstep_transistors.dat v(vout)]]
+set log [spice_finish loadstep_transistors [dict get $running loadstep_transistors]]
 set transistor_undershoot [printed $log undershoot_mv]
 
 # the family: 2 and 0 mA against 20 mA, both ways
@@ -850,28 +882,30 @@ foreach {label light istep} {2_20 0.002 0.018 20_2 0.002 -0.018 0_20 0 0.02 20_0
 }
 
 # 0 to 20 mA and back on the transistors
-set log [spice steps_transistors_0_20 [bench_deck steps transistors [list vdd $vin iload 0 istep 0.02] steps_transistors_0_20.dat v(vout)]]
+set log [spice_finish steps_transistors_0_20 [dict get $running steps_transistors_0_20]]
 set transistor_before [printed $log before_mv]
 set transistor_low    [printed $log low_mv]
-set log [spice steps_transistors_20_0 [bench_deck steps transistors [list vdd $vin iload 0 istep -0.02] steps_transistors_20_0.dat v(vout)]]
+set log [spice_finish steps_transistors_20_0 [dict get $running steps_transistors_20_0]]
 set transistor_release_high [printed $log high_mv]
 set transistor_release_low  [printed $log low_mv]
 
 # ---------------------------------------------------------------- power-down and wake-up
 # Wake-up at no load from the operating point with EN low, on the model and
 # on the transistors
-foreach dut {model transistors} {
-    set log [spice wakeup_$dut [bench_deck enable $dut [list vdd $vin iload 0 en_start 0] wakeup_$dut.dat v(vout)]]
-    set wakeup_settle($dut) [printed $log settle_us]
-    set wakeup_high($dut)   [printed $log high_mv]
-}
+set log [spice wakeup_model [bench_deck enable model [list vdd $vin iload 0 en_start 0] wakeup_model.dat v(vout)]]
+set wakeup_settle(model) [printed $log settle_us]
+set wakeup_high(model)   [printed $log high_mv]
+set log [spice_finish wakeup_transistors [dict get $running wakeup_transistors]]
+set wakeup_settle(transistors) [printed $log settle_us]
+set wakeup_high(transistors)   [printed $log high_mv]
 
 # power-down: EN falls at 10 us, the current is read over the last 50 us
-foreach dut {model transistors} {
-    set log [spice powerdown_$dut [bench_deck enable $dut [list vdd $vin iload 0 en_start 1] powerdown_$dut.dat v(vout)]]
-    set powerdown($dut) [printed $log iin_ua]
-    set discharge($dut) [printed $log off_200us_mv]
-}
+set log [spice powerdown_model [bench_deck enable model [list vdd $vin iload 0 en_start 1] powerdown_model.dat v(vout)]]
+set powerdown(model) [printed $log iin_ua]
+set discharge(model) [printed $log off_200us_mv]
+set log [spice_finish powerdown_transistors [dict get $running powerdown_transistors]]
+set powerdown(transistors) [printed $log iin_ua]
+set discharge(transistors) [printed $log off_200us_mv]
 
 # ---------------------------------------------------------------- model loop
 # Return ratio of the error amplifier's transconductance from the output
