@@ -27,20 +27,23 @@ the loops for the first microseconds of a wake-up.
 ----------
 
 * 1.400 V output, 0 mA to 20 mA, 100 pF load, no external capacitor
-* 1.6 V to 1.95 V input, dropout 130 mV at 20 mA (worst corner)
-* Output within 1391.8 mV to 1406.7 mV over 30 mismatch seeds at 1.6 V, slow,
+* 1.6 V to 1.95 V input, dropout 136.4 mV at 20 mA (worst corner)
+* Output within 1391.5 mV to 1406.3 mV over 30 mismatch seeds at 1.6 V, slow,
   −40 °C, untrimmed
-* PSRR at 1 kHz of 80.7 dB or more at every corner
-* 63.5 µA quiescent current at typical, bias reference included
-* Miller-compensated main loop with the gate as its dominant node, 54.2°
+* PSRR at 1 kHz of 80.1 dB or more at every corner with nominal devices; the
+  figure rests on a cancellation near 1 kHz that mismatch breaks, which
+  lowers it by tens of decibels (section 7.1)
+* 64.2 µA quiescent current at typical, bias reference included
+* Miller-compensated main loop with the gate as its dominant node, 53.8°
   or more of phase margin at 0 mA and 20 mA
 * Transient path on the edges of the output, class B with a dead zone: a
   gate pull-down on falls and a sink from the output on rises
 * Window clamp on the EA's reference and a dropout detector for start-up and
   recovery from dropout
 * EN input with 137 mV or more of hysteresis, 2.4 nA from VIN with EN low at
-  typical and 0.18 µA at worst
-* Wake-up from EN into ±15 mV within 5.8 µs, peak 1423.8 mV at worst
+  typical and 0.206 µA at worst
+* Wake-up from EN into ±15 mV within 31.1 µs, peak 1442.1 mV, at worst over
+  30 mismatch seeds at the two worst corners
 * Verilog-A model with parameters from block simulations at each corner
 
 3 Block diagram
@@ -75,7 +78,7 @@ Port  Direction Range                   Function
 ===== ========= ======================= ==================================================
 VIN   supply    1.6 V to 1.95 V         input, supply of every block, pass-device n-well
 VOUT  output    1.400 V, 0 to 20 mA     regulated output
-VREF  input     0.700 V, 10 kΩ source   reference, drives only gates
+VREF  input     0.700 V, 10 kΩ source   reference, drives gates, and is switched onto VREFV (29.2 pF) while EN is low and early in a wake-up
 IBIAS input     5.0 µA into the pin     bias reference, sunk by an nfet diode
 VSS   ground    0 V                     ground and substrate
 EN    input     0 V to VIN              high to regulate, low to power down, drives only gates
@@ -167,8 +170,10 @@ writes the waveform; the generator checks that each replay prints the same
 figures as the sign-off run.
 
 7.1 Supply rejection. PSRR of the model and of the transistors at every
-corner, 1.8 V input and 20 mA. The dip near 1 kHz is where the CA's own
-supply current cancels the residual of the main loop.
+corner, 1.8 V input and 20 mA, for nominal devices. The dip near 1 kHz is
+where the CA's own supply current cancels the residual of the main loop.
+Mismatch breaks that cancellation and lowers the rejection near 1 kHz by
+tens of decibels; the curves and the figures of section 6 do not show it.
 
 .. image:: img/ds_psrr.png
 
@@ -224,6 +229,22 @@ With EN tied to VIN, a supply that returns after an interruption starts the
 hold as EN does: the delay's capacitor is referred to VIN, so the input's
 ramp resets it, and HOLD rises with VIN from about 0.9 V. Section 6 gives
 the peak and settling after interruptions of 20 µs to 1 ms.
+
+The hold covers a wake-up from EN with VIN and VREF settled and, with EN
+tied to VIN, a start-up or a return of the supply whose input ramp takes
+about 10 µs. It does not cover slower input ramps, a recovery from dropout
+or a VREF that rises after the output is up. There the sink of the EA's rise
+path reads the intended rise of the output as an overshoot and fights the
+EA, and the input can draw several times the full load for tens of
+microseconds, while the output still rises to 1.400 V. In runs of the
+start-up bench by hand at typical (bias, CA and divider extracted, the other
+blocks as schematics), the input current peaked at 118.8 mA with a 30 µs
+input ramp and at 98.2 mA with a 100 µs one, at 23.3 mA with a 300 µs one
+and at 0.1 mA with a 1 ms one, all at no load; at 88.7 mA in a recovery from
+dropout at 20 mA, above 40 mA over a span of 13 µs; and at 112.8 mA, above
+40 mA over a span of 73 µs, with VREF rising from 0 V to 0.7 V in 100 µs,
+100 µs after VIN at no load. The output peaked at 1405.9 mV at most in the
+runs at no load. Raising EN only once VIN and VREF have settled avoids this.
 
 The table gives the least and the greatest figure over the five corners, and
 Typ the worst figure at typical over the row's conditions, from the same

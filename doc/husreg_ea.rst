@@ -60,9 +60,14 @@ zone it acts in two ways.
 MNIF and MNIR let each path hold the other off while it acts, so the fall of
 VOUT that the sink causes cannot start a pull-down, and the rise that a
 pull-down causes cannot start the sink. The upward action is a sink from
-VOUT and never pulls the gate up, so it cannot fight an intended rise such as
-a start-up. The path draws about 4.2 µA at rest at typical, from the bias
-lines of MVNS, MBF, MPYF, MPBR, MGR and MPYR.
+VOUT and never pulls the gate up, but it cannot tell an intended rise of
+VOUT from an overshoot. HOLD keeps it off in a wake-up from EN and in a
+start-up or a return of the supply whose input ramp takes about 10 µs. In
+other rises of the output, with input ramps of 30 µs to 100 µs, a recovery
+from dropout under load or a VREF that rises after the output, the sink
+fights the amplifier for tens of microseconds and the input draws several
+times the full load (datasheet, section 8). The path draws about 4.2 µA at
+rest at typical, from the bias lines of MVNS, MBF, MPYF, MPBR, MGR and MPYR.
 
 A dropout detector moves VREFV to the bottom of the correction amplifier's
 window while the EA is saturated. A pfet_01v8 pair with a 1 µA tail compares

@@ -37,7 +37,7 @@ VREF IBIAS VSS EN`.
 |-------|-----------|------------------------|----------|
 | VIN   | supply    | 1.6 V to 1.95 V        | input, supply of every block, pass-device n-well |
 | VOUT  | output    | 1.400 V, 0 to 20 mA    | regulated output, 100 pF in parallel with the load |
-| VREF  | input     | 0.700 V, 10 kΩ source  | reference, drives only gates |
+| VREF  | input     | 0.700 V, 10 kΩ source  | reference, drives gates, and is switched onto VREFV (29.2 pF) while EN is low and early in a wake-up |
 | IBIAS | input     | 5.0 µA into the pin    | bias reference |
 | VSS   | ground    | 0 V                    | ground and substrate |
 | EN    | input     | 0 V to VIN             | high to regulate, low to power down, drives only gates |
