@@ -238,12 +238,12 @@ path reads the intended rise of the output as an overshoot and fights the
 EA, and the input can draw several times the full load for tens of
 microseconds, while the output still rises to 1.400 V. In runs of the
 start-up bench by hand at typical (bias, CA and divider extracted, the other
-blocks as schematics), the input current peaked at 118.8 mA with a 30 µs
-input ramp and at 98.2 mA with a 100 µs one, at 23.3 mA with a 300 µs one
-and at 0.1 mA with a 1 ms one, all at no load; at 88.7 mA in a recovery from
-dropout at 20 mA, above 40 mA over a span of 13 µs; and at 112.8 mA, above
-40 mA over a span of 73 µs, with VREF rising from 0 V to 0.7 V in 100 µs,
-100 µs after VIN at no load. The output peaked at 1405.9 mV at most in the
+blocks as schematics), the input current peaked at 119.5 mA with a 30 µs
+input ramp and at 98.9 mA with a 100 µs one, at 22.4 mA with a 300 µs one
+and at 0.1 mA with a 1 ms one, all at no load; at 88.5 mA in a recovery from
+dropout at 20 mA, above 40 mA over a span of 13 µs; and at 113.3 mA, above
+40 mA over a span of 71 µs, with VREF rising from 0 V to 0.7 V in 100 µs,
+100 µs after VIN at no load. The output peaked at 1404.4 mV at most in the
 runs at no load. Raising EN only once VIN and VREF have settled avoids this.
 
 The table gives the least and the greatest figure over the five corners, and

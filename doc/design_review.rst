@@ -300,9 +300,9 @@ unless the row says otherwise.
        corners, which ``make wakeup-corners`` finds from all five and
        records in signoff/wakeup_corners.txt (slow_cold and slow_hot). The
        EN events (pulse and fall) run at five corners without seeds.
-     - CI wall time in the README (1713 s on 8 cores, of which 606 s are
-       the planted faults); rows wakeup_peak_mismatch and
-       wakeup_settle_mismatch.
+     - CI wall time in the README (3329 s on 8 cores of a slower machine,
+       of which 658 s are the planted faults; over the budget, listed);
+       rows wakeup_peak_mismatch and wakeup_settle_mismatch.
    * - 29
      - A 0 to 20 mA step from no load dipped to 1063 mV at slow_hot, set in
        the first 100 ns while the load is still a fraction of a milliampere.

@@ -168,7 +168,7 @@ Corner    in band peak       delay node VREFV      RUN       HOLD below
 ========= ======= ========== ========== ========== ========= ==========
 typical   3.1 µs  1413.4 mV  8.8 µs     18.3 µs    24.8 µs   31.7 µs
 slow_cold 5.9 µs  1423.2 mV  9.9 µs     19.1 µs    26.2 µs   36.4 µs
-slow_hot  4.5 µs  1419.6 mV  10.6 µs    19.8 µs    28.9 µs   38.9 µs
+slow_hot  4.5 µs  1419.6 mV  10.6 µs    19.8 µs    28.9 µs   38.8 µs
 fast_cold 2.8 µs  1410.5 mV  6.8 µs     14.8 µs    19.3 µs   24.0 µs
 fast_hot  1.9 µs  1412.2 mV  7.6 µs     16.6 µs    22.6 µs   27.4 µs
 ========= ======= ========== ========== ========== ========= ==========
@@ -203,7 +203,7 @@ over the input levels the peak is at most 1442.1 mV and the settling at most
 
 With EN tied to VIN, EN falls with the supply and husreg_mode never sees EN
 low. CD is therefore referred to VIN: while the supply is off, dly can only
-sit within a junction drop of VIN (0.08 V below it after 200 µs at 0 V at
+sit within a junction drop of VIN (0.07 V below it after 200 µs at 0 V at
 fast_hot), and any supply ramp carries dly up with VIN, so the delay starts
 from the state that EN low leaves. x stays low and MPH raises HOLD with VIN
 from about 0.9 V on, which holds the rise path and freezes the correction

@@ -209,14 +209,18 @@ logic has nothing to act on, because husreg has no logic, and stays listed.
 CI (`.ci/run`) builds the netlists, layouts and model, runs `make test`, runs
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending`
 and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last whole run of
-`.ci/run`, on a fresh clone with an empty HOME, took 1713 s on 8 cores,
-87 s inside the 30 minutes of the run budget (1773 s in the run before it,
-1318 s before the power-down pin). Nearly all of it is the sign-off of the
-regulator: 1066 s of rows, with 30 mismatch seeds at every corner for the
-rows of the parts that act at limits and for the margin and path
-testbenches, 30 seeds of the wake-up at its two worst corners and the model
-bench at every corner, and 606 s of planted faults, most of it the model
-bench again at every corner with Cm cut to a tenth.
+`.ci/run`, on a fresh clone with an empty HOME, took 3329 s on 8 cores,
+which is over the 30 minutes of the run budget and listed in
+`signoff/pending`. Its machine was slower than that of the run before
+(1713 s): a single wake-up run of the enable bench took 11.4 s on it, where
+the design review's case 28 gives about 5 core-seconds. Nearly all of it
+is the sign-off of the regulator: 2590 s of rows, with 30 mismatch seeds at
+every corner for the rows of the parts that act at limits and for the
+margin and path testbenches, 30 seeds of the wake-up at its two worst
+corners, the restart rows and the model bench at every corner, and 658 s
+of planted faults, most of it the model bench again at every corner with Cm
+cut to a tenth. The dropout bench's sweep alone took 395 s to 551 s a
+corner there, because ngspice steps gmin at each of its 651 points.
 
 ## 5 Tools
 
@@ -242,6 +246,7 @@ bench again at every corner with Cm cut to a tenth.
 | benches/model.tcl | the model's command bench: block runs, parameters, model and transistors side by side |
 | benches/margins.spice | margins of the dropout detector and of the CA's window clamp in regulation, for the rows over 30 seeds |
 | benches/path.spice | the EA's transient path with VOUT and the gate held: dead zones, edge currents and idle current |
+| benches/startup.spice | start-up from zero, recovery from dropout at 1.3 V, and the return of the supply after an interruption with EN tied to VIN |
 | benches/enable.spice, benches/en_input.spice | power-down, wake-up and EN events; EN's thresholds and hysteresis |
 | tools/worst_corners.tcl | the two worst corners of an event from a sign-off table (`make wakeup-corners`) |
 | doc/records/ | recorded results of make targets too long for CI (`make wakeup-seeds`) |
