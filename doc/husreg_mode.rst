@@ -158,7 +158,9 @@ the detector is armed as soon as HOLD falls.
 
 The table gives the times from EN crossing half of VIN, at no load, from the
 enable bench (``signoff sim signoff/husreg.toml enable`` at five corners, EA,
-pass array and this block as schematics, bias, CA and divider extracted). At
+pass array and this block as schematics, bias, CA and divider extracted); the
+delay node, HOLD and RUN are read from the same runs replayed by hand with
+their waveforms written, and MND's current from dly's slope and CD. At
 20 mA the output enters the band 0.5 µs to 1.3 µs earlier and the hold times
 are the same.
 
@@ -204,7 +206,8 @@ over the input levels the peak is at most 1442.1 mV and the settling at most
 With EN tied to VIN, EN falls with the supply and husreg_mode never sees EN
 low. CD is therefore referred to VIN: while the supply is off, dly can only
 sit within a junction drop of VIN (0.07 V below it after 200 µs at 0 V at
-fast_hot), and any supply ramp carries dly up with VIN, so the delay starts
+fast_hot, in the restart run of the table below replayed by hand with its
+waveforms written), and any supply ramp carries dly up with VIN, so the delay starts
 from the state that EN low leaves. x stays low and MPH raises HOLD with VIN
 from about 0.9 V on, which holds the rise path and freezes the correction
 amplifier while the output rises. Once HOLD exceeds VREF by one threshold,
@@ -229,6 +232,15 @@ fast_hot  1449.2 mV          1449.1 mV      0.36 µs
 
 The highest restart peak of each corner is the one at no load; at every
 corner but fast_hot it follows the 20 µs interruption.
+
+The restart rows have no mismatch seeds. Run by hand over the 30 seeds of
+the recovery row at every corner (no load, 20 µs at 0 V, same netlists),
+the restart peaked at 1468.9 mV at worst (fast_hot), 1466.1 mV at
+fast_cold and 1463.2 mV at typical, settled within 23.8 µs and ended within
+1392.4 mV to 1407.1 mV. The same seeds started from zero at fast_hot peak at
+1468.9 mV as well, and at 1468.4 mV with the former husreg_mode: the
+margin of 1.1 mV over seeds belongs to the fast start-up itself, whose
+specification row is judged without seeds.
 
 5 EN events while running
 -------------------------

@@ -111,13 +111,13 @@ C {devices/lab_pin.sym} 20 610 0 1 {name=l15a lab=VIN}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l15b lab=on}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l15c lab=dly}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l15d lab=VIN}
-T {holds dly at VIN while EN is low} -40 680 0 0 0.15 0.15 {}
+T {holds dly at VIN while EN is low; small, it only charges CD} -40 680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MND W=0.42 L=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l16a lab=dly}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l16b lab=IBIAS}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l16c lab=VSS}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l16d lab=VSS}
-T {0.16 to 0.30 uA copy of IBIAS, sets the delay} -40 820 0 0 0.15 0.15 {}
+T {0.42/2.5: 0.16 to 0.30 uA copy of IBIAS into CD keeps VREFV's release within -3.2 to +5.0 us of the former delay} -40 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 700 0 0 {name=CD model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 160 670 3 0 {name=l17a lab=dly}
 C {devices/lab_pin.sym} 160 730 1 0 {name=l17b lab=VIN}
@@ -127,19 +127,19 @@ C {devices/lab_pin.sym} 340 610 0 1 {name=l25a lab=VIN}
 C {devices/lab_pin.sym} 300 640 0 0 {name=l25b lab=dly}
 C {devices/lab_pin.sym} 340 670 0 1 {name=l25c lab=x}
 C {devices/lab_pin.sym} 340 640 0 1 {name=l25d lab=VIN}
-T {x high once dly falls} 280 680 0 0 0.15 0.15 {}
+T {x high once dly falls; minimum, a few uA while dly crosses} 280 680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 780 0 0 {name=MNX W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 750 0 1 {name=l26a lab=x}
 C {devices/lab_pin.sym} 300 780 0 0 {name=l26b lab=dly}
 C {devices/lab_pin.sym} 340 810 0 1 {name=l26c lab=VSS}
 C {devices/lab_pin.sym} 340 780 0 1 {name=l26d lab=VSS}
-T {x low while dly is high} 280 820 0 0 0.15 0.15 {}
+T {x low while dly is high; as MPX} 280 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 640 0 0 {name=MPH W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 610 0 1 {name=l18a lab=VIN}
 C {devices/lab_pin.sym} 500 640 0 0 {name=l18b lab=x}
 C {devices/lab_pin.sym} 540 670 0 1 {name=l18c lab=HOLD}
 C {devices/lab_pin.sym} 540 640 0 1 {name=l18d lab=VIN}
-T {HOLD follows VIN from one threshold up} 480 680 0 0 0.15 0.15 {}
+T {1/0.5: on a supply return HOLD follows VIN from about 0.9 V, while the output rises} 480 680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 780 0 0 {name=MNH W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 750 0 1 {name=l19a lab=HOLD}
 C {devices/lab_pin.sym} 500 780 0 0 {name=l19b lab=x}
@@ -155,7 +155,7 @@ T {starves the fall of HOLD to about 0.1 uA} 480 960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 680 700 0 0 {name=CH model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 680 670 3 0 {name=l21a lab=HOLD}
 C {devices/lab_pin.sym} 680 730 1 0 {name=l21b lab=VSS}
-T {about 0.8 pF, HOLD falls over 10 to 15 us} 640 740 0 0 0.15 0.15 {}
+T {about 0.8 pF, HOLD falls over 15 to 25 us} 640 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 640 0 0 {name=MNV W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 610 0 1 {name=l22a lab=VREF}
 C {devices/lab_pin.sym} 780 640 0 0 {name=l22b lab=HOLD}
