@@ -9,9 +9,11 @@ husreg start-up testbench
 .param vin_start = 0
 
 * A supply interruption: with off_us above zero the run starts regulating at
-* vdd, the input falls to 0 V in ramp_us at 10 us, stays there for off_us and
-* returns in ramp_us. EN is tied to VIN, so husreg sees no EN edge.
+* vdd, the input falls to v_off (0 V unless set) in ramp_us at 10 us, stays
+* there for off_us and returns in ramp_us. EN is tied to VIN, so husreg sees
+* no EN edge.
 .param off_us    = 0
+.param v_off     = 0
 
 * ---------------------------------------------------------------- sources
 * Without an interruption VIN ramps at vdd per ramp_us from vin_start, and
@@ -19,6 +21,7 @@ husreg start-up testbench
 * end of the last ramp up.
 .param v_start = {vin_start}
 .param t_off   = {off_us}
+.param v_res   = {v_off}
 .param restart = {t_off > 0 ? 1 : 0}
 .param v_first = {restart ? vdd : v_start}
 .param t_ramp  = {max(ramp_us*1u*(1-v_first/vdd), 1n)}
@@ -26,7 +29,7 @@ husreg start-up testbench
 .param t_zero  = {t_down + ramp_us*1u}
 .param t_up    = {t_zero + max(t_off, 1e-3)*1u}
 .param t_back  = {t_up + ramp_us*1u}
-.param v_low   = {restart ? 0 : vdd}
+.param v_low   = {restart ? v_res : vdd}
 vin    vin    0      pwl(0 {v_first} {t_ramp} {vdd} {t_down} {vdd} {t_zero} {v_low}
 +                        {t_up} {v_low} {t_back} {vdd})
 * VREF and IBIAS follow the input up to 1.0 V and are complete above it, as
