@@ -78,7 +78,7 @@ Port  Direction Range                   Function
 ===== ========= ======================= ==================================================
 VIN   supply    1.6 V to 1.95 V         input, supply of every block, pass-device n-well
 VOUT  output    1.400 V, 0 to 20 mA     regulated output
-VREF  input     0.700 V, 10 kΩ source   reference, drives gates, and is switched onto VREFV (29.2 pF) while EN is low and early in a wake-up
+VREF  input     0.700 V, 10 kΩ source   reference, drives gates, and is switched onto VREFV (29.2 pF) while EN is low and early in a wake-up or a start-up
 IBIAS input     5.0 µA into the pin     bias reference, sunk by an nfet diode
 VSS   ground    0 V                     ground and substrate
 EN    input     0 V to VIN              high to regulate, low to power down, drives only gates
@@ -130,12 +130,14 @@ Main-loop phase margin, 30 seeds           0 mA, 1.6 and 1.95 V, every corner   
 Phase margin of all loops at the gate      0 and 20 mA, 1.6 and 1.95 V               59.4     59.4     158.9      deg   ≥ 45         transistors
 Reference-step overshoot                   10 mV step, 0 and 20 mA                   0        0        0          %     ≤ 5          transistors
 Quiescent current                          0 mA, bias reference included             −        64.2     −          µA    ≤ 150        transistors
-Start-up peak                              10 µs and 1 ms ramps, 0 and 20 mA         1399.1   1435.1   1449.1     mV    ≤ 1470       transistors
-Start-up settling into ±15 mV              10 µs and 1 ms ramps, 0 and 20 mA         0        0.23     2.1        µs    ≤ 200        transistors
+Start-up peak                              10 µs and 1 ms ramps, 0 and 20 mA         1399.1   1434.4   1449.0     mV    ≤ 1470       transistors
+Start-up settling into ±15 mV              10 µs and 1 ms ramps, 0 and 20 mA         0        0.22     2.2        µs    ≤ 200        transistors
 Recovery peak from 1.3 V                   0 and 20 mA, 10 µs ramp's slew            1399.0   1401.5   1405.3     mV    ≤ 1470       transistors
 Recovery peak from 1.3 V, 30 seeds         0 mA, every corner                        1392.4   −        1425.6     mV    ≤ 1470       transistors
-Peak after a supply interruption           10 µs edges, 20 µs to 1 ms at 0 V [2]     1402.3   1441.1   1451.7     mV    ≤ 1470 (own) transistors
-Settling after a supply interruption       10 µs edges, 20 µs to 1 ms at 0 V [2]     0        0.28     1.7        µs    ≤ 200 (own)  transistors
+Peak after a supply interruption           10 µs edges, 20 µs to 1 ms at 0 V [2]     1402.8   1434.9   1449.2     mV    ≤ 1470 (own) transistors
+Settling after a supply interruption       10 µs edges, 20 µs to 1 ms at 0 V [2]     0        0.23     2.2        µs    ≤ 200 (own)  transistors
+Peak after an interruption to 0.1-0.3 V    10 µs edges, 20 µs at 0.1 to 0.3 V [2]    1402.8   1435.3   1447.2     mV    ≤ 1470 (own) transistors
+Settling after interruption to 0.1-0.3 V   10 µs edges, 20 µs at 0.1 to 0.3 V [2]    0        0.26     2.1        µs    ≤ 200 (own)  transistors
 Release 20 mA to 0, highest output         1.6 and 1.95 V, 1 µs edge                 1426.5   1439.3   1449.0     mV    ≤ 1470       transistors
 Release 20 mA to 0, lowest output          1.6 and 1.95 V, 1 µs edge                 1387.8   1390.9   1395.5     mV    ≥ 1385       transistors
 Release 20 mA to 0, highest, 30 seeds      corner's input, every corner              1414.5   −        1457.9     mV    ≤ 1470       transistors
@@ -155,8 +157,8 @@ Model phase margin                         0 and 20 mA, 1.8 V                   
 row of the project beside the specification's. [1] Missed in 2 of 150
 seeds and listed (section 12). [2] With EN tied to VIN the input falls
 from regulation to 0 V in 10 µs, stays there for 20 µs, 200 µs or 1 ms and
-returns in 10 µs, at 0 and 20 mA, and the figures count from its return
-(section 8). The rows over 30 seeds ran with the three drawn blocks
+returns in 10 µs, or falls to 0.1 V, 0.2 V or 0.3 V and stays there for
+20 µs, at 0 and 20 mA, and the figures count from its return (section 8). The rows over 30 seeds ran with the three drawn blocks
 extracted; the draw with every block a schematic was not run again on this
 netlist.
 
@@ -225,26 +227,39 @@ the sink of the EA's rise path is held off so that it does not fight the
 rise. The release of the hold is the slow step between 15 µs and 30 µs in the
 curve below.
 
-With EN tied to VIN, a supply that returns after an interruption starts the
-hold as EN does: the delay's capacitor is referred to VIN, so the input's
-ramp resets it, and HOLD rises with VIN from about 0.9 V. Section 6 gives
-the peak and settling after interruptions of 20 µs to 1 ms.
+With EN tied to VIN, a supply that returns after an interruption is reset
+by its own rise: early in the ramp VREFV is emptied and the delay restarted,
+whatever charge the interruption left on them, and HOLD rises with VIN from
+about 1 V, so that the restart runs as a start-up from zero. Section 6 gives
+the peak and settling after interruptions to 0 V of 20 µs to 1 ms and to
+0.1 V to 0.3 V of 20 µs.
 
 The hold covers a wake-up from EN with VIN and VREF settled and, with EN
-tied to VIN, a start-up or a return of the supply whose input ramp takes
-about 10 µs. It does not cover slower input ramps, a recovery from dropout
-or a VREF that rises after the output is up. There the sink of the EA's rise
-path reads the intended rise of the output as an overshoot and fights the
-EA, and the input can draw several times the full load for tens of
-microseconds, while the output still rises to 1.400 V. In runs of the
-start-up bench by hand at typical (bias, CA and divider extracted, the other
-blocks as schematics), the input current peaked at 119.5 mA with a 30 µs
-input ramp and at 98.9 mA with a 100 µs one, at 22.4 mA with a 300 µs one
-and at 0.1 mA with a 1 ms one, all at no load; at 88.5 mA in a recovery from
-dropout at 20 mA, above 40 mA over a span of 13 µs; and at 113.3 mA, above
-40 mA over a span of 71 µs, with VREF rising from 0 V to 0.7 V in 100 µs,
-100 µs after VIN at no load. The output peaked at 1404.4 mV at most in the
-runs at no load. Raising EN only once VIN and VREF have settled avoids this.
+tied to VIN, a start-up from zero whose input ramp takes up to about 30 µs
+and a return of the supply with 10 µs edges from a residual of up to 0.4 V.
+In runs by hand of the start-up bench at five corners, a return from 0.5 V
+peaks at up to 1513.9 mV at the fast corners, and a return from 0.6 V, or
+one that takes 30 µs at fast_cold, meets the fight described next (the
+power-down design note, section 4.3). The hold does not cover slower input
+ramps, a recovery from dropout or a VREF that rises after the output is up.
+There the sink of the EA's rise path reads the intended rise of the output
+as an overshoot and fights the EA, and the input can draw several times the
+full load for tens of microseconds, while the output still rises to
+1.400 V. In runs of the start-up bench by hand at typical (bias, CA and
+divider extracted, the other blocks as schematics), the input current
+peaked at 99.1 mA with a 100 µs input ramp from zero, at 22.5 mA with a
+300 µs one and at 0.1 mA with a 1 ms one, all at no load (a 30 µs ramp
+draws 0.3 mA); at 88.5 mA in a recovery from dropout at 20 mA, above 40 mA
+over a span of 13 µs; and at 113.3 mA, above 40 mA over a span of 71 µs,
+with VREF rising from 0 V to 0.7 V in 100 µs, 100 µs after VIN at no load.
+The output peaked at 1404.1 mV at most in those runs at no load. Raising
+EN only once VIN and VREF have settled avoids this.
+
+VREF supplies the charge of VREFV (29.2 pF) whenever a start-up or a
+return refills it: in the start-up bench, with VREF behind 10 kΩ, it dips
+to 0.23 V at worst (fast_cold, from zero) for 2 µs to 3 µs and is back at
+0.7 V by the time the output reaches the band (runs by hand at five
+corners).
 
 The table gives the least and the greatest figure over the five corners, and
 Typ the worst figure at typical over the row's conditions, from the same

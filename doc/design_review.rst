@@ -14,7 +14,7 @@ review of the parts added while building added cases 13 to 19, whose failing
 cases were run on the netlists of that time. Drawing the layouts added cases
 20 to 22, and the model case 23. The review of the transient path and the
 two modes added cases 24 to 31, of which 25 to 27 concern the light-load
-range and wait for it. The table keeps each finding with the case that fails, its severity, the fix in
+range and wait for it, and the return of the supply cases 32 and 33. The table keeps each finding with the case that fails, its severity, the fix in
 the design, and the test or run that covers it. Figures come from the
 schematic sign-off run ``signoff run signoff/husreg.toml`` at five corners
 unless the row says otherwise.
@@ -339,6 +339,13 @@ unless the row says otherwise.
      - serious
      - CD referred to VIN; a supply ramp resets the delay.
      - Rows restart_*; failure note 43.
+   * - 33
+     - EN tied to VIN: an interruption to 0.1 V to 0.3 V left VREFV charged;
+       the restart peaked at 1526 mV.
+     - minor
+     - The input's rise empties VREFV and resets the delay before HOLD
+       rises.
+     - Rows restart_residual_*; failure note 44.
 
 2 Sound parts
 -------------

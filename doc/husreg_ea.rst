@@ -61,10 +61,12 @@ MNIF and MNIR let each path hold the other off while it acts, so the fall of
 VOUT that the sink causes cannot start a pull-down, and the rise that a
 pull-down causes cannot start the sink. The upward action is a sink from
 VOUT and never pulls the gate up, but it cannot tell an intended rise of
-VOUT from an overshoot. HOLD keeps it off in a wake-up from EN and in a
-start-up or a return of the supply whose input ramp takes about 10 µs. In
-other rises of the output, with input ramps of 30 µs to 100 µs, a recovery
-from dropout under load or a VREF that rises after the output, the sink
+VOUT from an overshoot. HOLD keeps it off in a wake-up from EN, in a
+start-up from zero whose input ramp takes up to about 30 µs and in a return
+of the supply with 10 µs edges from a residual of up to 0.4 V (the
+power-down design note, section 4.3). In other rises of the output, with
+input ramps of 100 µs or more, a recovery from dropout under load or a VREF
+that rises after the output, the sink
 fights the amplifier for tens of microseconds and the input draws several
 times the full load (datasheet, section 8). The path draws about 4.2 µA at
 rest at typical, from the bias lines of MVNS, MBF, MPYF, MPBR, MGR and MPYR.

@@ -15,9 +15,10 @@ no current, so the regulator works as without it. While EN is low the pass
 gate is held at VIN, the bias is off, VOUT is discharged, VREFV is held at
 VREF and the wake-up delay is reset, so that a wake-up from EN always starts
 from the same state. With EN tied to VIN a supply that returns after an
-interruption starts the delay from that state as well, and VREFV is set to
-VREF during the ramp (section 4.3). The block has no clock and no logic
-beyond the EN input's inverters.
+interruption finds a state of its own: early in the input's rise VREFV is
+emptied and the delay reset, whatever charge they kept, and the start-up
+then runs as one from the all-zero state (section 4.3). The block has no
+clock and no logic beyond the EN input's inverters.
 
 On wake-up the power-down switches open within a few nanoseconds, the bias
 lines come up within about 0.5 µs, and the main loop brings VOUT into
@@ -41,7 +42,8 @@ GATE    output    pass gate, held at VIN while EN is low
 IBIAS   inout     bias reference node, shorted to VSS while EN is low
 PBIAS   inout     pfet bias line, pulled to VIN while EN is low
 VREF    input     reference, the hold level of VREFV
-VREFV   inout     correction amplifier's output, held at VREF while HOLD is high
+VREFV   inout     correction amplifier's output, held at VREF while HOLD is high,
+                  emptied early in a return of the supply
 RUN     inout     correction amplifier's freeze, held low while HOLD is high
 HOLD    output    to the error amplifier, holds its rise path at rest
 ======= ========= =====================================================
@@ -204,43 +206,103 @@ over the input levels the peak is at most 1442.1 mV and the settling at most
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 With EN tied to VIN, EN falls with the supply and husreg_mode never sees EN
-low. CD is therefore referred to VIN: while the supply is off, dly can only
-sit within a junction drop of VIN (0.07 V below it after 200 µs at 0 V at
-fast_hot, in the restart run of the table below replayed by hand with its
-waveforms written), and any supply ramp carries dly up with VIN, so the delay starts
-from the state that EN low leaves. x stays low and MPH raises HOLD with VIN
-from about 0.9 V on, which holds the rise path and freezes the correction
-amplifier while the output rises. Once HOLD exceeds VREF by one threshold,
-MNV takes VREFV from the charge that it kept through the interruption
-(0.32 V after 200 µs at 0 V) to VREF as the output rises.
+low. Through an interruption each node can only fall to about a junction
+drop above what is left on VIN, so a supply that does not discharge to 0 V
+leaves charge behind: after 20 µs at 0.2 V VREFV kept 0.68 V, and x, high
+in regulation, keeps 0.4 V to 0.7 V. Started from that state the EA aimed at
+1.4 V while VIN was still below it and drove the pass gate to about 0.1 V,
+and the output followed VIN past 1.4 V, up to 1526.0 mV at typical (design
+failure note 44).
+
+A return is therefore reset by the input's rise itself. CZ lifts z with VIN
+from the level VIN fell to. While z is high, MNZ empties VREFV into zb,
+which MNZB holds at VSS, and MPRZ holds the delay node at VIN, so MNX pulls
+x low and MPH raises HOLD with VIN from about 1 V. Once HOLD has risen,
+MNZH pulls z down, zb returns to VIN, and the start-up goes on as one from
+the all-zero state: MNV brings VREFV up behind HOLD as the output rises,
+and the delay runs from VIN. VREF supplies VREFV's charge of about 20 pC as
+MNV refills it, as in any start-up from zero, but now in a shorter time:
+VREFV is held empty until z falls, and while HOLD rises and z falls part of
+MNV's current flows on through MNZ. The bench's VREF, behind its 10 kΩ,
+dips to 0.23 V at worst over the five corners (fast_cold, from zero; 0.42 V
+before this reset, when MNV filled VREFV gradually as HOLD rose) for 2 µs
+to 3 µs, and is back at 0.7 V by the time the output reaches the band (runs
+by hand of the start-up deck, from zero and after 0.3 V). MNZQ1 and MNZQ2
+hold z at VSS while x is high, in regulation and after the delay, and MNZH
+while HOLD is high, with EN low and during the hold. A wake-up from EN
+does not move VIN, so z stays at VSS (the enable bench at five corners
+gives the figures of the former circuit within 0.5 mV), and the input step
+of 0.35 V in 1 µs lifts it by 0.1 V at fast_hot (the steps bench replayed
+by hand), far below MNZ's threshold.
+
+====== ============ ========= ====================================================
+Device Type         W/L (µm)  Reason
+====== ============ ========= ====================================================
+CZ     MIM          30 × 30   about 1.8 pF from z to VIN, some 15 times the gates
+                              on z, so that z follows a rising VIN
+MNZ    nfet lvt     16/0.5    empties VREFV (29.2 pF) within about 1 µs at a z of
+                              0.4 V to 0.8 V; its source zb sits at VIN whenever z
+                              is low, so it leaks nothing onto VREFV
+MNZB   nfet lvt     8/0.5     takes MNZ's current to VSS while z is high
+MPZB   pfet         0.42/2    holds zb at VIN while z is low; weak, so that zb
+                              falls early
+MPRZ   pfet         0.42/0.5  holds the delay node at VIN while zb is low, as MPR
+                              does while EN is low
+MNZQ1, nfet         0.42/8    hold z at VSS while x is high; two long devices in
+MNZQ2               each      series, so that the charge x keeps through an
+                              interruption does not hold z down
+MNZH   nfet         0.42/8    ends z once HOLD has risen
+====== ============ ========= ====================================================
+
+MNZ's source is zb rather than VSS because a conductance from VREFV to VSS
+is an offset that the CA must supply through its 3.6 µS: with the source at
+VSS, MNZ leaked 0.25 nA at fast_hot and lowered the lowest output after a
+load release by 0.11 mV to 0.16 mV in each of 30 seeds.
 
 The restart rows take the input from regulation to 0 V in 10 µs, hold it
-there for 20 µs, 200 µs or 1 ms and return it in 10 µs, at 0 and 20 mA. The
-table gives the worst over those six cases and the start-up from the
-all-zero state with the same 10 µs ramp beside it (``signoff sim
-signoff/husreg.toml startup`` at five corners, as in section 4.1).
+there for 20 µs, 200 µs or 1 ms and return it in 10 µs; the residual rows
+take it to 0.1 V, 0.2 V or 0.3 V for 20 µs; both at 0 and 20 mA. The table
+gives the worst peak of each set and the start-up from the all-zero state
+with the same 10 µs ramp beside it (``signoff sim signoff/husreg.toml
+startup`` at five corners, as in section 4.1).
 
-========= ================== ============== ===================
-Corner    restart peak       from zero      restart settling
-========= ================== ============== ===================
-typical   1441.1 mV          1435.1 mV      0.28 µs
-slow_cold 1421.5 mV          1411.4 mV      1.70 µs
-slow_hot  1411.8 mV          1411.7 mV      1.52 µs
-fast_cold 1451.7 mV          1442.3 mV      0.27 µs
-fast_hot  1449.2 mV          1449.1 mV      0.36 µs
-========= ================== ============== ===================
+========= ============= ============= ============= ================
+Corner    restart peak  residual peak from zero     settling, either
+========= ============= ============= ============= ================
+typical   1434.9 mV     1435.3 mV     1434.4 mV     0.26 µs
+slow_cold 1411.0 mV     1411.0 mV     1411.0 mV     2.15 µs
+slow_hot  1411.2 mV     1411.3 mV     1411.2 mV     1.56 µs
+fast_cold 1442.4 mV     1440.7 mV     1442.3 mV     0.26 µs
+fast_hot  1449.2 mV     1447.2 mV     1449.0 mV     0.36 µs
+========= ============= ============= ============= ================
 
-The highest restart peak of each corner is the one at no load; at every
-corner but fast_hot it follows the 20 µs interruption.
+The restart no longer depends on what the interruption left: at every
+corner its peak lies within 2 mV of the start-up from zero. The highest
+peaks are at no load; with 20 mA every case stays at or below 1425.2 mV,
+and every run ends within 1399.0 mV to 1400.0 mV.
 
-The restart rows have no mismatch seeds. Run by hand over the 30 seeds of
-the recovery row at every corner (no load, 20 µs at 0 V, same netlists),
-the restart peaked at 1468.9 mV at worst (fast_hot), 1466.1 mV at
-fast_cold and 1463.2 mV at typical, settled within 23.8 µs and ended within
-1392.4 mV to 1407.1 mV. The same seeds started from zero at fast_hot peak at
-1468.9 mV as well, and at 1468.4 mV with the former husreg_mode: the
-margin of 1.1 mV over seeds belongs to the fast start-up itself, whose
-specification row is judged without seeds.
+The rows have no mismatch seeds. Run over the 30 seeds of the recovery row
+at every corner (no load, 20 µs at 0 V and at 0.2 V, ``signoff sim`` of the
+start-up bench with 30 samples), the restart peaked at 1468.8 mV at worst
+(fast_hot, 0 V), 1464.8 mV after 0.2 V, settled within 30.2 µs (slow_cold)
+and ended within 1392.4 mV to 1407.1 mV. The settling over seeds is that of
+a wake-up (section 4.2): the output waits at twice VREF plus the EA's
+offset until VREFV is released.
+
+Which returns the hold covers. Runs by hand of the start-up deck at five
+corners, no load, in signoff's run folders with its ngspice settings:
+
+* 10 µs edges to a residual of up to 0.4 V: covered at every corner, peak
+  at most 1449.2 mV, the input drawing under 1 mA.
+* 10 µs edges to 0.5 V: peaks of 1503.6 mV (fast_hot) and 1513.9 mV
+  (fast_cold); the other corners stay at or below 1452.5 mV. At 0.6 V the
+  rise path's sink fights the EA with 22 mA to 47 mA at the four outer
+  corners, and the output peaks at 1463.7 mV at typical.
+* A return in 30 µs from 0.2 V: covered at four corners (peak at most
+  1448.5 mV); at fast_cold the sink fights with 86.1 mA. Returns in 100 µs
+  or 300 µs: the sink fights with up to 43.1 mA and 10.0 mA, and in 1 ms
+  the input draws 0.1 mA, as in start-ups from zero with such ramps
+  (datasheet, section 8). The output peaks at 1405.8 mV at most in these.
 
 5 EN events while running
 -------------------------
@@ -269,6 +331,8 @@ trapezoidal rule rings on the switch drivers' nanosecond edges and shows
 -------------
 
 EN is not simulated with an edge slower than 10 µs or held between its
-thresholds for long, and the block is not drawn. Supply interruptions are
-simulated only to 0 V with 10 µs edges: a dip that stays well above 0 V
-resets dly only in part, and slower edges are not run.
+thresholds for long, and the block is not drawn. The rows take supply
+interruptions to 0 V and to 0.1 V to 0.3 V, with 10 µs edges; deeper
+residuals and slower edges were run by hand only (section 4.3), and a dip
+that leaves VIN above about 0.6 V is a step of the input rather than a
+return, which the hold does not see.

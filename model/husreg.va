@@ -196,10 +196,10 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
 
         // Wake-up timer. wake counts microseconds since EN rose, as CD's
         // discharge does, and is reset within 50 ns while EN is low, VIN
-        // below 0.5 V included: CD is referred to VIN, so a supply that
-        // collapses leaves the delay node at VIN, its state before a
-        // wake-up. It stops 5 us after HOLD has fallen, and its 1 ms leak
-        // only gives it an operating point with EN high.
+        // below 0.5 V included: MPR holds the delay node at VIN while EN
+        // is low, and MPRZ while z is high on a return of the supply. It
+        // stops 5 us after HOLD has fallen, and its 1 ms leak only gives
+        // it an operating point with EN high.
         ramp_end   = 1e6 * hold_delay + 0.625e6 * hold_taper;
         ramp_start = 1e6 * hold_delay - 0.625e6 * hold_taper;
         I(wake, VSS) <+ 1e-12 * ddt(V(wake, VSS)) + 1e-9 * V(wake, VSS)
@@ -321,6 +321,10 @@ module husreg(VIN, VOUT, VREF, IBIAS, VSS, EN);
 
         // MNV, MNO and MNK; MNV and MNK are measured at HOLD = VIN
         I(vrefv, VREF) <+ overdrive_vrefv * V(vrefv, VREF) / r_vrefv_hold;
+        // MNZ: a supply that returns from below 0.5 V finds VREFV empty, as
+        // z empties it in about 1 us before HOLD rises, whatever charge it
+        // kept through the interruption
+        I(vrefv, VSS)  <+ unpowered * c_ca / 1e-6 * V(vrefv, VSS);
         I(VOUT, VSS)   <+ off * V(VOUT, VSS) / r_discharge;
         I(VOUT, VSS)   <+ hold_sink * overdrive * overdrive * tanh(max(V(VOUT, VSS), 0) / 0.1);
 

@@ -174,3 +174,50 @@ C {devices/lab_pin.sym} 1180 640 0 0 {name=l24b lab=HOLD}
 C {devices/lab_pin.sym} 1220 670 0 1 {name=l24c lab=VSS}
 C {devices/lab_pin.sym} 1220 640 0 1 {name=l24d lab=VSS}
 T {hold sink, 0.3 to 0.6 mA, takes the excess while the path is held} 1160 680 0 0 0.15 0.15 {}
+T {Return of the supply: CZ lifts z with a rising VIN; while z is high, VREFV is emptied and the delay reset, until HOLD rises} -40 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CZ model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1170 3 0 {name=l30a lab=z}
+C {devices/lab_pin.sym} 0 1230 1 0 {name=l30b lab=VIN}
+T {about 1.8 pF from z to VIN, some 15 times the gates on z, so z follows a rising VIN} -40 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1140 0 0 {name=MNZQ1 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 1110 0 1 {name=l31a lab=z}
+C {devices/lab_pin.sym} 140 1140 0 0 {name=l31b lab=x}
+C {devices/lab_pin.sym} 180 1170 0 1 {name=l31c lab=zq}
+C {devices/lab_pin.sym} 180 1140 0 1 {name=l31d lab=VSS}
+T {with MNZQ2 holds z at VSS while x is high} 120 1180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1300 0 0 {name=MNZQ2 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 1270 0 1 {name=l37a lab=zq}
+C {devices/lab_pin.sym} 140 1300 0 0 {name=l37b lab=x}
+C {devices/lab_pin.sym} 180 1330 0 1 {name=l37c lab=VSS}
+C {devices/lab_pin.sym} 180 1300 0 1 {name=l37d lab=VSS}
+T {two in series: x keeps 0.4 V to 0.7 V when VIN is off, which must not hold z down} 120 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1140 0 0 {name=MNZH W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1110 0 1 {name=l32a lab=z}
+C {devices/lab_pin.sym} 340 1140 0 0 {name=l32b lab=HOLD}
+C {devices/lab_pin.sym} 380 1170 0 1 {name=l32c lab=VSS}
+C {devices/lab_pin.sym} 380 1140 0 1 {name=l32d lab=VSS}
+T {ends z once HOLD has risen, holds z at VSS while EN is low} 320 1180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 1140 0 0 {name=MNZ W=16 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 580 1110 0 1 {name=l33a lab=VREFV}
+C {devices/lab_pin.sym} 540 1140 0 0 {name=l33b lab=z}
+C {devices/lab_pin.sym} 580 1170 0 1 {name=l33c lab=zb}
+C {devices/lab_pin.sym} 580 1140 0 1 {name=l33d lab=VSS}
+T {empties VREFV (29 pF) into zb within about 1 us at z of 0.4 V to 0.8 V; lvt for that low drive; its source zb sits at VIN otherwise, so it leaks nothing onto VREFV} 520 1180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 1140 0 0 {name=MPZB W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1110 0 1 {name=l34a lab=VIN}
+C {devices/lab_pin.sym} 740 1140 0 0 {name=l34b lab=z}
+C {devices/lab_pin.sym} 780 1170 0 1 {name=l34c lab=zb}
+C {devices/lab_pin.sym} 780 1140 0 1 {name=l34d lab=VIN}
+T {holds zb at VIN while z is low; weak, so zb falls early} 720 1180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1300 0 0 {name=MNZB W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 780 1270 0 1 {name=l35a lab=zb}
+C {devices/lab_pin.sym} 740 1300 0 0 {name=l35b lab=z}
+C {devices/lab_pin.sym} 780 1330 0 1 {name=l35c lab=VSS}
+C {devices/lab_pin.sym} 780 1300 0 1 {name=l35d lab=VSS}
+T {takes MNZ current to VSS while z is high; half of MNZ} 720 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1140 0 0 {name=MPRZ W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1110 0 1 {name=l36a lab=VIN}
+C {devices/lab_pin.sym} 940 1140 0 0 {name=l36b lab=zb}
+C {devices/lab_pin.sym} 980 1170 0 1 {name=l36c lab=dly}
+C {devices/lab_pin.sym} 980 1140 0 1 {name=l36d lab=VIN}
+T {resets the delay: holds dly at VIN while zb is low, as MPR while EN is low} 920 1180 0 0 0.15 0.15 {}

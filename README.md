@@ -37,7 +37,7 @@ VREF IBIAS VSS EN`.
 |-------|-----------|------------------------|----------|
 | VIN   | supply    | 1.6 V to 1.95 V        | input, supply of every block, pass-device n-well |
 | VOUT  | output    | 1.400 V, 0 to 20 mA    | regulated output, 100 pF in parallel with the load |
-| VREF  | input     | 0.700 V, 10 kΩ source  | reference, drives gates, and is switched onto VREFV (29.2 pF) while EN is low and early in a wake-up |
+| VREF  | input     | 0.700 V, 10 kΩ source  | reference, drives gates, and is switched onto VREFV (29.2 pF) while EN is low and early in a wake-up or a start-up |
 | IBIAS | input     | 5.0 µA into the pin    | bias reference |
 | VSS   | ground    | 0 V                    | ground and substrate |
 | EN    | input     | 0 V to VIN             | high to regulate, low to power down, drives only gates |
@@ -68,17 +68,20 @@ of the same run.
 | Quiescent current | ≤ 150 µA | 64.2 µA | typical |
 | Output after start-up, typical | 1385 to 1415 mV | 1400.0 mV | typical |
 | Output after start-up, every corner | 1385 to 1415 mV | 1399.0 mV | slow_cold, 20 mA |
-| Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1449.1 mV | fast_hot, 0 mA, 10 µs |
-| Start-up settling | ≤ 200 µs | 2.1 µs | slow_cold, 0 mA, 10 µs |
+| Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1449.0 mV | fast_hot, 0 mA, 10 µs |
+| Start-up settling | ≤ 200 µs | 2.2 µs | slow_cold, 20 mA, 10 µs |
 | Model PSRR at 1 kHz against transistors | ≤ 2 dB | 1.44 dB | slow_hot |
 | Model undershoot 2 to 20 mA (stretch) | ≤ 80 mV | 54.6 mV | slow_hot |
 | Model PSRR at 100 kHz (stretch) | ≥ 30 dB | 21.3 dB, missed | slow_hot |
 | Model phase margin, 0 and 20 mA (own row) | ≥ 45° | 55.8° | fast_hot |
 | Recovery peak from 1.3 V (own row) | ≤ 1470 mV | 1405.3 mV | fast_hot, 0 mA |
 | Recovery settling from 1.3 V (own row) | ≤ 200 µs | 70.3 µs | slow_cold, 20 mA |
-| Peak after a supply interruption, EN tied to VIN (own row) | ≤ 1470 mV | 1451.7 mV | fast_cold, 0 mA, 20 µs at 0 V |
-| Settling after a supply interruption (own row) | ≤ 200 µs | 1.7 µs | slow_cold, 20 mA, 1 ms at 0 V |
+| Peak after a supply interruption, EN tied to VIN (own row) | ≤ 1470 mV | 1449.2 mV | fast_hot, 0 mA, 1 ms at 0 V |
+| Settling after a supply interruption (own row) | ≤ 200 µs | 2.2 µs | slow_cold, 0 mA, 200 µs at 0 V |
 | Output after a supply interruption (own row) | 1385 to 1415 mV | 1399.0 mV | slow_cold, 20 mA |
+| Peak after an interruption to 0.1 to 0.3 V, EN tied to VIN (own row) | ≤ 1470 mV | 1447.2 mV | fast_hot, 0 mA, 20 µs at 0.1 V |
+| Settling after an interruption to 0.1 to 0.3 V (own row) | ≤ 200 µs | 2.1 µs | slow_cold, 0 mA, 20 µs at 0.1 V |
+| Output after an interruption to 0.1 to 0.3 V (own row) | 1385 to 1415 mV | 1399.0 mV | slow_cold, 20 mA |
 | Release 20 mA to 0, highest (own row) | ≤ 1470 mV | 1449.0 mV | slow_hot, 1.6 V |
 | Release 20 mA to 0, lowest (own row) | ≥ 1385 mV | 1387.8 mV | fast_hot, 1.6 V |
 | Load step 0 to 20 mA, highest (own row) | ≤ 1470 mV | 1408.1 mV | slow_cold, 1.95 V |
@@ -246,7 +249,7 @@ corner there, because ngspice steps gmin at each of its 651 points.
 | benches/model.tcl | the model's command bench: block runs, parameters, model and transistors side by side |
 | benches/margins.spice | margins of the dropout detector and of the CA's window clamp in regulation, for the rows over 30 seeds |
 | benches/path.spice | the EA's transient path with VOUT and the gate held: dead zones, edge currents and idle current |
-| benches/startup.spice | start-up from zero, recovery from dropout at 1.3 V, and the return of the supply after an interruption with EN tied to VIN |
+| benches/startup.spice | start-up from zero, recovery from dropout at 1.3 V, and the return of the supply after an interruption to 0 V or to a residual level with EN tied to VIN |
 | benches/enable.spice, benches/en_input.spice | power-down, wake-up and EN events; EN's thresholds and hysteresis |
 | tools/worst_corners.tcl | the two worst corners of an event from a sign-off table (`make wakeup-corners`) |
 | doc/records/ | recorded results of make targets too long for CI (`make wakeup-seeds`) |
