@@ -154,13 +154,13 @@ Model phase margin                         0 and 20 mA, 1.8 V                   
 ========================================== ========================================= ======== ======== ========== ===== ============ ===========
 
 "Aim" marks a stretch row, which is printed and gates nothing, and "own" a
-row of the project beside the specification's. [1] Missed in 2 of 150
-seeds and listed (section 12). [2] With EN tied to VIN the input falls
-from regulation to 0 V in 10 µs, stays there for 20 µs, 200 µs or 1 ms and
-returns in 10 µs, or falls to 0.1 V, 0.2 V or 0.3 V and stays there for
-20 µs, at 0 and 20 mA, and the figures count from its return (section 8). The rows over 30 seeds ran with the three drawn blocks
-extracted; the draw with every block a schematic was not run again on this
-netlist.
+row of the project beside the specification's. [1] Missed in 2 of 150 seeds
+and listed (section 12). [2] With EN tied to VIN the input falls from
+regulation to 0 V in 10 µs, stays there for 20 µs, 200 µs or 1 ms and
+returns in 10 µs, or falls to 0.1 V, 0.2 V or 0.3 V and stays there for 20
+µs, at 0 and 20 mA, and the figures count from its return (section 8). The
+rows over 30 seeds ran with the three drawn blocks extracted; the draw with
+every block a schematic was not run again on this netlist.
 
 7 Typical characteristics
 -------------------------
@@ -240,7 +240,7 @@ and a return of the supply with 10 µs edges from a residual of up to 0.4 V.
 In runs by hand of the start-up bench at five corners, a return from 0.5 V
 peaks at up to 1513.9 mV at the fast corners, and a return from 0.6 V, or
 one that takes 30 µs at fast_cold, meets the fight described next (the
-power-down design note, section 4.3). The hold does not cover slower input
+power-down note, section 4.3). The hold does not cover slower input
 ramps, a recovery from dropout or a VREF that rises after the output is up.
 There the sink of the EA's rise path reads the intended rise of the output
 as an overshoot and fights the EA, and the input can draw several times the

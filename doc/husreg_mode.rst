@@ -303,6 +303,10 @@ corners, no load, in signoff's run folders with its ngspice settings:
   or 300 µs: the sink fights with up to 43.1 mA and 10.0 mA, and in 1 ms
   the input draws 0.1 mA, as in start-ups from zero with such ramps
   (datasheet, section 8). The output peaks at 1405.8 mV at most in these.
+* A start-up from zero with a 30 µs ramp, at 0 and 20 mA: covered at every
+  corner (peak at most 1442.8 mV, the input drawing at most 0.6 mA above
+  the load), because the delay now starts from VIN of about 1 V; with the
+  former husreg_mode the sink fought there with 79 mA to 194 mA.
 
 5 EN events while running
 -------------------------
@@ -333,6 +337,6 @@ trapezoidal rule rings on the switch drivers' nanosecond edges and shows
 EN is not simulated with an edge slower than 10 µs or held between its
 thresholds for long, and the block is not drawn. The rows take supply
 interruptions to 0 V and to 0.1 V to 0.3 V, with 10 µs edges; deeper
-residuals and slower edges were run by hand only (section 4.3), and a dip
-that leaves VIN above about 0.6 V is a step of the input rather than a
-return, which the hold does not see.
+residuals and slower edges were run by hand only (section 4.3). A dip
+that leaves about 0.6 V or more on VIN is not seen as a return: HOLD does
+not rise, and the rise path's sink can fight the EA.

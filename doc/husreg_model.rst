@@ -191,23 +191,22 @@ amplifiers' leakage with their bias off is not included.
 Below about 0.5 V at VIN no device in husreg conducts. The model writes
 this as unpowered = ½·(1 − tanh((V_IN − 0.5 V)/50 mV)), which resets the
 wake-up timer, turns the dropout detector off and empties VREFV through a
-conductance of c_ca/1 µs. Without the first two, EN tied to an input at
-0 V would give on = ½, so that the detector charged its slow node through a
+conductance of c_ca/1 µs. Without the first two, EN tied to an input at 0 V
+would give on = ½, so that the detector charged its slow node through a
 supply interruption and held the output 72 mV low 500 µs after the supply
 returned from 1 ms at 0 V. The third stands for husreg_mode's reset of a
-return (the power-down design note, section 4.3), which empties VREFV early
-in the input's rise whatever it kept: without it the model kept VREFV
-through an interruption to 0.1 V to 0.3 V and its restart peaked at
-1799.4 mV, against 1526.0 mV for the transistors before that reset. The
-model empties VREFV by level while the transistors do so on the input's
-rise, so after a very slow return from below 0.5 V the model's VREFV
-starts empty where the transistors' may not. With it, the start-up deck
-with husreg as the model at typical's parameters, run by hand, peaks at
-1446.3 mV after interruptions to 0 V of 20 µs, 200 µs and 1 ms (the
-transistors 1434.9 mV), at 1449.7 mV after 20 µs at 0.1 V to 0.3 V (the
-transistors 1435.3 mV) and at 1445.2 mV from the all-zero state (the
-transistors 1434.4 mV), and settles within 0.43 µs (the transistors
-0.26 µs).
+return (the power-down note, section 4.3), which empties VREFV early in the
+input's rise whatever it kept: without it the model kept VREFV through an
+interruption to 0.1 V to 0.3 V and its restart peaked at 1799.4 mV, against
+1526.0 mV for the transistors before that reset. The model empties VREFV by
+level while the transistors do so on the input's rise, so after a very slow
+return from below 0.5 V the model's VREFV starts empty where the
+transistors' may not. With it, the start-up deck with husreg as the model
+at typical's parameters, run by hand, peaks at 1446.3 mV after
+interruptions to 0 V of 20 µs, 200 µs and 1 ms (the transistors 1434.9 mV),
+at 1449.7 mV after 20 µs at 0.1 V to 0.3 V (the transistors 1435.3 mV) and
+at 1445.2 mV from the all-zero state (the transistors 1434.4 mV), and
+settles within 0.43 µs (the transistors 0.26 µs).
 
 The wake-up timer is an internal node whose voltage counts microseconds
 since EN rose, as CD's discharge does in husreg_mode. It is reset within 50

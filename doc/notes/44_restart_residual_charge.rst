@@ -57,7 +57,7 @@ benches.
    switch coupled less but raised the wake-up peak at slow_cold from
    1423.2 mV to 1436.4 mV. Left out.
 
-Fix. Attempt 3 (the mode note, section 4.3). After it the residual
+Fix. Attempt 3 (the power-down note, section 4.3). After it the residual
 rows peak at 1447.2 mV at worst (fast_hot, 0.1 V), the restart from 0 V at
 1449.2 mV (it was 1451.7 mV) and the start-up from zero at 1449.0 mV, and at
 every corner the restart lies within 2 mV of the start-up from zero
