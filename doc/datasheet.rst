@@ -30,7 +30,7 @@ the loops for the first microseconds of a wake-up.
 * 1.6 V to 1.95 V input, dropout 136.4 mV at 20 mA (worst corner)
 * Output within 1391.5 mV to 1406.3 mV over 30 mismatch seeds at 1.6 V, slow,
   −40 °C, untrimmed
-* PSRR at 1 kHz of 80.1 dB or more at every corner with nominal devices; the
+* PSRR at 1 kHz of 80.0 dB or more at every corner with nominal devices; the
   figure rests on a cancellation near 1 kHz that mismatch breaks, which
   lowers it by tens of decibels (section 7.1)
 * 64.2 µA quiescent current at typical, bias reference included
@@ -42,7 +42,7 @@ the loops for the first microseconds of a wake-up.
   recovery from dropout
 * EN input with 137 mV or more of hysteresis, 2.4 nA from VIN with EN low at
   typical and 0.206 µA at worst
-* Wake-up from EN into ±15 mV within 31.1 µs, peak 1442.1 mV, at worst over
+* Wake-up from EN into ±15 mV within 32.0 µs, peak 1442.1 mV, at worst over
   30 mismatch seeds at the two worst corners
 * Verilog-A model with parameters from block simulations at each corner
 
@@ -122,9 +122,9 @@ Output voltage                             1.6 V, 20 mA, every corner           
 Output voltage, 30 mismatch seeds          1.6 V, 20 mA, slow_cold                   1391.5   −        1406.3     mV    1380 to 1420 transistors
 Dropout voltage                            20 mA, output fallen 1 %                  98.5     115.1    136.4      mV    ≤ 200        transistors
 Line regulation                            1.6 V to 1.95 V, 20 mA                    0.009    0.155    0.98       mV    ≤ 2          transistors
-PSRR at 1 kHz                              1.8 V, 20 mA, 100 pF                      80.1     91.8     94.3       dB    ≥ 46         transistors
+PSRR at 1 kHz                              1.8 V, 20 mA, 100 pF                      80.0     91.8     94.3       dB    ≥ 46         transistors
 Least PSRR from 10 Hz to 1 kHz             1.8 V, 20 mA, 100 pF                      78.6     86.0     87.4       dB    ≥ 46 (own)   transistors
-PSRR at 100 kHz                            1.8 V, 20 mA, 100 pF                      21.8     23.5     25.4       dB    ≥ 30 (aim)   transistors
+PSRR at 100 kHz                            1.8 V, 20 mA, 100 pF                      21.7     23.5     25.4       dB    ≥ 30 (aim)   transistors
 Main-loop phase margin                     0 and 20 mA, 1.6 and 1.95 V               53.8     53.8     87.3       deg   ≥ 45         transistors
 Main-loop phase margin, 30 seeds           0 mA, 1.6 and 1.95 V, every corner        52.9     −        60.1       deg   ≥ 45         transistors
 Phase margin of all loops at the gate      0 and 20 mA, 1.6 and 1.95 V               59.4     59.4     158.9      deg   ≥ 45         transistors
@@ -149,7 +149,7 @@ Settling after any step into ±15 mV        loads and inputs as above           
 Undershoot, 2 to 20 mA step                1.8 V, 1 µs edges                         33.5     44.1     56.0       mV    ≤ 80 (aim)   transistors
 Undershoot, 2 to 20 mA step                1.8 V, 1 µs edges                         32.3     42.3     54.6       mV    ≤ 80 (aim)   model
 PSRR at 100 kHz                            1.8 V, 20 mA                              21.3     23.1     24.9       dB    ≥ 30 (aim)   model
-Model PSRR at 1 kHz against transistors    1.8 V, 20 mA                              0.50     0.55     1.44       dB    ≤ 2          both
+Model PSRR at 1 kHz against transistors    1.8 V, 20 mA                              0.52     0.54     1.51       dB    ≤ 2          both
 Model phase margin                         0 and 20 mA, 1.8 V                        55.8     56.9     60.4       deg   ≥ 45 (own)   model
 ========================================== ========================================= ======== ======== ========== ===== ============ ===========
 
@@ -377,7 +377,7 @@ signoff/pending. The open items are:
   positive margin.
 * The transient path's gate pull-down on a single 20 mV fall in 100 ns is
   below 0.001 µA against 20 µA; a fall of 100 mV gives 106 µA within the edge.
-* Stretch rows missed: PSRR at 100 kHz (21.3 dB model, 21.8 dB transistors,
+* Stretch rows missed: PSRR at 100 kHz (21.3 dB model, 21.7 dB transistors,
   against 30 dB) and the lowest output after a 0 to 20 mA step (1269.1 mV
   against 1320 mV).
 * The light-load range (LP), not built yet.

@@ -270,7 +270,7 @@ unless the row says otherwise.
        rows phase_margin and phase_margin_mismatch; refstep at 0 mA
        (ref_step_overshoot). Wake-up at 0 mA and 20 mA, rows wakeup_peak
        and wakeup_settle at five corners and over 30 seeds at two (at most
-       1442.1 mV and 31.1 µs): the sink did fight the wake-up until the rise
+       1442.1 mV and 32.0 µs): the sink did fight the wake-up until the rise
        path was held while husreg wakes (design failure note 36).
    * - 25
      - Light-load range at no load: the output pole at 60 kHz to 120 kHz
@@ -300,8 +300,8 @@ unless the row says otherwise.
        corners, which ``make wakeup-corners`` finds from all five and
        records in signoff/wakeup_corners.txt (slow_cold and slow_hot). The
        EN events (pulse and fall) run at five corners without seeds.
-     - CI wall time in the README (3329 s on 8 cores of a slower machine,
-       of which 658 s are the planted faults; over the budget, listed);
+     - CI wall time in the README (1414 s on 8 cores, of which 241 s are
+       the planted faults);
        rows wakeup_peak_mismatch and wakeup_settle_mismatch.
    * - 29
      - A 0 to 20 mA step from no load dipped to 1063 mV at slow_hot, set in

@@ -188,7 +188,7 @@ during the rise.
 records the two worst in signoff/wakeup_corners.txt: slow_cold (highest peak
 and longest settling) and slow_hot (next highest peak). Over 30 seeds at
 those two corners and both loads the peak is at most 1442.1 mV (slow_cold,
-no load) and the settling at most 31.1 µs (slow_cold, no load), against
+no load) and the settling at most 32.0 µs (slow_cold, no load), against
 1470 mV and 50 µs (same run as the table above). The settling over seeds is
 longer than at the nominal corner because the output is held at twice VREF
 plus the error amplifier's offset until VREFV is released, and the
@@ -198,8 +198,8 @@ correction amplifier removes that error only after about 15 µs to 20 µs.
 (1.6 V, 1.8 V and 1.95 V at both corners) and at EN edges of 1 µs and 10 µs,
 and records the wake-up rows in doc/records/. Its last run met every row:
 over the input levels the peak is at most 1442.1 mV and the settling at most
-36.1 µs (slow_cold, 1.95 V, no load), and over the edges 1442.1 mV and
-36.6 µs (slow_cold, 10 µs edge, counted from the edge's start), against
+36.5 µs (slow_cold, 1.95 V, no load), and over the edges 1442.1 mV and
+37.4 µs (slow_cold, 10 µs edge, counted from the edge's start), against
 1470 mV and 50 µs.
 
 4.3 Return of the supply

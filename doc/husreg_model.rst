@@ -323,25 +323,28 @@ off is left out, are the likely source, which has not been checked.
 ---------
 
 The tables compare the model with the transistors at 1.8 V input, from
-``signoff sim signoff/husreg.toml model --corner
-typical,slow_cold,slow_hot,fast_cold,fast_hot -j 2`` (bias, CA and divider
-extracted, EA, pass array and husreg_mode schematic), 5 min 32 s for the
-five corners on two cores while the machine carried other work. The first
-table holds the model's rows: PSRR at 20 mA, the undershoot of the
-load-step testbench (2 mA to 20 mA) and the margins.
+the model bench of the sign-off run in .ci/run (bias, CA and divider
+extracted, EA, pass array and husreg_mode schematic). The run times in the
+second table come from an earlier run, ``signoff sim signoff/husreg.toml
+model --corner typical,slow_cold,slow_hot,fast_cold,fast_hot -j 2``, 5 min
+32 s for the five corners on two cores while the machine carried other
+work; its figures were the same but for the transistors' PSRR, which
+husreg_mode's reset of a supply return has moved by up to 0.06 dB since.
+The first table holds the model's rows: PSRR at 20 mA, the undershoot of
+the load-step testbench (2 mA to 20 mA) and the margins.
 
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
 Corner     PSRR 1 kHz   PSRR 1 kHz   Error  PSRR 100 kHz PSRR 100 kHz Undershoot   Undershoot   PM 0 mA   PM 20 mA
            model (dB)   trans. (dB)  (dB)   model (dB)   trans. (dB)  model (mV)   trans. (mV)  model     model
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
-typical    91.24        91.78        0.55   23.05        23.46        42.32        44.06        56.91°    88.50°
-slow_cold  94.85        94.34        0.50   23.47        23.94        34.70        36.81        58.95°    88.48°
-slow_hot   89.61        88.16        1.44   21.32        21.76        54.60        55.46        56.02°    88.57°
-fast_cold  92.53        93.87        1.35   24.87        25.43        32.27        33.46        60.35°    88.39°
-fast_hot   80.57        80.05        0.51   22.99        23.12        47.96        49.38        55.82°    88.52°
+typical    91.24        91.78        0.54   23.05        23.45        42.32        44.06        56.91°    88.50°
+slow_cold  94.85        94.33        0.52   23.47        23.93        34.70        36.81        58.95°    88.48°
+slow_hot   89.61        88.10        1.51   21.32        21.75        54.60        55.46        56.02°    88.57°
+fast_cold  92.53        93.86        1.33   24.87        25.43        32.27        33.46        60.35°    88.39°
+fast_hot   80.57        80.03        0.54   22.99        23.12        47.96        49.38        55.82°    88.52°
 ========== ============ ============ ====== ============ ============ ============ ============ ========= =========
 
-At 300 Hz the two differ by less than 1.0 dB, and at 3 kHz by less than
+At 300 Hz the two differ by 1.0 dB at most, and at 3 kHz by less than
 0.7 dB, at every corner.
 
 In the previous revision the bench stopped at slow_hot, at the load-step

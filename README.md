@@ -60,7 +60,7 @@ of the same run.
 | Output, 30 mismatch seeds, slow_cold | 1380 to 1420 mV | 1391.5 mV at worst | slow_cold |
 | Dropout at 20 mA | ≤ 200 mV | 136.4 mV | slow_cold |
 | Line regulation, 1.6 to 1.95 V | ≤ 2 mV | 0.98 mV | slow_cold |
-| PSRR at 1 kHz, 20 mA | ≥ 46 dB | 80.1 dB | fast_hot |
+| PSRR at 1 kHz, 20 mA | ≥ 46 dB | 80.0 dB | fast_hot |
 | Least PSRR from 10 Hz to 1 kHz, 20 mA (own row) | ≥ 46 dB | 78.6 dB | fast_hot |
 | Main-loop phase margin | ≥ 45° | 53.8° | typical, 0 mA, 1.95 V |
 | All loops at the pass gate | ≥ 45° | 59.4° | typical, 0 mA, 1.95 V |
@@ -70,7 +70,7 @@ of the same run.
 | Output after start-up, every corner | 1385 to 1415 mV | 1399.0 mV | slow_cold, 20 mA |
 | Start-up peak, 10 µs and 1 ms ramps | ≤ 1470 mV | 1449.0 mV | fast_hot, 0 mA, 10 µs |
 | Start-up settling | ≤ 200 µs | 2.2 µs | slow_cold, 20 mA, 10 µs |
-| Model PSRR at 1 kHz against transistors | ≤ 2 dB | 1.44 dB | slow_hot |
+| Model PSRR at 1 kHz against transistors | ≤ 2 dB | 1.51 dB | slow_hot |
 | Model undershoot 2 to 20 mA (stretch) | ≤ 80 mV | 54.6 mV | slow_hot |
 | Model PSRR at 100 kHz (stretch) | ≥ 30 dB | 21.3 dB, missed | slow_hot |
 | Model phase margin, 0 and 20 mA (own row) | ≥ 45° | 55.8° | fast_hot |
@@ -92,7 +92,7 @@ of the same run.
 | Range over the last 50 µs, any step (own rows) | ≤ 2 mV | 0.007 mV | fast_hot, 1.6 to 1.95 V |
 | Load step 0 to 20 mA, lowest (own stretch row) | ≥ 1320 mV | 1269.1 mV, missed | slow_hot, 1.6 V |
 | Load-step undershoot 2 to 20 mA (own stretch row) | ≤ 80 mV | 56.0 mV | slow_hot |
-| PSRR at 100 kHz (own stretch row) | ≥ 30 dB | 21.8 dB, missed | slow_hot |
+| PSRR at 100 kHz (own stretch row) | ≥ 30 dB | 21.7 dB, missed | slow_hot |
 | EN rising threshold (own rows) | 0.4 to 1.2 V | 0.841 to 0.949 V | slow_hot, fast_cold |
 | EN falling threshold (own rows) | 0.4 to 1.2 V | 0.521 to 0.764 V | slow_cold, fast_hot |
 | EN hysteresis (own row) | ≥ 50 mV | 137.7 mV | fast_hot |
@@ -107,7 +107,7 @@ of the same run.
 | Wake-up settling into ±15 mV (own row) | ≤ 50 µs | 5.9 µs | slow_cold, 0 mA |
 | Range over the last 50 µs after any EN event (own rows) | ≤ 2 mV | 0.013 mV | slow_hot, 1 µs pulse at 20 mA |
 | Wake-up peak, 30 seeds at slow_cold and slow_hot (own row) | ≤ 1470 mV | 1442.1 mV | slow_cold, 0 mA |
-| Wake-up settling, 30 seeds at slow_cold and slow_hot (own row) | ≤ 50 µs | 31.1 µs | slow_cold, 0 mA |
+| Wake-up settling, 30 seeds at slow_cold and slow_hot (own row) | ≤ 50 µs | 32.0 µs | slow_cold, 0 mA |
 
 The rows over 30 mismatch seeds ran in CI with the three drawn blocks
 extracted. The draw with every block a schematic (`signoff sim
@@ -139,10 +139,10 @@ The model (model/husreg.va) takes every parameter at each corner from runs
 of the blocks themselves (benches/model.tcl), the transient path's from runs
 of the EA with SENSE driven on its own, and the power-down and wake-up
 parameters from runs of husreg_mode. In the sign-off run its PSRR at 1 kHz is
-within 0.50 dB to 1.44 dB of the transistors' (within 0.99 dB at 300 Hz and
+within 0.52 dB to 1.51 dB of the transistors' (within 1.00 dB at 300 Hz and
 3 kHz), its 2 mA to 20 mA undershoot within 2.2 mV, its 0 to 20 mA undershoot
-within 4.7 mV to 13.0 mV, and its wake-up settling within 0.76 µs and its
-wake-up peak within 3.5 mV of the transistors'. Cutting Cm to a tenth fails
+within 4.8 mV to 13.0 mV, and its wake-up settling within 0.76 µs and its
+wake-up peak within 3.6 mV of the transistors'. Cutting Cm to a tenth fails
 both the transistors' and the model's phase-margin rows. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst), the model's design note
 [doc/husreg_model.rst](doc/husreg_model.rst), and the note on power-down
@@ -212,18 +212,17 @@ logic has nothing to act on, because husreg has no logic, and stays listed.
 CI (`.ci/run`) builds the netlists, layouts and model, runs `make test`, runs
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending`
 and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last whole run of
-`.ci/run`, on a fresh clone with an empty HOME, took 3329 s on 8 cores,
-which is over the 30 minutes of the run budget and listed in
-`signoff/pending`. Its machine was slower than that of the run before
-(1713 s): a single wake-up run of the enable bench took 11.4 s on it, where
-the design review's case 28 gives about 5 core-seconds. Nearly all of it
-is the sign-off of the regulator: 2590 s of rows, with 30 mismatch seeds at
-every corner for the rows of the parts that act at limits and for the
-margin and path testbenches, 30 seeds of the wake-up at its two worst
-corners, the restart rows and the model bench at every corner, and 658 s
-of planted faults, most of it the model bench again at every corner with Cm
-cut to a tenth. The dropout bench's sweep alone took 395 s to 551 s a
-corner there, because ngspice steps gmin at each of its 651 points.
+`.ci/run`, on a fresh clone with an empty HOME, took 1414 s on 8 cores,
+within the 30 minutes of the run budget. Nearly all of it is the sign-off
+of the regulator: 1132 s of rows, with 30 mismatch seeds at every corner for
+the rows of the parts that act at limits and for the margin and path
+testbenches, 30 seeds of the wake-up at its two worst corners, the restart
+rows and the model bench at every corner, and 241 s of planted faults, most
+of it the model bench again at every corner with Cm cut to a tenth. The
+dropout bench's sweep alone took 167 s to 241 s a corner, because ngspice
+steps gmin at each of its 651 points. The run before, on a slower machine,
+took 3329 s, where a single wake-up run of the enable bench took 11.4 s
+against about 4 s in this one.
 
 ## 5 Tools
 
