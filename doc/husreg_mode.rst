@@ -285,9 +285,12 @@ The rows have no mismatch seeds. Run over the 30 seeds of the recovery row
 at every corner (no load, 20 µs at 0 V and at 0.2 V, ``signoff sim`` of the
 start-up bench with 30 samples), the restart peaked at 1468.8 mV at worst
 (fast_hot, 0 V), 1464.8 mV after 0.2 V, settled within 30.2 µs (slow_cold)
-and ended within 1392.4 mV to 1407.1 mV. The settling over seeds is that of
-a wake-up (section 4.2): the output waits at twice VREF plus the EA's
-offset until VREFV is released.
+and ended within 1392.4 mV to 1407.1 mV; with 20 mA the same seeds peaked
+at 1441.9 mV at worst (fast_hot, 0 V), settled within 27.6 µs and ended
+within 1391.5 mV to 1406.3 mV. The start-up bench prints no range late in
+the run, so none was taken. The settling over seeds is that of a wake-up
+(section 4.2): the output waits at twice VREF plus the EA's offset until
+VREFV is released.
 
 Which returns the hold covers. Runs by hand of the start-up deck at five
 corners, no load, in signoff's run folders with its ngspice settings:
