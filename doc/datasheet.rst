@@ -236,11 +236,15 @@ the peak and settling after interruptions to 0 V of 20 µs to 1 ms and to
 
 The hold covers a wake-up from EN with VIN and VREF settled and, with EN
 tied to VIN, a start-up from zero whose input ramp takes up to about 30 µs
-and a return of the supply with 10 µs edges from a residual of up to 0.4 V.
-In runs by hand of the start-up bench at five corners, a return from 0.5 V
-peaks at up to 1513.9 mV at the fast corners, and a return from 0.6 V, or
-one that takes 30 µs at fast_cold, meets the fight described next (the
-power-down note, section 4.3). The hold does not cover slower input
+and a return of the supply with 10 µs edges from a residual of up to 0.3 V,
+and from 0.4 V where VREF falls with the supply, as from a reference on the
+same supply. With VREF held at 0.7 V through the interruption, a return from
+0.4 V peaks at 1464.4 mV at fast_hot, 5.6 mV under the start-up peak limit,
+and one from 0.42 V at 1488.6 mV, above it. In runs by hand of the start-up
+bench at five corners, whose VREF falls with the supply, a return from
+0.5 V peaks at up to 1513.9 mV at the fast corners, and a return from
+0.6 V, or one that takes 30 µs at fast_cold, meets the fight described next
+(the power-down note, section 4.3). The hold does not cover slower input
 ramps, a recovery from dropout or a VREF that rises after the output is up.
 There the sink of the EA's rise path reads the intended rise of the output
 as an overshoot and fights the EA, and the input can draw several times the

@@ -63,12 +63,12 @@ pull-down causes cannot start the sink. The upward action is a sink from
 VOUT and never pulls the gate up, but it cannot tell an intended rise of
 VOUT from an overshoot. HOLD keeps it off in a wake-up from EN, in a
 start-up from zero whose input ramp takes up to about 30 µs and in a return
-of the supply with 10 µs edges from a residual of up to 0.4 V (the
-power-down note, section 4.3). In other rises of the output, with input
-ramps of 100 µs or more, a recovery from dropout under load or a VREF that
-rises after the output, the sink fights the amplifier for tens of
-microseconds and the input draws several times the full load (datasheet,
-section 8). The path draws about 4.2 µA at rest at typical, from the bias
+of the supply with 10 µs edges from a residual of up to 0.3 V, and from
+0.4 V where VREF falls with the supply (the power-down note, section 4.3).
+In other rises of the output, with input ramps of 100 µs or more, a
+recovery from dropout under load or a VREF that rises after the output, the
+sink fights the amplifier for tens of microseconds and the input draws
+several times the full load (datasheet, section 8). The path draws about 4.2 µA at rest at typical, from the bias
 lines of MVNS, MBF, MPYF, MPBR, MGR and MPYR.
 
 A dropout detector moves VREFV to the bottom of the correction amplifier's

@@ -293,10 +293,25 @@ the run, so none was taken. The settling over seeds is that of a wake-up
 VREFV is released.
 
 Which returns the hold covers. Runs by hand of the start-up deck at five
-corners, no load, in signoff's run folders with its ngspice settings:
+corners, no load, in signoff's run folders with its ngspice settings. The
+deck's VREF falls with the supply below 1 V (0.7 V times VIN, behind
+10 kΩ), as from a reference on the same supply, and its IBIAS likewise:
 
 * 10 µs edges to a residual of up to 0.4 V: covered at every corner, peak
   at most 1449.2 mV, the input drawing under 1 mA.
+* The same returns with VREF held at 0.7 V through the interruption, at 0
+  and 20 mA (the deck's run folders with VREF's source made constant):
+  from 0.1 V to 0.3 V covered at every corner, peak at most 1447.2 mV; from
+  0.4 V covered at four corners (at most 1435.5 mV), while fast_hot peaks
+  at 1464.4 mV, 5.6 mV under the limit, and at 1488.6 mV from 0.42 V.
+  With IBIAS also held at 5 µA, fast_hot peaks at 1441.3 mV from 0.4 V and
+  1484.2 mV from 0.42 V; there the input's rise lifts z to 0.57 V from
+  0.35 V, 0.52 V from 0.4 V and 0.50 V from 0.42 V, and VREFV falls only
+  to 0.24 V, 0.46 V and 0.52 V. While HOLD is high MNV joins VREFV to VREF
+  and MNZ empties it while z is high; with VREF held the two work against
+  each other, and from a higher residual VREFV keeps more charge into the
+  restart. The hold is therefore stated for residuals of up to 0.3 V in
+  general, and up to 0.4 V where VREF falls with the supply.
 * 10 µs edges to 0.5 V: peaks of 1503.6 mV (fast_hot) and 1513.9 mV
   (fast_cold); the other corners stay at or below 1452.5 mV. At 0.6 V the
   rise path's sink fights the EA with 22 mA to 47 mA at the four outer
@@ -340,6 +355,7 @@ trapezoidal rule rings on the switch drivers' nanosecond edges and shows
 EN is not simulated with an edge slower than 10 µs or held between its
 thresholds for long, and the block is not drawn. The rows take supply
 interruptions to 0 V and to 0.1 V to 0.3 V, with 10 µs edges; deeper
-residuals and slower edges were run by hand only (section 4.3). A dip
-that leaves about 0.6 V or more on VIN is not seen as a return: HOLD does
-not rise, and the rise path's sink can fight the EA.
+residuals, slower edges and a VREF held through the interruption (the
+rows' VREF falls with the supply below 1 V) were run by hand only (section
+4.3). A dip that leaves about 0.6 V or more on VIN is not seen as a return:
+HOLD does not rise, and the rise path's sink can fight the EA.

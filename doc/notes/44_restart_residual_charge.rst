@@ -46,7 +46,9 @@ benches.
    low, so MNZ is reverse biased in regulation; MNZB (lvt, 8/0.5 µm) takes
    the current while z is high. The release seeds are as before to 1 µV.
    MNZ at 16/0.5 µm and MNZQ as two 0.42/8 µm devices in series extended
-   the cover to 0.4 V at every corner.
+   the cover to 0.4 V at every corner, with the bench's VREF falling with
+   the supply; with VREF held at 0.7 V it reaches 0.3 V (the power-down
+   note, section 4.3).
 4. While HOLD rises, MNV refills VREFV from VREF and for a moment MNZ still
    conducts, and the bench's VREF dipped to 0.23 V at fast_cold (0.42 V
    before). A wide switch in series with MNV, driven by zb, kept VREF off
