@@ -300,8 +300,9 @@ unless the row says otherwise.
        corners, which ``make wakeup-corners`` finds from all five and
        records in signoff/wakeup_corners.txt (slow_cold and slow_hot). The
        EN events (pulse and fall) run at five corners without seeds.
-     - CI wall time in the README (1336 s on 8 cores, of which 264 s are
-       the planted faults);
+     - CI wall time in the README (2194 s on 8 cores, of which 440 s are
+       the planted faults, over the budget on a slower machine than the
+       1336 s run; listed in signoff/pending);
        rows wakeup_peak_mismatch and wakeup_settle_mismatch.
    * - 29
      - A 0 to 20 mA step from no load dipped to 1063 mV at slow_hot, set in
