@@ -68,8 +68,9 @@ of the supply with 10 µs edges from a residual of up to 0.3 V, and from
 In other rises of the output, with input ramps of 100 µs or more, a
 recovery from dropout under load or a VREF that rises after the output, the
 sink fights the amplifier for tens of microseconds and the input draws
-several times the full load (datasheet, section 8). The path draws about 4.2 µA at rest at typical, from the bias
-lines of MVNS, MBF, MPYF, MPBR, MGR and MPYR.
+several times the full load (datasheet, section 8). The path draws about
+4.2 µA at rest at typical, from the bias lines of MVNS, MBF, MPYF, MPBR, MGR
+and MPYR.
 
 A dropout detector moves VREFV to the bottom of the correction amplifier's
 window while the EA is saturated. A pfet_01v8 pair with a 1 µA tail compares

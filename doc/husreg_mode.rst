@@ -355,7 +355,7 @@ trapezoidal rule rings on the switch drivers' nanosecond edges and shows
 EN is not simulated with an edge slower than 10 µs or held between its
 thresholds for long, and the block is not drawn. The rows take supply
 interruptions to 0 V and to 0.1 V to 0.3 V, with 10 µs edges; deeper
-residuals, slower edges and a VREF held through the interruption (the
-rows' VREF falls with the supply below 1 V) were run by hand only (section
-4.3). A dip that leaves about 0.6 V or more on VIN is not seen as a return:
-HOLD does not rise, and the rise path's sink can fight the EA.
+residuals, slower edges and a VREF held through the interruption were run
+by hand only (section 4.3). A dip that leaves about 0.6 V or more on VIN
+is not seen as a return: HOLD does not rise, and the rise path's sink can
+fight the EA.
