@@ -300,7 +300,7 @@ unless the row says otherwise.
        corners, which ``make wakeup-corners`` finds from all five and
        records in signoff/wakeup_corners.txt (slow_cold and slow_hot). The
        EN events (pulse and fall) run at five corners without seeds.
-     - CI wall time in the README (2194 s on 8 cores, of which 440 s are
+     - CI wall time in the README (2069 s on 8 cores, of which 443 s are
        the planted faults, over the budget on a slower machine than the
        1336 s run; listed in signoff/pending);
        rows wakeup_peak_mismatch and wakeup_settle_mismatch.

@@ -212,17 +212,17 @@ logic has nothing to act on, because husreg has no logic, and stays listed.
 CI (`.ci/run`) builds the netlists, layouts and model, runs `make test`, runs
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending`
 and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last whole run of
-`.ci/run`, on a fresh clone with an empty HOME, took 2194 s on 8 cores,
+`.ci/run`, on a fresh clone with an empty HOME, took 2069 s on 8 cores,
 over the 30 minutes of the run budget (listed in `signoff/pending`); the
 same circuits, benches and rows took 1336 s on a faster machine, where a
 single wake-up run of the enable bench took about 4 s against 7.1 s on
-this one. Nearly all of it is the sign-off of the regulator: 1694 s of
+this one. Nearly all of it is the sign-off of the regulator: 1569 s of
 rows, with 30 mismatch seeds at every corner for the rows of the parts that
 act at limits and for the margin and path testbenches, 30 seeds of the
 wake-up at its two worst corners, the restart rows and the model bench at
-every corner, and 440 s of planted faults, most of it the model bench again
+every corner, and 443 s of planted faults, most of it the model bench again
 at every corner with Cm cut to a tenth. The dropout bench's sweep alone
-took 265 s to 385 s a corner (the times of its run folders, with the other
+took 203 s to 294 s a corner (the times of its run folders, with the other
 benches running beside it), because ngspice steps gmin at each of its 651
 points. The same CI took 3329 s on a machine where that wake-up run took
 11.4 s.
